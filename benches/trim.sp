@@ -1,0 +1,168 @@
+I/Q gain trim of the input network
+.param vcm=0.6 vid=0.1
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vrefp vrefp_src 0 1.0
+rrefp vrefp_src vrefp 20
+vrefn vrefn_src 0 0.2
+rrefn vrefn_src vrefn 20
+
+* INPUT
+vinp inp_src 0 {vcm+vid/2}
+rinp inp_src inp 100
+vinn inn_src 0 {vcm-vid/2}
+rinn inn_src inn 100
+
+* VIRTUAL GROUNDS
+vgip vgip 0 {vcm}
+vgin vgin 0 {vcm}
+vgqp vgqp 0 {vcm}
+vgqn vgqn 0 {vcm}
+
+* LO PHASES
+vlo1 lo1_src 0 {vdd}
+rlo1 lo1_src lo1 50
+vlo2 lo2_src 0 {vdd}
+rlo2 lo2_src lo2 50
+vlo3 lo3_src 0 0
+rlo3 lo3_src lo3 50
+vlo4 lo4_src 0 0
+rlo4 lo4_src lo4 50
+xlo1 vdd 0 lo1 gq1 lo_driver
+xlo2 vdd 0 lo2 gi2 lo_driver
+xlo3 vdd 0 lo3 gq3 lo_driver
+xlo4 vdd 0 lo4 gi4 lo_driver
+
+* TRIM CODE
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 50
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 50
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 50
+vtrim3 trim3_src 0 0
+rtrim3 trim3_src trim3 50
+vtrim4 trim4_src 0 {vdd}
+rtrim4 trim4_src trim4 50
+
+* DACS HELD HIGH
+* The path gain that the loop sees is the input current over the DAC current, as a ones
+* density reads it, so each path's DAC current is read from the same two operating points.
+vouti outi_src 0 {vdd}
+routi outi_src outi 50
+voutbi outbi_src 0 0
+routbi outbi_src outbi 50
+voutq outq_src 0 {vdd}
+routq outq_src outq 50
+voutbq outbq_src 0 0
+routbq outbq_src outbq 50
+xdaci vdd 0 outi outbi vrefp vrefn daip dain dac
+xdacq vdd 0 outq outbq vrefp vrefn daqp daqn dac
+
+xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
+
+.control
+* Tight tolerances: a 0.1% code step is read from currents near 2 uA.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* SWEEP STATE
+* Accumulators are made before the first op so that they live in the constant plot,
+* which survives the destroy that keeps a failed op from reusing old currents.
+let idx = vector(32)
+let gi_corner = 0*idx
+let gq_corner = 0*idx
+let di_corner = 0*idx
+let dq_corner = 0*idx
+let gi_room = 0*idx
+let gq_room = 0*idx
+let di_room = 0*idx
+let dq_room = 0*idx
+let runs = 0
+let is = 0
+let qs = 0
+let ic = 0
+let qc = 0
+let v = @vsup[dc]
+let pass = 0
+
+* CODE SWEEPS
+* Pass 0 runs at the corner's own temperature and supply, pass 1 at 27 C and 1.8 V.
+while pass < 2
+  if pass = 1
+    option temp=27
+    let v = 1.8
+    alter vsup dc = $&v
+    alter vouti dc = $&v
+    alter voutq dc = $&v
+  end
+  let code = 0
+  while code < 32
+    let b0 = v*(floor(code/1) - 2*floor(code/2))
+    let b1 = v*(floor(code/2) - 2*floor(code/4))
+    let b2 = v*(floor(code/4) - 2*floor(code/8))
+    let b3 = v*(floor(code/8) - 2*floor(code/16))
+    let b4 = v*floor(code/16)
+    alter vtrim0 dc = $&b0
+    alter vtrim1 dc = $&b1
+    alter vtrim2 dc = $&b2
+    alter vtrim3 dc = $&b3
+    alter vtrim4 dc = $&b4
+
+    alter vlo1 dc = $&v
+    alter vlo2 dc = $&v
+    alter vlo3 dc = 0
+    alter vlo4 dc = 0
+    destroy all
+    op
+    let runs = runs + 1 + 0*v(xnet.sip)
+    let is = i(vgip) - i(vgin)
+    let qs = i(vgqp) - i(vgqn)
+
+    alter vlo1 dc = 0
+    alter vlo2 dc = 0
+    alter vlo3 dc = $&v
+    alter vlo4 dc = $&v
+    destroy all
+    op
+    let runs = runs + 1 + 0*v(xnet.sip)
+    let ic = i(vgip) - i(vgin)
+    let qc = i(vgqp) - i(vgqn)
+
+    let at = (idx eq code)
+    let gi_corner = gi_corner + at*(pass eq 0)*(is - ic)/2
+    let gq_corner = gq_corner + at*(pass eq 0)*(qs - qc)/2
+    let di_corner = di_corner + at*(pass eq 0)*(is + ic)/2
+    let dq_corner = dq_corner + at*(pass eq 0)*(qs + qc)/2
+    let gi_room = gi_room + at*(pass eq 1)*(is - ic)/2
+    let gq_room = gq_room + at*(pass eq 1)*(qs - qc)/2
+    let di_room = di_room + at*(pass eq 1)*(is + ic)/2
+    let dq_room = dq_room + at*(pass eq 1)*(qs + qc)/2
+    let code = code + 1
+  end
+  let pass = pass + 1
+end
+
+* FIGURES
+if runs = 128
+  let mismatch_room = 100*((gq_room/dq_room)/(gi_room/di_room) - 1)
+  let mismatch_corner = 100*((gq_corner/dq_corner)/(gi_corner/di_corner) - 1)
+  let best = vecmin(abs(mismatch_room))
+  let code = vecmax((abs(mismatch_room) eq best)*idx)
+  let mismatch_pct = abs(32*mean((idx eq code)*mismatch_corner))
+  let untrimmed_pct = abs(32*mean((idx eq 16)*mismatch_corner))
+  let dac_mismatch_pct = abs(100*(32*mean((idx eq code)*dq_corner)/(32*mean((idx eq code)*di_corner)) - 1))
+  let step = 100*(gq_room[0,30] - gq_room[1,31])/gq_room[0,30]
+  let code_step_pct = vecmax(step)
+  let code_step_min_pct = vecmin(step)
+  print mismatch_pct
+  print untrimmed_pct
+  print code
+  print code_step_pct
+  print code_step_min_pct
+  print dac_mismatch_pct
+else
+  echo "ERROR: only $&runs of 128 operating points converged"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement of DAWIF bitstreams: sinc3 decimation, tone fits and supply power."""
