@@ -164,33 +164,33 @@ def write_pair_waveform(path, bits_i, bits_q, clocks, first_edge, amps=-1e-3):
     path.write_text(text)
 
 
-def test_pair_command_end_to_end(tmp_path, capsys):
+def run_pair_command(tmp_path, capsys, swapped=False):
     amplitude = 10 ** (-6 / 20)
     clocks, first_edge = 448, 1e-6
-    bits_i = modulate(amplitude * np.cos(2 * np.pi * TONE * np.arange(clocks) * CLOCK))
-    bits_q = modulate(amplitude * np.cos(2 * np.pi * TONE * np.arange(clocks) * CLOCK - np.pi / 2))
+    times = np.arange(clocks) * CLOCK
+    bits_i = modulate(amplitude * np.cos(2 * np.pi * TONE * times))
+    bits_q = modulate(amplitude * np.cos(2 * np.pi * TONE * times - np.pi / 2))
+    if swapped:
+        bits_i, bits_q = bits_q, bits_i
     path = tmp_path / "pair.wr"
     write_pair_waveform(path, bits_i, bits_q, clocks, first_edge)
     code = pair.main([str(path), "--clock-period", str(CLOCK), "--first-edge", str(first_edge),
                       "--tone", str(TONE), "--expected", str(amplitude)])
     assert code == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["quadrature_error_deg"]) < 0.2
-    assert float(figures["amplitude_error_db"]) < 0.05
-    assert float(figures["power_mw"]) == pytest.approx(1.8, rel=1e-6)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_pair_command_end_to_end(tmp_path, capsys):
+    figures = run_pair_command(tmp_path, capsys)
+    assert figures["quadrature_error_deg"] < 0.2
+    assert figures["amplitude_error_db"] < 0.05
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
 
 
 def test_pair_command_swapped_outputs(tmp_path, capsys):
-    amplitude = 10 ** (-6 / 20)
-    clocks, first_edge = 448, 1e-6
-    bits_i = modulate(amplitude * np.cos(2 * np.pi * TONE * np.arange(clocks) * CLOCK))
-    bits_q = modulate(amplitude * np.cos(2 * np.pi * TONE * np.arange(clocks) * CLOCK - np.pi / 2))
-    path = tmp_path / "pair.wr"
-    write_pair_waveform(path, bits_q, bits_i, clocks, first_edge)
-    pair.main([str(path), "--clock-period", str(CLOCK), "--first-edge", str(first_edge),
-               "--tone", str(TONE), "--expected", str(amplitude)])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["quadrature_error_deg"]) == pytest.approx(180, abs=0.2)
+    figures = run_pair_command(tmp_path, capsys, swapped=True)
+    assert figures["quadrature_error_deg"] == pytest.approx(180, abs=0.2)
 
 
 def test_pair_command_fails_on_truncated_file(capsys):
