@@ -5,7 +5,7 @@ CONFIG := signoff/dawif.toml
 .PHONY: deps test pair bench signoff clean
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
