@@ -1,18 +1,11 @@
 I/Q gain trim of the input network
 .param vcm=0.6 vid=0.1
+.include $ROOT/benches/static_front_end.inc
 
-* SUPPLY AND REFERENCES
-vsup vdd 0 {vdd}
-vrefp vrefp_src 0 1.0
-rrefp vrefp_src vrefp 20
-vrefn vrefn_src 0 0.2
-rrefn vrefn_src vrefn 20
-
-* INPUT
-vinp inp_src 0 {vcm+vid/2}
-rinp inp_src inp 100
-vinn inn_src 0 {vcm-vid/2}
-rinn inn_src inn 100
+* DACS AND NETWORK
+xdaci vdd 0 outi outbi vrefp vrefn daip dain dac
+xdacq vdd 0 outq outbq vrefp vrefn daqp daqn dac
+xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
 
 * VIRTUAL GROUNDS
 vgip vgip 0 {vcm}
@@ -20,47 +13,8 @@ vgin vgin 0 {vcm}
 vgqp vgqp 0 {vcm}
 vgqn vgqn 0 {vcm}
 
-* LO PHASES
-vlo1 lo1_src 0 {vdd}
-rlo1 lo1_src lo1 50
-vlo2 lo2_src 0 {vdd}
-rlo2 lo2_src lo2 50
-vlo3 lo3_src 0 0
-rlo3 lo3_src lo3 50
-vlo4 lo4_src 0 0
-rlo4 lo4_src lo4 50
-xlo1 vdd 0 lo1 gq1 lo_driver
-xlo2 vdd 0 lo2 gi2 lo_driver
-xlo3 vdd 0 lo3 gq3 lo_driver
-xlo4 vdd 0 lo4 gi4 lo_driver
-
-* TRIM CODE
-vtrim0 trim0_src 0 0
-rtrim0 trim0_src trim0 50
-vtrim1 trim1_src 0 0
-rtrim1 trim1_src trim1 50
-vtrim2 trim2_src 0 0
-rtrim2 trim2_src trim2 50
-vtrim3 trim3_src 0 0
-rtrim3 trim3_src trim3 50
-vtrim4 trim4_src 0 {vdd}
-rtrim4 trim4_src trim4 50
-
-* DACS HELD HIGH
 * The path gain that the loop sees is the input current over the DAC current, as a ones
 * density reads it, so each path's DAC current is read from the same two operating points.
-vouti outi_src 0 {vdd}
-routi outi_src outi 50
-voutbi outbi_src 0 0
-routbi outbi_src outbi 50
-voutq outq_src 0 {vdd}
-routq outq_src outq 50
-voutbq outbq_src 0 0
-routbq outbq_src outbq 50
-xdaci vdd 0 outi outbi vrefp vrefn daip dain dac
-xdacq vdd 0 outq outbq vrefp vrefn daqp daqn dac
-
-xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
 
 .control
 * Tight tolerances: a 0.1% code step is read from currents near 2 uA.
