@@ -86,7 +86,7 @@ A whole CI run took 7.3 minutes of wall time (37 CPU minutes) on 8 cores, of whi
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: network, lo_driver, ota, integrator, gmc, comparator, dac, bias, path, dawif |
-| benches/ | ngspice decks of the blocks, and pair.tcl for the whole pair |
+| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), and pair.tcl for the whole pair |
 | measure/ | numpy measurement of the pair bench (sinc3, tone fit, errors, power) |
 | tests/ | pytest known-answer tests, with test inputs in tests/cases |
 | signoff/ | the configuration, the locked limits and the pending list |
