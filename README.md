@@ -67,7 +67,7 @@ make test    # the known-answer tests of the measurement code
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, runs `make test`, then `signoff run signoff/dawif.toml`, and prints signoff/pending.
-A whole CI run took 7.3 minutes of wall time (37 CPU minutes) on 8 cores, of which the four pair runs took 5 to 7 CPU minutes each.
+A whole CI run took 7.1 to 7.3 minutes of wall time (36 to 37 CPU minutes) on 8 cores, of which the four pair runs took 5 to 7 CPU minutes each.
 
 ## Ports
 
