@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test pair bench signoff clean
+.PHONY: deps test pair bench signoff layout picture clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -20,6 +20,15 @@ pair: deps
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
+
+# Magic exits 0 after a script error, so the GDS is removed first and must exist after.
+layout:
+	rm -f build/layout/network.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/network.tcl </dev/null
+	test -s build/layout/network.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/network.gds doc/network_layout.png
 
 clean:
 	rm -rf build

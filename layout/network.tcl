@@ -1,0 +1,428 @@
+drc off
+units internal
+file mkdir build/layout
+
+# GRID AND HELPERS
+
+set pitch 0.8
+proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# mcon onto a guard ring, which the generators draw in local interconnect only
+proc tap {x y} {
+    rect m1 [expr {$x - 0.175}] [expr {$y - 0.175}] [expr {$x + 0.175}] [expr {$y + 0.175}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# The generators contact each gate at both ends. The unused contact is too small for
+# the metal 1 area rule on its own, so it gets a patch.
+proc patch {x y dir} {
+    rect m1 [expr {$x - 0.145}] [expr {min($y, $y + 0.3 * $dir)}] [expr {$x + 0.145}] [expr {max($y, $y + 0.3 * $dir)}]
+}
+
+# DEVICE CELLS
+
+proc make {key gen args} {
+    global cell
+    set cell($key) [magic::gencell_makecell sky130::$gen {*}$args]
+}
+
+make rin sky130_fd_pr__res_high_po_1p41 w 1.41 l 23 nx 34 m 1
+make rdac sky130_fd_pr__res_high_po_1p41 w 1.41 l 95.3 nx 34 m 1
+foreach length {4 11.025 7.51 5.755 4.88 4.44} {
+    make head$length sky130_fd_pr__res_high_po_2p85 w 2.85 l $length nx 1 m 1
+}
+make select sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 1 m 1
+make mixer sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 1 m 1
+make invn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1
+make invp sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 m 1
+
+cellname create network
+load network
+select top cell
+box values 0 0 0 0
+
+proc place {key x y} {
+    global cell
+    box position [g $x]um [g $y]um
+    getcell $cell($key) child 0 0
+}
+
+# PINS AND TRACKS
+# A pin is a point on metal 1 (or metal 2) that a metal 2 stub joins to its net's
+# metal 3 track in a channel. Tracks run straight across, one net a track.
+
+array set pins {}
+proc chan {name y0 dir nets {width 0.4}} {
+    global chany chanw pitch
+    set i 0
+    foreach group $nets {
+        foreach net $group {
+            set chany($name,$net) [expr {$y0 + $dir * $pitch * $i}]
+        }
+        incr i
+    }
+    set chanw($name) $width
+}
+
+proc pin {name net x y {layer m1}} {
+    global chany pins
+    if {![info exists chany($name,$net)]} { error "no track for $net in channel $name" }
+    set yt $chany($name,$net)
+    if {$layer eq "m1"} { via1 $x $y }
+    set extra [expr {$yt < $y ? -0.2 : 0.2}]
+    rect m2 [expr {$x - 0.16}] [expr {min($y, $yt + $extra)}] [expr {$x + 0.16}] [expr {max($y, $yt + $extra)}]
+    via2 $x $yt
+    lappend pins($name,$net) $x
+}
+
+proc reach {name net x} {
+    global pins
+    lappend pins($name,$net) $x
+}
+
+proc tracks {} {
+    global pins chany chanw
+    foreach key [array names pins] {
+        lassign [split $key ,] name net
+        set xs [lsort -real $pins($key)]
+        set y $chany($key)
+        set half [expr {$chanw($name) / 2.0}]
+        rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+    }
+}
+
+proc spine {net x names} {
+    global chany
+    set ys {}
+    foreach name $names {
+        lappend ys $chany($name,$net)
+        reach $name $net $x
+        via3 $x $chany($name,$net)
+    }
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# I and Q are mirror images about x = 0
+proc mirror {net} {
+    string map {ip_ qp_ in_ qn_ sip sqp sin sqn dip_ dqp_ din_ dqn_ daip daqp dain daqn vgip vgqp vgin vgqn} $net
+}
+
+# FLOORPLAN
+# Rows from the top: channel T, the resistor row (ladders either side of Rin), channel M,
+# the mixer quad with its channels Q1 and Q2, the grounded shield, channel D and Rdac.
+
+set row 28.29
+set xleft -182.0
+set xright 148.0
+
+chan T [expr {$row + 1.4}] 1 {vss vdd trim3 trimb3 trim1 trimb1 inp inn ip_l3 qp_l3 in_l3 qn_l3 ip_l1 qp_l1 in_l1 qn_l1}
+chan M -1.4 -1 {vdd trim4 trimb4 trim2 trimb2 trim0 trimb0
+    ip_l4 qp_l4 in_l4 qn_l4 ip_l2 qp_l2 in_l2 qn_l2 ip_l0 qp_l0 in_l0 qn_l0
+    ip_r2 qp_r2 in_r2 qn_r2 ip_r4 qp_r4 in_r4 qn_r4 ip_r6 qp_r6 in_r6 qn_r6
+    vss {sip sqp sin sqn}}
+set ysnode $chany(M,sip)
+
+set ya [expr {$ysnode - 1.2 - 2.285}]
+chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 vgip vgqp vgin vgqn}
+set yb [expr {$chany(Q1,vgqn) - 1.2 - 2.285}]
+chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 vgip vgqp vgin vgqn}
+set yshield [expr {$chany(Q2,vgqn) - 2.0}]
+chan X $yshield 1 {vss} 2.0
+chan D [expr {$yshield - 2.4}] -1 {daip daqp dain daqn dip_r2 dqp_r2 din_r2 dqn_r2
+    dip_r4 dqp_r4 din_r4 dqn_r4 dip_r6 dqp_r6 din_r6 dqn_r6}
+set ydac [expr {$chany(D,dqn_r6) - 1.4 - 50.295}]
+
+# RESISTOR ARRAYS
+# 34 units each, a dummy at either end. Pairs of units share a jumper, and the 16 pair
+# slots read IP QP QN IN IN QN QP IP | QP IP IN QN QN IN IP QP, so each leg's centroid
+# sits on the axis and the right half mirrors the left with I and Q exchanged.
+
+proc unitx {u} { expr {($u - 16.5) * 1.89} }
+
+proc jumper {u y} {
+    rect m1 [expr {[unitx $u] - 0.4}] [expr {$y - 0.5}] [expr {[unitx [expr {$u + 1}]] + 0.4}] [expr {$y + 0.5}]
+}
+
+proc dummies {ypins half} {
+    foreach side {-1 1} {
+        set x [expr {$side * 31.185}]
+        set xr [expr {$side * $half}]
+        foreach y $ypins {
+            rect m1 [expr {min($x, $xr)}] [expr {$y - 0.2}] [expr {max($x, $xr)}] [expr {$y + 0.2}]
+            tap $xr $y
+        }
+    }
+}
+
+# Rin, pins at the bottom, jumpers at the top
+place rin 0 14.145
+set ybot 1.645
+set ytop 26.645
+dummies [list $ybot $ytop] 32.455
+foreach {leg slots last} {ip {0 14 9 7} b in {3 13 4 10} a} {
+    set nets [list ${leg}_l0 ${leg}_r2 ${leg}_r4 ${leg}_r6 s$leg]
+    set i 0
+    foreach slot $slots {
+        set a [expr {1 + 2 * $slot}]
+        set b [expr {$a + 1}]
+        if {$i == 3 && $last eq "a"} { lassign [list $b $a] a b }
+        foreach {u net} [list $a [lindex $nets $i] $b [lindex $nets [expr {$i + 1}]]] {
+            pin M $net [unitx $u] $ybot
+            pin M [mirror $net] [unitx [expr {33 - $u}]] $ybot
+        }
+        jumper [expr {1 + 2 * $slot}] $ytop
+        jumper [expr {1 + 2 * (15 - $slot)}] $ytop
+        incr i
+    }
+}
+foreach x {-30.24 30.24} {
+    tap $x 0
+    pin M vss $x 0
+}
+
+# Rdac, pins at the top facing the shield, jumpers at the bottom
+place rdac 0 $ydac
+set ybot [expr {$ydac - 48.65}]
+set ytop [expr {$ydac + 48.65}]
+dummies [list $ybot $ytop] 32.455
+foreach {leg slots} {ip {7 9 14 0} in {10 4 13 3}} {
+    set nets [list da$leg d${leg}_r2 d${leg}_r4 d${leg}_r6 vg$leg]
+    set i 0
+    foreach slot $slots {
+        set a [expr {1 + 2 * $slot}]
+        foreach {u net} [list $a [lindex $nets $i] [expr {$a + 1}] [lindex $nets [expr {$i + 1}]]] {
+            set channel [expr {[string match vg* $net] ? "Q2" : "D"}]
+            pin $channel $net [unitx $u] $ytop
+            pin $channel [mirror $net] [unitx [expr {33 - $u}]] $ytop
+        }
+        jumper $a $ybot
+        jumper [expr {1 + 2 * (15 - $slot)}] $ybot
+        incr i
+    }
+}
+foreach x {-30.24 30.24} {
+    tap $x [expr {$ydac + 50.295}]
+    pin X vss $x [expr {$ydac + 50.295}]
+}
+
+# LADDERS
+# Beside Rin in the same row, 20 columns a side, each a 2.85 um head with its select
+# switch. Stages 4, 2 and 0 hang the switch below the head, 3 and 1 above it, so that
+# every stage node stays in one channel. Cells keep 1 um apart in x and 0.6 um in y,
+# because guard rings that touch at an offset leave their contact arrays misaligned.
+
+set extra {4 11.025 3 7.51 2 5.755 1 4.88 0 4.44}
+proc gate {leg stage branch} {
+    if {[string match q* $leg]} {
+        return [expr {$branch eq "a" ? "trimb$stage" : "trim$stage"}]
+    }
+    if {$stage == 4} {
+        return [expr {$branch eq "a" ? "vss" : "vdd"}]
+    }
+    return [expr {$branch eq "a" ? "vdd" : "vss"}]
+}
+
+proc column {xc side leg stage branch length} {
+    set d [expr {-$side}]
+    set half [expr {($length - 0.16) / 2.0 + 2.725}]
+    set pad [expr {($length - 0.16) / 2.0 + 1.08}]
+    if {$stage == 4} {
+        set input [expr {[string match *p $leg] ? "inp" : "inn"}]
+    } else {
+        set input ${leg}_l[expr {$stage + 1}]
+    }
+    set output ${leg}_l$stage
+    set gnet [gate $leg $stage $branch]
+    set xd [expr {$xc - 0.22 * $d}]
+    set xs [expr {$xc + 0.22 * $d}]
+    set xg [expr {$xc - 1.2 * $d}]
+    set xt [expr {$xc + 0.72 * $d}]
+    if {$stage % 2 == 0} {
+        set ys 4.785
+        set yr [expr {10.17 + $half}]
+        place select $xc $ys
+        place head$length $xc $yr
+        patch $xc [expr {$ys + 4.16}] 1
+        tap [expr {$xc + 1.4 * $d}] [expr {$yr - $half}]
+        pin M vss [expr {$xc + 1.4 * $d}] [expr {$yr - $half}]
+        pin T $input $xc [expr {$yr + $pad}]
+        via1 $xd [expr {$ys + 3.8}]
+        via1 $xd [expr {$yr - $pad}]
+        rect m2 [expr {$xd - 0.16}] [expr {$ys + 3.8}] [expr {$xd + 0.16}] [expr {$yr - $pad}]
+        pin M $output $xs [expr {$ys - 3.8}]
+        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys - 4.39}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys - 4.16}]
+        pin M $gnet $xg [expr {$ys - 4.275}]
+    } else {
+        set yr $half
+        set ys [expr {2 * $half + 5.385}]
+        place head$length $xc $yr
+        place select $xc $ys
+        patch $xc [expr {$ys - 4.16}] -1
+        tap $xt [expr {$ys + 4.785}]
+        pin T vss $xt [expr {$ys + 4.785}]
+        pin M $input $xc [expr {$yr - $pad}]
+        via1 $xd [expr {$yr + $pad}]
+        via1 $xd [expr {$ys - 3.8}]
+        rect m2 [expr {$xd - 0.16}] [expr {$yr + $pad}] [expr {$xd + 0.16}] [expr {$ys - 3.8}]
+        pin T $output $xs [expr {$ys + 3.8}]
+        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys + 4.16}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys + 4.39}]
+        pin T $gnet $xg [expr {$ys + 4.275}]
+    }
+    tap $xt 0
+    pin M vss $xt 0
+}
+
+# left side inner to outer: IP head, QN head, QP branch, IN branch; the right side mirrors it
+foreach side {-1 1} {
+    for {set j 0} {$j < 20} {incr j} {
+        set xc [expr {$side * (35.445 + 4.98 * $j)}]
+        set stage [expr {$j / 4}]
+        lassign [lindex {{ip a} {qn a} {qp b} {in b}} [expr {$j % 4}]] leg branch
+        if {$side > 0} { set leg [string map {ip qp qp ip in qn qn in} $leg] }
+        set length [expr {$branch eq "a" ? 4 : [dict get $extra $stage]}]
+        column $xc $side $leg $stage $branch $length
+    }
+    set xc [expr {$side * (35.445 + 4.98 * 20)}]
+    place head4 $xc 4.645
+    foreach y {1.645 7.645} {
+        rect m1 [expr {$xc - 1.0}] [expr {$y - 0.2}] [expr {$xc + 2.12}] [expr {$y + 0.2}]
+        tap [expr {$xc + 1.99}] $y
+    }
+    tap [expr {$xc - 0.72}] 0
+    pin M vss [expr {$xc - 0.72}] 0
+}
+
+# TRIM INVERTERS
+# At the left end of the row, bits 4, 2 and 0 at the bottom, 3 and 1 at the top.
+
+proc inverter {bit} {
+    set xp [expr {-140.0 - 6.5 * $bit}]
+    set xn [expr {$xp - 3.2}]
+    if {$bit % 2 == 0} {
+        set y 2.0
+        set d -1
+        set name M
+    } else {
+        set y [expr {28.29 - 2.0}]
+        set d 1
+        set name T
+    }
+    place invn $xn $y
+    place invp $xp $y
+    foreach {x supply gpad} [list $xn vss 0.485 $xp vdd 0.74] {
+        pin $name trimb$bit [expr {$x - 0.22}] $y
+        set yg [expr {$y + $d * $gpad}]
+        patch $x [expr {$y - $d * ($gpad - 0.115)}] [expr {-$d}]
+        rect m1 [expr {$x - 1.36}] [expr {$yg - 0.115}] [expr {$x + 0.145}] [expr {$yg + 0.115}]
+        pin $name trim$bit [expr {$x - 1.2}] [expr {$yg + $d * 0.1}]
+        rect m1 [expr {$x + 0.105}] [expr {$y - 0.19}] [expr {$x + 0.95}] [expr {$y + 0.19}]
+        tap [expr {$x + 0.79}] $y
+        pin $name $supply [expr {$x + 0.79}] $y
+    }
+}
+for {set bit 0} {$bit < 5} {incr bit} { inverter $bit }
+
+# MIXER QUAD
+# Two rows of two pairs. Each pair shares its switch node on a bridge between inner
+# drains. Row A holds sip then sqp, row B sqn then sin, so every LO phase and both
+# paths are centred on the axis, and the I nodes mirror the Q nodes.
+
+proc pair {c y devices channel} {
+    foreach {dx dev} [list -0.79 [lindex $devices 0] 0.79 [lindex $devices 1]] {
+        lassign $dev gnet snet
+        set x [expr {$c + $dx}]
+        set side [expr {$dx < 0 ? -1 : 1}]
+        place mixer $x $y
+        patch $x [expr {$y + 1.66}] 1
+        pin $channel $snet [expr {$x + 0.22 * $side}] [expr {$y - 1.2}]
+        set xg [expr {$c + 0.25 * $side}]
+        rect m1 [expr {min($x + 0.145 * $side, $xg)}] [expr {$y - 2.19}] [expr {max($x + 0.145 * $side, $xg)}] [expr {$y - 1.66}]
+        pin $channel $gnet $xg [expr {$y - 2.0}]
+    }
+    rect m1 [expr {$c - 0.685}] [expr {$y - 0.5}] [expr {$c + 0.685}] [expr {$y + 0.5}]
+    via1 $c $y
+}
+
+pair -1.58 $ya {{gi2 vgip} {gi4 vgin}} Q1
+pair 1.58 $ya {{gq3 vgqn} {gq1 vgqp}} Q1
+pin M sip -1.58 $ya m2
+pin M sqp 1.58 $ya m2
+tap 0 [expr {$ya - 2.285}]
+pin Q1 vss 0 [expr {$ya - 2.285}]
+
+pair -1.58 $yb {{gq1 vgqn} {gq3 vgqp}} Q2
+pair 1.58 $yb {{gi4 vgip} {gi2 vgin}} Q2
+foreach {net c xo} {sqn -1.58 -3.78 sin 1.58 3.78} {
+    rect m2 [expr {min($c, $xo) - 0.16}] [expr {$yb - 0.16}] [expr {max($c, $xo) + 0.16}] [expr {$yb + 0.16}]
+    pin M $net $xo $yb m2
+}
+tap 0 [expr {$yb - 2.285}]
+pin Q2 vss 0 [expr {$yb - 2.285}]
+
+# EDGES
+# Spines on metal 4 join the channels: vss everywhere, vdd between T and M, and the
+# LO and virtual-ground tracks of Q1 to their ports on Q2.
+
+spine vss -174 {T M Q1 Q2 X}
+spine vss 140 {T M Q1 Q2 X}
+spine vdd -175 {T M}
+foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179} { spine $net $x {Q1 Q2} }
+foreach {net x} {vgqp 141 vgqn 142 gq1 143 gq3 144} { spine $net $x {Q1 Q2} }
+
+set ports {
+    inp T L inn T L vgip Q2 L vgin Q2 L vgqp Q2 R vgqn Q2 R
+    gi2 Q2 L gi4 Q2 L gq1 Q2 R gq3 Q2 R daip D L dain D L daqp D R daqn D R
+    trim0 M L trim1 T L trim2 M L trim3 T L trim4 M L vdd M L vss X L
+}
+foreach {net name side} $ports {
+    reach $name $net [expr {$side eq "L" ? $xleft : $xright}]
+}
+reach X vss $xright
+tracks
+
+# LABELS
+
+set index 1
+foreach {net name side} $ports {
+    set x [expr {$side eq "L" ? $xleft : $xright - 0.5}]
+    set y $chany($name,$net)
+    rect m3 $x [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    box values [g $x]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.5}]]um [g [expr {$y + 0.2}]]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+foreach net {sip sin sqp sqn} {
+    set x [lindex $pins(M,$net) 0]
+    set y $chany(M,$net)
+    box values [g $x]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.3}]]um [g [expr {$y + 0.2}]]um
+    label $net c metal3
+}
+
+# OUTPUT
+
+select top cell
+gds write build/layout/network.gds
+quit -noprompt

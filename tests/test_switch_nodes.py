@@ -1,0 +1,102 @@
+import pytest
+
+from measure import switch_nodes
+from measure.waveform import MeasureError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+KNOWN = CASES / "switch_nodes.spice"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "netlist.spice"
+    path.write_text(text)
+    return path
+
+
+# KNOWN NETLIST
+
+def test_known_capacitances():
+    figures = switch_nodes.measure(KNOWN)
+    assert figures["cp_sip_ff"] == pytest.approx(6.52)
+    assert figures["cp_sqp_ff"] == pytest.approx(6.70)
+    assert figures["cp_sin_ff"] == pytest.approx(8.0)
+    assert figures["cp_sqn_ff"] == pytest.approx(8.55)
+    assert figures["cp_match_ff"] == pytest.approx(0.55)
+    assert figures["cp_dac_sip_ff"] == pytest.approx(0.02)
+    assert figures["cp_dac_sqn_ff"] == pytest.approx(0.1)
+    assert figures["cp_dac_sqp_ff"] == 0.0
+    assert figures["cp_dac_ff"] == pytest.approx(0.1)
+
+
+def test_virtual_ground_ends_the_dac_side():
+    coupling, resistors = switch_nodes.read(KNOWN)
+    side = switch_nodes.dac_side(resistors)
+    assert {"dip_a", "dqp_a", "daip", "dain"} <= side
+    assert not side & {"vgip", "vgqp", "vgin", "vgqn", "sip"}
+
+
+def test_each_difference_counts(tmp_path):
+    text = KNOWN.read_text()
+    positive = switch_nodes.measure(write(tmp_path, text.replace("C2 sqp vss 6.2e-15", "C2 sqp vss 7.2e-15")))
+    assert positive["cp_match_ff"] == pytest.approx(1.18)
+    negative = switch_nodes.measure(write(tmp_path, text.replace("+ 8.45f", "+ 7.9f")))
+    assert negative["cp_match_ff"] == pytest.approx(0.18)
+
+
+def test_swapped_i_and_q_read_the_same(tmp_path):
+    text = KNOWN.read_text()
+    swapped = text.replace("sip", "TMP").replace("sqp", "sip").replace("TMP", "sqp")
+    swapped = swapped.replace("sin", "TMP").replace("sqn", "sin").replace("TMP", "sqn")
+    straight = switch_nodes.measure(KNOWN)
+    crossed = switch_nodes.measure(write(tmp_path, swapped))
+    assert crossed["cp_match_ff"] == pytest.approx(straight["cp_match_ff"])
+    assert crossed["cp_sip_ff"] == pytest.approx(straight["cp_sqp_ff"])
+
+
+# BROKEN INPUTS
+
+def test_missing_node_fails(tmp_path):
+    text = KNOWN.read_text().replace("C4 sin vss 8.0f\n", "")
+    with pytest.raises(MeasureError, match="sin"):
+        switch_nodes.measure(write(tmp_path, text))
+
+
+def test_garbled_value_fails(tmp_path):
+    text = KNOWN.read_text().replace("6.0f", "6.0q")
+    with pytest.raises(MeasureError, match="unreadable"):
+        switch_nodes.measure(write(tmp_path, text))
+
+
+def test_short_capacitor_line_fails(tmp_path):
+    text = KNOWN.read_text().replace("C4 sin vss 8.0f", "C4 sin vss")
+    with pytest.raises(MeasureError, match="short"):
+        switch_nodes.measure(write(tmp_path, text))
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    text = KNOWN.read_text().replace(".subckt network", ".subckt other")
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        switch_nodes.measure(write(tmp_path, text))
+
+
+def test_truncated_netlist_fails(tmp_path):
+    text = KNOWN.read_text().replace(".ends\n", "")
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        switch_nodes.measure(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        switch_nodes.measure(tmp_path / "absent.spice")
+
+
+def test_unjoined_dac_fails(tmp_path):
+    text = "\n".join(line for line in KNOWN.read_text().splitlines() if not line.startswith("X"))
+    with pytest.raises(MeasureError, match="DAC"):
+        switch_nodes.measure(write(tmp_path, text + "\n"))
+
+
+def test_command_prints_figures_and_fails_on_error(capsys, tmp_path):
+    assert switch_nodes.main([str(KNOWN)]) == 0
+    assert "cp_match_ff = 0.5500" in capsys.readouterr().out
+    assert switch_nodes.main([str(tmp_path / "absent.spice")]) == 1
