@@ -47,12 +47,14 @@ proc make {key gen args} {
     set cell($key) [magic::gencell_makecell sky130::$gen {*}$args]
 }
 
-make rin sky130_fd_pr__res_high_po_1p41 w 1.41 l 23 nx 34 m 1
+set rinl 23
+set sw 8
+make rin sky130_fd_pr__res_high_po_1p41 w 1.41 l $rinl nx 34 m 1
 make rdac sky130_fd_pr__res_high_po_1p41 w 1.41 l 95.3 nx 34 m 1
 foreach length {4 11.025 7.51 5.755 4.88 4.44} {
     make head$length sky130_fd_pr__res_high_po_2p85 w 2.85 l $length nx 1 m 1
 }
-make select sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 1 m 1
+make select sky130_fd_pr__nfet_01v8 w $sw l 0.15 nf 1 m 1
 make mixer sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 1 m 1
 make invn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1
 make invp sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 m 1
@@ -126,26 +128,30 @@ proc spine {net x names} {
 
 # I and Q are mirror images about x = 0
 proc mirror {net} {
-    string map {ip_ qp_ in_ qn_ sip sqp sin sqn dip_ dqp_ din_ dqn_ daip daqp dain daqn vgip vgqp vgin vgqn} $net
+    string map {ip_ qp_ qp_ ip_ in_ qn_ qn_ in_ sip sqp sqp sip sin sqn sqn sin
+        dip_ dqp_ din_ dqn_ daip daqp dain daqn vgip vgqp vgin vgqn} $net
 }
 
 # FLOORPLAN
-# Rows from the top: channel T, the resistor row (ladders either side of Rin), channel M,
-# the mixer quad with its channels Q1 and Q2, the grounded shield, channel D and Rdac.
+# Rows from the top: the gate channel TG, channel T, the resistor row (ladders either side
+# of Rin), channel M, the gate channel MG, the switch-node channel S, the mixer quad with
+# its channels Q1 and Q2, the grounded shield, channel D and Rdac. Every input-path track
+# is local to its own half and its Q twin lies at the same height in the other half.
 
 set row 28.29
 set xleft -182.0
-set xright 148.0
+set xright 182.0
 
-chan T [expr {$row + 1.4}] 1 {vss vdd trim3 trimb3 trim1 trimb1 inp inn ip_l3 qp_l3 in_l3 qn_l3 ip_l1 qp_l1 in_l1 qn_l1}
-chan M -1.4 -1 {vdd trim4 trimb4 trim2 trimb2 trim0 trimb0
-    ip_l4 qp_l4 in_l4 qn_l4 ip_l2 qp_l2 in_l2 qn_l2 ip_l0 qp_l0 in_l0 qn_l0
-    ip_r2 qp_r2 in_r2 qn_r2 ip_r4 qp_r4 in_r4 qn_r4 ip_r6 qp_r6 in_r6 qn_r6
-    vss {sip sqp sin sqn}}
-set ysnode $chany(M,sip)
+chan T [expr {$row + 1.4}] 1 {vss {ip_l3 ip_l1 qp_l3 qp_l1} {qn_l3 qn_l1 in_l3 in_l1} inp inn}
+chan TG [expr {$chany(T,inn) + 0.8}] 1 {vss vdd trim3 trimb3 trim1 trimb1}
+chan M -1.4 -1 {vss {ip_l4 ip_l2 ip_l0 ip_r2 ip_r6 qp_l4 qp_l2 qp_l0 qp_r2 qp_r6}
+    {qn_l4 qn_l2 qn_l0 qn_r4 in_l4 in_l2 in_l0 in_r4}}
+chan MG [expr {$chany(M,qn_l4) - 0.8}] -1 {vss vdd trim4 trimb4 trim2 trimb2 trim0 trimb0}
+chan S [expr {$chany(MG,trimb0) - 0.8}] -1 {vss {sip sqp sin sqn}}
+set ysnode $chany(S,sip)
 
 set ya [expr {$ysnode - 1.2 - 2.285}]
-chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 vgip vgqp vgin vgqn}
+chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss {gi2 gq1} {gi4 gq3} {vgip vgqp} {vgin vgqn}}
 set yb [expr {$chany(Q1,vgqn) - 1.2 - 2.285}]
 chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 vgip vgqp vgin vgqn}
 set yshield [expr {$chany(Q2,vgqn) - 2.0}]
@@ -155,9 +161,11 @@ chan D [expr {$yshield - 2.4}] -1 {daip daqp dain daqn dip_r2 dqp_r2 din_r2 dqn_
 set ydac [expr {$chany(D,dqn_r6) - 1.4 - 50.295}]
 
 # RESISTOR ARRAYS
-# 34 units each, a dummy at either end. Pairs of units share a jumper, and the 16 pair
-# slots read IP QP QN IN IN QN QP IP | QP IP IN QN QN IN IP QP, so each leg's centroid
-# sits on the axis and the right half mirrors the left with I and Q exchanged.
+# 34 units each, a dummy at either end. In Rin each leg is a chain of four adjacent pairs
+# joined by jumpers at the top. The left half reads, from the end, IP QN QN IP IP QN QN IP,
+# and the right half mirrors it with I and Q exchanged, so that every path has its
+# centroid on the axis and every Rin net of I has a mirror-image twin in Q. The chains run
+# from the ladders at the ends to the switch nodes beside the axis.
 
 proc unitx {u} { expr {($u - 16.5) * 1.89} }
 
@@ -176,25 +184,47 @@ proc dummies {ypins half} {
     }
 }
 
-# Rin, pins at the bottom, jumpers at the top
-place rin 0 14.145
+# names an inner net on metal 1 in the top cell, so that the extraction keeps it
+proc tag {net x y} {
+    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    label $net c metal1
+}
+
+# Rin, chain ends and far jumpers at the bottom, pair jumpers at the top
 set ybot 1.645
-set ytop 26.645
+set ytop [expr {$ybot + $rinl + 2.0}]
+place rin 0 [expr {($ybot + $ytop) / 2.0}]
 dummies [list $ybot $ytop] 32.455
-foreach {leg slots last} {ip {0 14 9 7} b in {3 13 4 10} a} {
-    set nets [list ${leg}_l0 ${leg}_r2 ${leg}_r4 ${leg}_r6 s$leg]
-    set i 0
-    foreach slot $slots {
-        set a [expr {1 + 2 * $slot}]
-        set b [expr {$a + 1}]
-        if {$i == 3 && $last eq "a"} { lassign [list $b $a] a b }
-        foreach {u net} [list $a [lindex $nets $i] $b [lindex $nets [expr {$i + 1}]]] {
-            pin M $net [unitx $u] $ybot
-            pin M [mirror $net] [unitx [expr {33 - $u}]] $ybot
+foreach {leg units} {ip {1 2 7 8 9 10 15 16} qn {3 4 5 6 11 12 13 14}} {
+    set nets [list ${leg}_l0]
+    for {set k 1} {$k < 8} {incr k} { lappend nets ${leg}_r$k }
+    lappend nets s$leg
+    foreach twin {0 1} {
+        set us {}
+        foreach u $units { lappend us [expr {$twin ? 33 - $u : $u}] }
+        set ns {}
+        foreach net $nets { lappend ns [expr {$twin ? [mirror $net] : $net}] }
+        pin M [lindex $ns 0] [unitx [lindex $us 0]] $ybot
+        pin S [lindex $ns 8] [unitx [lindex $us 7]] $ybot
+        for {set i 0} {$i < 8} {incr i 2} {
+            set u [expr {min([lindex $us $i], [lindex $us [expr {$i + 1}]])}]
+            jumper $u $ytop
+            tag [lindex $ns [expr {$i + 1}]] [expr {[unitx $u] + 0.945}] $ytop
         }
-        jumper [expr {1 + 2 * $slot}] $ytop
-        jumper [expr {1 + 2 * (15 - $slot)}] $ytop
-        incr i
+        for {set i 1} {$i < 7} {incr i 2} {
+            set first [lindex $us $i]
+            set second [lindex $us [expr {$i + 1}]]
+            set net [lindex $ns [expr {$i + 1}]]
+            if {abs($first - $second) == 1} {
+                set u [expr {min($first, $second)}]
+                jumper $u $ybot
+                tag $net [expr {[unitx $u] + 0.945}] $ybot
+            } else {
+                pin M $net [unitx $first] $ybot
+                pin M $net [unitx $second] $ybot
+                tag $net [unitx $first] $ybot
+            }
+        }
     }
 }
 foreach x {-30.24 30.24} {
@@ -229,9 +259,11 @@ foreach x {-30.24 30.24} {
 
 # LADDERS
 # Beside Rin in the same row, 20 columns a side, each a 2.85 um head with its select
-# switch. Stages 4, 2 and 0 hang the switch below the head, 3 and 1 above it, so that
-# every stage node stays in one channel. Cells keep 1 um apart in x and 0.6 um in y,
-# because guard rings that touch at an offset leave their contact arrays misaligned.
+# switch. Stages 4, 2 and 0 hang the switch below the head, 3 and 1 above it, so that each
+# stage node is a short track between neighbouring column groups. Cells keep 1 um apart in
+# x and 0.6 um in y, because guard rings that touch at an offset leave their contact
+# arrays misaligned. Gates reach their own channels across the stage tracks, the same way
+# in I and Q.
 
 set extra {4 11.025 3 7.51 2 5.755 1 4.88 0 4.44}
 proc gate {leg stage branch} {
@@ -245,7 +277,9 @@ proc gate {leg stage branch} {
 }
 
 proc column {xc side leg stage branch length} {
+    global sw
     set d [expr {-$side}]
+    set hw [expr {$sw / 2.0}]
     set half [expr {($length - 0.16) / 2.0 + 2.725}]
     set pad [expr {($length - 0.16) / 2.0 + 1.08}]
     if {$stage == 4} {
@@ -260,47 +294,49 @@ proc column {xc side leg stage branch length} {
     set xg [expr {$xc - 1.2 * $d}]
     set xt [expr {$xc + 0.72 * $d}]
     if {$stage % 2 == 0} {
-        set ys 4.785
-        set yr [expr {10.17 + $half}]
+        set ys [expr {$hw + 0.785}]
+        set yr [expr {$ys + $hw + 1.385 + $half}]
         place select $xc $ys
         place head$length $xc $yr
-        patch $xc [expr {$ys + 4.16}] 1
+        patch $xc [expr {$ys + $hw + 0.16}] 1
         tap [expr {$xc + 1.4 * $d}] [expr {$yr - $half}]
         pin M vss [expr {$xc + 1.4 * $d}] [expr {$yr - $half}]
         pin T $input $xc [expr {$yr + $pad}]
-        via1 $xd [expr {$ys + 3.8}]
+        via1 $xd [expr {$ys + $hw - 0.2}]
         via1 $xd [expr {$yr - $pad}]
-        rect m2 [expr {$xd - 0.16}] [expr {$ys + 3.8}] [expr {$xd + 0.16}] [expr {$yr - $pad}]
-        pin M $output $xs [expr {$ys - 3.8}]
-        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys - 4.39}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys - 4.16}]
-        pin M $gnet $xg [expr {$ys - 4.275}]
+        rect m2 [expr {$xd - 0.16}] [expr {$ys + $hw - 0.2}] [expr {$xd + 0.16}] [expr {$yr - $pad}]
+        pin M $output $xs [expr {$ys - $hw + 0.2}]
+        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys - $hw - 0.39}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys - $hw - 0.16}]
+        pin MG $gnet $xg [expr {$ys - $hw - 0.275}]
     } else {
         set yr $half
-        set ys [expr {2 * $half + 5.385}]
+        set ys [expr {2 * $half + $hw + 1.385}]
         place head$length $xc $yr
         place select $xc $ys
-        patch $xc [expr {$ys - 4.16}] -1
-        tap $xt [expr {$ys + 4.785}]
-        pin T vss $xt [expr {$ys + 4.785}]
+        patch $xc [expr {$ys - $hw - 0.16}] -1
+        tap $xt [expr {$ys + $hw + 0.785}]
+        pin T vss $xt [expr {$ys + $hw + 0.785}]
         pin M $input $xc [expr {$yr - $pad}]
         via1 $xd [expr {$yr + $pad}]
-        via1 $xd [expr {$ys - 3.8}]
-        rect m2 [expr {$xd - 0.16}] [expr {$yr + $pad}] [expr {$xd + 0.16}] [expr {$ys - 3.8}]
-        pin T $output $xs [expr {$ys + 3.8}]
-        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys + 4.16}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys + 4.39}]
-        pin T $gnet $xg [expr {$ys + 4.275}]
+        via1 $xd [expr {$ys - $hw + 0.2}]
+        rect m2 [expr {$xd - 0.16}] [expr {$yr + $pad}] [expr {$xd + 0.16}] [expr {$ys - $hw + 0.2}]
+        pin T $output $xs [expr {$ys + $hw - 0.2}]
+        rect m1 [expr {min($xg - 0.16, $xc + 0.145 * $d)}] [expr {$ys + $hw + 0.16}] [expr {max($xg + 0.16, $xc + 0.145 * $d)}] [expr {$ys + $hw + 0.39}]
+        pin TG $gnet $xg [expr {$ys + $hw + 0.275}]
     }
     tap $xt 0
     pin M vss $xt 0
 }
 
-# left side inner to outer: IP head, QN head, QP branch, IN branch; the right side mirrors it
+# Left side from Rin outwards: the IP ladder from stage 0 to 4, then the QN ladder, each
+# stage a head and its branch side by side. The right side mirrors it with QP and IN.
 foreach side {-1 1} {
     for {set j 0} {$j < 20} {incr j} {
         set xc [expr {$side * (35.445 + 4.98 * $j)}]
-        set stage [expr {$j / 4}]
-        lassign [lindex {{ip a} {qn a} {qp b} {in b}} [expr {$j % 4}]] leg branch
-        if {$side > 0} { set leg [string map {ip qp qp ip in qn qn in} $leg] }
+        set stage [expr {($j % 10) / 2}]
+        set leg [expr {$j < 10 ? "ip" : "qn"}]
+        set branch [expr {$j % 2 ? "b" : "a"}]
+        if {$side > 0} { set leg [string map {ip qp qn in} $leg] }
         set length [expr {$branch eq "a" ? 4 : [dict get $extra $stage]}]
         column $xc $side $leg $stage $branch $length
     }
@@ -323,11 +359,11 @@ proc inverter {bit} {
     if {$bit % 2 == 0} {
         set y 2.0
         set d -1
-        set name M
+        set name MG
     } else {
         set y [expr {28.29 - 2.0}]
         set d 1
-        set name T
+        set name TG
     }
     place invn $xn $y
     place invp $xp $y
@@ -367,8 +403,8 @@ proc pair {c y devices channel} {
 
 pair -1.58 $ya {{gi2 vgip} {gi4 vgin}} Q1
 pair 1.58 $ya {{gq3 vgqn} {gq1 vgqp}} Q1
-pin M sip -1.58 $ya m2
-pin M sqp 1.58 $ya m2
+pin S sip -1.58 $ya m2
+pin S sqp 1.58 $ya m2
 tap 0 [expr {$ya - 2.285}]
 pin Q1 vss 0 [expr {$ya - 2.285}]
 
@@ -376,30 +412,33 @@ pair -1.58 $yb {{gq1 vgqn} {gq3 vgqp}} Q2
 pair 1.58 $yb {{gi4 vgip} {gi2 vgin}} Q2
 foreach {net c xo} {sqn -1.58 -3.78 sin 1.58 3.78} {
     rect m2 [expr {min($c, $xo) - 0.16}] [expr {$yb - 0.16}] [expr {max($c, $xo) + 0.16}] [expr {$yb + 0.16}]
-    pin M $net $xo $yb m2
+    pin S $net $xo $yb m2
 }
 tap 0 [expr {$yb - 2.285}]
 pin Q2 vss 0 [expr {$yb - 2.285}]
 
 # EDGES
-# Spines on metal 4 join the channels: vss everywhere, vdd between T and M, and the
-# LO and virtual-ground tracks of Q1 to their ports on Q2.
+# Spines on metal 4 join the channels: vss everywhere, vdd between the gate channels, and
+# the LO and virtual-ground tracks of Q1 to their ports on Q2. Every port track runs the
+# full width, so that the two halves see the same tracks.
 
-spine vss -174 {T M Q1 Q2 X}
-spine vss 140 {T M Q1 Q2 X}
-spine vdd -175 {T M}
-foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179} { spine $net $x {Q1 Q2} }
-foreach {net x} {vgqp 141 vgqn 142 gq1 143 gq3 144} { spine $net $x {Q1 Q2} }
+foreach side {-1 1} {
+    spine vss [expr {$side * 174}] {T TG M MG S Q1 Q2 X}
+    spine vdd [expr {$side * 175}] {TG MG}
+}
+foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179 vgqp 176 vgqn 177 gq1 178 gq3 179} {
+    spine $net $x {Q1 Q2}
+}
 
 set ports {
     inp T L inn T L vgip Q2 L vgin Q2 L vgqp Q2 R vgqn Q2 R
     gi2 Q2 L gi4 Q2 L gq1 Q2 R gq3 Q2 R daip D L dain D L daqp D R daqn D R
-    trim0 M L trim1 T L trim2 M L trim3 T L trim4 M L vdd M L vss X L
+    trim0 MG L trim1 TG L trim2 MG L trim3 TG L trim4 MG L vdd MG L vss X L
 }
 foreach {net name side} $ports {
-    reach $name $net [expr {$side eq "L" ? $xleft : $xright}]
+    reach $name $net $xleft
+    reach $name $net $xright
 }
-reach X vss $xright
 tracks
 
 # LABELS
@@ -415,8 +454,8 @@ foreach {net name side} $ports {
     incr index
 }
 foreach net {sip sin sqp sqn} {
-    set x [lindex $pins(M,$net) 0]
-    set y $chany(M,$net)
+    set x [lindex $pins(S,$net) 0]
+    set y $chany(S,$net)
     box values [g $x]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.3}]]um [g [expr {$y + 0.2}]]um
     label $net c metal3
 }

@@ -11,6 +11,10 @@ from .waveform import MeasureError
 NODES = ("sip", "sin", "sqp", "sqn")
 DAC_PORTS = ("daip", "dain", "daqp", "daqn")
 VIRTUAL_GROUNDS = ("vgip", "vgin", "vgqp", "vgqn")
+STAGES = [f"l{stage}" for stage in range(5)]
+BRANCHES = [f"b{stage}{branch}" for stage in range(5) for branch in "ab"]
+UNITS = [f"r{unit}" for unit in range(1, 8)]
+I_PATH = [f"{leg}_{net}" for leg in ("ip", "in") for net in STAGES + BRANCHES + UNITS] + ["sip", "sin"]
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([afpnum]?)f?$", re.IGNORECASE)
 
@@ -88,12 +92,20 @@ def dac_side(resistors):
     return reached
 
 
+def twin(net):
+    """The Q net that mirrors an I net of the input path."""
+    if net in ("sip", "sin"):
+        return "sq" + net[2]
+    return {"ip": "qp", "in": "qn"}[net[:2]] + net[2:]
+
+
 def measure(path):
     coupling, resistors = read(path)
     total = defaultdict(float)
     for (first, _), value in coupling.items():
         total[first] += value
     missing = [node for node in NODES if node not in total]
+    missing += [net for net in I_PATH + [twin(net) for net in I_PATH] if net not in total and net not in NODES]
     if missing:
         raise MeasureError(f"no capacitance on {', '.join(missing)} in {path}")
     dac = dac_side(resistors)
@@ -107,6 +119,8 @@ def measure(path):
         figures[f"cp_dac_{node}_ff"] = sum(coupling.get((node, net), 0.0) for net in dac)
     figures["cp_match_ff"] = max(abs(total["sip"] - total["sqp"]), abs(total["sin"] - total["sqn"]))
     figures["cp_dac_ff"] = max(figures[f"cp_dac_{node}_ff"] for node in NODES)
+    figures["cp_path_match_ff"] = max(abs(total[net] - total[twin(net)]) for net in I_PATH)
+    figures["cp_path_max_ff"] = max(max(total[net], total[twin(net)]) for net in I_PATH)
     return figures
 
 

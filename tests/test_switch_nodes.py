@@ -53,6 +53,37 @@ def test_swapped_i_and_q_read_the_same(tmp_path):
     assert crossed["cp_sip_ff"] == pytest.approx(straight["cp_sqp_ff"])
 
 
+# INPUT-PATH NETS
+
+def test_known_path_figures():
+    figures = switch_nodes.measure(KNOWN)
+    assert figures["cp_path_match_ff"] == pytest.approx(1.0)
+    assert figures["cp_path_max_ff"] == pytest.approx(15.5)
+
+
+def test_each_path_difference_counts(tmp_path):
+    text = KNOWN.read_text()
+    q_larger = switch_nodes.measure(write(tmp_path, text.replace("qp_r4 vss 1.8f", "qp_r4 vss 3.5f")))
+    assert q_larger["cp_path_match_ff"] == pytest.approx(2.0)
+    i_larger = switch_nodes.measure(write(tmp_path, text.replace("ip_r4 vss 1.5f", "ip_r4 vss 4.3f")))
+    assert i_larger["cp_path_match_ff"] == pytest.approx(2.5)
+
+
+def test_largest_path_net_on_either_side(tmp_path):
+    text = KNOWN.read_text()
+    q_side = switch_nodes.measure(write(tmp_path, text.replace("qn_l4 vss 15.5f", "qn_l4 vss 31f")))
+    assert q_side["cp_path_max_ff"] == pytest.approx(31.0)
+    assert q_side["cp_path_match_ff"] == pytest.approx(15.5)
+    i_side = switch_nodes.measure(write(tmp_path, text.replace("in_l4 vss 15.5f", "in_l4 vss 31f")))
+    assert i_side["cp_path_max_ff"] == pytest.approx(31.0)
+
+
+def test_missing_path_net_fails(tmp_path):
+    text = "\n".join(line for line in KNOWN.read_text().splitlines() if " qp_r6 " not in line)
+    with pytest.raises(MeasureError, match="qp_r6"):
+        switch_nodes.measure(write(tmp_path, text + "\n"))
+
+
 # BROKEN INPUTS
 
 def test_missing_node_fails(tmp_path):
