@@ -21,11 +21,11 @@ Rclk clk_src clk 50
 * the gm-C's C2, floating and grounded parts, takes the kickback as at its output.
 Vinp inp_src 0 pulse({vcm+vod/2} {vcm-vod/2} {ts} 100p 100p {ts-100p} {2*ts})
 Vinn inn_src 0 pulse({vcm-vod/2} {vcm+vod/2} {ts} 100p 100p {ts-100p} {2*ts})
-Rinp inp_src inp 2k
-Rinn inn_src inn 2k
-C2 inp inn 0.3p
-Cinp inp 0 0.4p
-Cinn inn 0 0.4p
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+C2 inp inn 0.6p
+Cinp inp 0 0.82p
+Cinn inn 0 0.82p
 
 Xcomparator vddc 0 inp inn clk out outb comparator
 

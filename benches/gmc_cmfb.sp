@@ -6,6 +6,10 @@ gm-C second integrator: CMFB loop gain and linear range
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd} ; loop instance alone, for its supply current
 Xbias vdd 0 ib_integrator ib_loop ib_high ib_low bias
+Vrefp vrefp_src 0 1.0
+Rrefp vrefp_src vrefp 20
+Vrefn vrefn_src 0 0.2
+Rrefn vrefn_src vrefn 20
 
 * LOOP INSTANCE
 * Driven by the first integrator through its input resistors. A differential
@@ -23,7 +27,7 @@ Rvgn vgn_src vgn 50k
 Xintegrator vdd 0 vgp vgn inp inn ib_integrator integrator
 * DAC2 held high; the feedback then holds the input at I2/Gm.
 Vbit bit 0 {vdd}
-Xgmc vddl 0 inp inn outp outn bit 0 ib_loop gmc
+Xgmc vddl 0 inp inn outp outn bit 0 ib_loop vrefp vrefn gmc
 Vclk clk 0 0
 Xcomparator vdd 0 outp outn clk cout coutb comparator
 
@@ -42,8 +46,8 @@ Vhp_high hp_high 0 0.9
 Vhn_high hn_high 0 0.9
 Vhp_low hp_low 0 0.9
 Vhn_low hn_low 0 0.9
-Xhigh vdd 0 inp2 inn2 hp_high hn_high vdd 0 ib_high gmc
-Xlow vdd 0 inp2 inn2 hp_low hn_low 0 vdd ib_low gmc
+Xhigh vdd 0 inp2 inn2 hp_high hn_high vdd 0 ib_high vrefp vrefn gmc
+Xlow vdd 0 inp2 inn2 hp_low hn_low 0 vdd ib_low vrefp vrefn gmc
 
 .control
 * OPERATING POINT
@@ -112,6 +116,7 @@ set c2eff_value = "$&c2eff"
 set integrator_value = "$&integrator_dc_db"
 
 let k2_over_k1 = $i2_value/($gm0_value*0.0889)
+let i2_over_gm_mv = $i2_value/$gm0_value*1e3
 let gm_us = $gm0_value*1e6
 let linear_range_mv = $linear_value
 
@@ -125,6 +130,6 @@ let dac2_step_mv = $i2_value*47.46e-9/$c2eff_value*1e3
 let integrator_dc_db = $integrator_value
 let gmc_supply_ua = $supply_value
 let out_cm = $out_cm_value
-print phase_margin_deg unity_mhz dc_loop_db linear_range_mv gm_us dac2_ua k2_over_k1 c2eff_ff dac2_step_mv integrator_dc_db gmc_supply_ua out_cm
+print phase_margin_deg unity_mhz dc_loop_db linear_range_mv gm_us dac2_ua k2_over_k1 i2_over_gm_mv c2eff_ff dac2_step_mv integrator_dc_db gmc_supply_ua out_cm
 .endc
 .end

@@ -6,8 +6,8 @@ vbit bit_src 0 {vdd}
 rbit bit_src bit 50
 vbitb bitb_src 0 0
 rbitb bitb_src bitb 50
-xgmci vdd 0 v1p v1n v2p v2n bit bitb ibias_gmc_i gmc
-xgmcq vdd 0 v1qp v1qn v2qp v2qn bit bitb ibias_gmc_q gmc
+xgmci vdd 0 v1p v1n v2p v2n bit bitb ibias_gmc_i vrefp vrefn gmc
+xgmcq vdd 0 v1qp v1qn v2qp v2qn bit bitb ibias_gmc_q vrefp vrefn gmc
 cw_v1p v1p 0 10f
 cw_v1n v1n 0 10f
 cw_v1qp v1qp 0 10f

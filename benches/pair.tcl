@@ -12,6 +12,21 @@ proc need {name} {
     return $::env($name)
 }
 
+proc setting {name default {kind double}} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return $default
+    }
+    set value $::env($name)
+    if {![string is $kind -strict $value]} {
+        fail "environment variable $name is '$value', not a number of kind $kind"
+    }
+    return $value
+}
+
+proc on_grid {time} {
+    return [expr {round($time / $::grid) * $::grid}]
+}
+
 proc kit_cell {name} {
     set path [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set handle [open $path]
@@ -32,24 +47,60 @@ set netlist [need SIGNOFF_NETLIST]
 set folder [need SIGNOFF_DIR]
 set vdd [need SIGNOFF_VDD]
 
+set settle [setting PAIR_SETTLE 64 integer]
+set clocks [setting PAIR_CLOCKS 384 integer]
+set level_dbfs [setting PAIR_LEVEL_DBFS -6.0]
+set overload_dbfs [setting PAIR_OVERLOAD_DBFS ""]
+set overload_clocks [setting PAIR_OVERLOAD_CLOCKS 384 integer]
+if {$overload_dbfs eq ""} {
+    set overload_clocks 0
+}
+
+# Every source time is a whole multiple of 2^-44 s (57 fs), so the pulse breakpoints that
+# ngspice computes from the period are exact. With unrounded times an LO breakpoint lands
+# about 1e-21 s from the current time after some 3600 clocks, and the run stops with
+# "timestep too small".
+set grid [expr {pow(2.0, -44)}]
 set clock_hz 21.07e6
 set tone_hz 10.7e6
-set lo_hz [expr {$clock_hz / 2.0}]
-set period [expr {1.0 / $clock_hz}]
-set settle 64
-set clocks 384
-set level_dbfs -6.0
-set full_scale_vpp 1.0
-set first_edge 0.4e-6
-set stop [expr {$first_edge + ($settle + $clocks + 0.5) * $period}]
-set amplitude [expr {0.25 * $full_scale_vpp * pow(10.0, $level_dbfs / 20.0)}]
+set period [on_grid [expr {1.0 / $clock_hz}]]
+set lo_hz [expr {0.5 / $period}]
+set edge [on_grid 100e-12]
 set half [expr {$period / 2.0}]
-set flat [expr {$half - 100e-12}]
+set flat [expr {$half - $edge}]
+set lead [expr {$edge / 2.0}]
+set first_edge [on_grid 0.4e-6]
+set step_time [expr {$first_edge + $overload_clocks * $period}]
+set stop [expr {$first_edge + ($overload_clocks + $settle + $clocks + 0.5) * $period}]
+set full_scale_vpp 1.0
+set amplitude [expr {0.25 * $full_scale_vpp * pow(10.0, $level_dbfs / 20.0)}]
+
+# IF TONE
+# An overload run starts at the overload level and steps down to the measured level at the
+# tone's first zero crossing after the clock edge. A second sin source removes the difference
+# from then on. It starts at zero phase, because ngspice holds a delayed sin source at its
+# starting phase until the delay has passed.
+set tone_p "vinp inp_source 0 sin(0.6 $amplitude $tone_hz 0 0 0)"
+set tone_n "vinn inn_source 0 sin(0.6 $amplitude $tone_hz 0 0 180)"
+if {$overload_dbfs ne ""} {
+    set high [expr {0.25 * $full_scale_vpp * pow(10.0, $overload_dbfs / 20.0)}]
+    set crossing [expr {int(ceil(2.0 * $tone_hz * $step_time))}]
+    set extra [expr {($high - $amplitude) * ($crossing % 2 ? -1.0 : 1.0)}]
+    set crossing_time [expr {$crossing / (2.0 * $tone_hz)}]
+    set tone_p "vinp inp_extra 0 sin(0.6 $high $tone_hz 0 0 0)
+vinp_step inp_extra inp_source sin(0 $extra $tone_hz $crossing_time 0 0)"
+    set tone_n "vinn inn_extra 0 sin(0.6 $high $tone_hz 0 0 180)
+vinn_step inn_extra inn_source sin(0 [expr {-$extra}] $tone_hz $crossing_time 0 0)"
+}
 
 # DECK
 set deck [file join $folder pair.sp]
 set handle [open $deck w]
-puts $handle "DAWIF pair, supply ramp then $settle + $clocks clocks of a $level_dbfs dBFS tone
+set title "DAWIF pair, supply ramp then $settle + $clocks clocks of a $level_dbfs dBFS tone"
+if {$overload_dbfs ne ""} {
+    set title "DAWIF pair, supply ramp, $overload_clocks clocks at $overload_dbfs dBFS, then $settle + $clocks clocks at $level_dbfs dBFS"
+}
+puts $handle "$title
 .include $header
 .include $netlist
 .include $root/spice/integrator.spice
@@ -66,21 +117,21 @@ vrefn vrefn_source 0 pwl(0 0 10n 0 210n 0.2)
 rrefn vrefn_source vrefn 20
 
 * IF DRIVE
-vinp inp_source 0 sin(0.6 $amplitude $tone_hz 0 0 0)
+$tone_p
 rinp inp_source inp 100
-vinn inn_source 0 sin(0.6 $amplitude $tone_hz 0 0 180)
+$tone_n
 rinn inn_source inn 100
 
 * CLOCK AND LO PHASES
-vclk clk_source 0 pulse(0 {vdd} [expr {$first_edge - 50e-12}] 100p 100p $flat $period)
+vclk clk_source 0 pulse(0 {vdd} [expr {$first_edge - $lead}] $edge $edge $flat $period)
 rclk clk_source clk 50
-vlo1 lo1_source 0 pulse(0 {vdd} [expr {$first_edge - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+vlo1 lo1_source 0 pulse(0 {vdd} [expr {$first_edge - $lead}] $edge $edge $flat [expr {2 * $period}])
 rlo1 lo1_source lo1 50
-vlo2 lo2_source 0 pulse(0 {vdd} [expr {$first_edge + $half - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+vlo2 lo2_source 0 pulse(0 {vdd} [expr {$first_edge + $half - $lead}] $edge $edge $flat [expr {2 * $period}])
 rlo2 lo2_source lo2 50
-vlo3 lo3_source 0 pulse(0 {vdd} [expr {$first_edge + $period - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+vlo3 lo3_source 0 pulse(0 {vdd} [expr {$first_edge + $period - $lead}] $edge $edge $flat [expr {2 * $period}])
 rlo3 lo3_source lo3 50
-vlo4 lo4_source 0 pulse(0 {vdd} [expr {$first_edge + 3 * $half - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+vlo4 lo4_source 0 pulse(0 {vdd} [expr {$first_edge + 3 * $half - $lead}] $edge $edge $flat [expr {2 * $period}])
 rlo4 lo4_source lo4 50
 
 * TRIM CODE 16
@@ -121,6 +172,9 @@ set wall [expr {([clock milliseconds] - $start) / 60000.0}]
 if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
     fail "no CPU time in '$timing'"
 }
+if {![file exists pair.log]} {
+    fail "ngspice left no log in $folder"
+}
 set handle [open pair.log]
 set log [read $handle]
 close $handle
@@ -129,18 +183,35 @@ foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)singular matrix} {(?
         fail "ngspice reported '$line' (see $folder/pair.log)"
     }
 }
-if {![file exists pair.wr]} {
-    fail "ngspice wrote no waveform (see $folder/pair.log)"
+foreach name {pair.wr internal.wr} {
+    if {![file exists $name]} {
+        fail "ngspice wrote no $name (see $folder/pair.log)"
+    }
 }
 
 # MEASURE
 cd $root
 set expected [expr {pow(10.0, $level_dbfs / 20.0)}]
 if {[catch {exec python3 -m measure.pair [file join $folder pair.wr] --clock-period $period \
-        --first-edge $first_edge --settle $settle --clocks $clocks \
-        --tone [expr {$tone_hz - $lo_hz}] --expected $expected 2>@1} figures]} {
+        --first-edge $first_edge --settle [expr {$overload_clocks + $settle}] --clocks $clocks \
+        --tone [expr {$tone_hz - $lo_hz}] --expected $expected \
+        --internal [file join $folder internal.wr] 2>@1} figures]} {
     fail "measurement failed: $figures"
 }
 puts $figures
+
+# OVERLOAD SEGMENT
+# The same figures over the overload tone, from 64 clocks after the first edge to the step.
+if {$overload_dbfs ne ""} {
+    if {[catch {exec python3 -m measure.pair [file join $folder pair.wr] --clock-period $period \
+            --first-edge $first_edge --settle 64 --clocks [expr {$overload_clocks - 64}] \
+            --tone [expr {$tone_hz - $lo_hz}] --expected [expr {pow(10.0, $overload_dbfs / 20.0)}] \
+            --internal [file join $folder internal.wr] 2>@1} overload]} {
+        fail "measurement of the overload segment failed: $overload"
+    }
+    foreach line [split $overload "\n"] {
+        puts "overload_$line"
+    }
+}
 puts "cpu_minutes = [format %.2f [expr {($user + $system) / 60.0}]]"
 puts "wall_minutes = [format %.2f $wall]"

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan.
 Each finding below is a failing case that they could show, with the fix taken into the design and the test or run that covers it.
 A second reading of the plan added D1 to D4.
+R13 to R23 come from a review of the first landing and of the plan's next stages, and D5 from the front-end bench.
 Where the covering part is not built yet, the row says so and the case stands in the pending list (signoff/pending).
 
 .. list-table::
@@ -79,12 +80,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious
      - Shield Rin and the switch nodes from Rdac and the DAC wiring in the layout, toggle each DAC at fs/2 in the front end with the extracted network, and carry the measured coupling into the model's SNDR.
-     - not built yet: network layout and model (pending ``case_dac_coupling``)
+     - network layout: Rdac in its own array behind a grounded metal-3 shield, and the extraction finds no capacitor between a switch node and any DAC-side net (``cp_dac_ff`` = 0). front_end bench: ``coupling_i_db`` and ``coupling_q_db`` per path, 61 to 70 dB below full-scale DAC current at slow_cold over 10 seeds. The model that carries it into SNDR is not built yet (pending ``case_dac_coupling``)
    * - D2
      - Only the DC trim bench was tied to the extracted network. 1 fF of I/Q switch-node mismatch moves the dynamic gain by 0.23% and image rejection to about 51 dB, which a schematic front end does not show.
      - serious
-     - The pair bench and the model's front end use the extracted network at every corner, and the layout run checks the 0.2 fF switch-node match.
-     - not built yet: network layout (pending ``case_extracted_image``)
+     - The pair bench and the model's front end use the extracted network at every corner, and the layout run checks the switch-node match, now within 0.1 fF.
+     - signoff/dawif.toml simulates the network's C-only extraction in the pair, trim, ota_loop and front_end benches. signoff/network.toml holds ``switch_node_match`` (0.0000 fF) and ``input_phase_match`` (at most 5.2e-6 degree at code 16), and its planted fault moves one switch-node jog by 1 um, which the row catches (0.165 fF). The model's front end is not built yet
    * - D3
      - A model that picks its trim code at the corner's temperature retrims after drift. A part trimmed at 27 C with 0.2% drift at 85 C reaches 53.8 dB, while the model prints 55.2 dB.
      - serious
@@ -95,3 +96,63 @@ Where the covering part is not built yet, the row says so and the case stands in
      - serious
      - Capture bit_i and bit_q on the falling edge of clk, and constrain their arrival in the flow from the comparator's measured minimum and maximum delays.
      - not built yet: decimator RTL and flow (pending ``case_decimator_edge``)
+   * - R13
+     - At slow_cold the gm-C output swung 1.05 V differential (0.40 to 1.47 V single-ended), and 0.93 V at fast, twice typical, because I2 followed the constant-gm bias while Gm followed the degeneration.
+     - serious
+     - DAC2's current is set by a fixed fraction of vrefp - vrefn across res_high_po units of the degeneration's kind, through two matched pMOS followers, so that I2/Gm holds over the corners.
+     - gmc bench (``i2_over_gm_mv``, ``output_range_mv``) and pair bench (``v2_peak_diff_mv``, ``v2_max_v``, ``v2_min_v``) at every corner: @R13@
+   * - R14
+     - The single-stage OTA holds about 13.5 mV at the virtual ground, with 48 mV spikes as an I switch closes, the dynamic part of the gain that the DC trim cannot see.
+     - minor
+     - None in the circuit. The dynamic I/Q match is measured per seed.
+     - front_end bench (``gain_pct``, ``phase_deg``); see D5 and the pending rows ``front_end_gain`` and ``front_end_phase``
+   * - R15
+     - The DAC node overshoots above vrefp at each transition and vrefp bounces, so a clock's charge may depend on the previous bit.
+     - minor
+     - Measured as the charge per clock of the patterns 1010 and 1100. It reads 0.004 to 0.063% at slow_cold over 10 seeds and 0.06 to 0.10% at typical without mismatch, so the DAC cell is unchanged. The model is to carry it.
+     - front_end bench (``dac_isi_pct``); the model is not built yet
+   * - R16
+     - At each rising clock edge a Q switch closes and an I switch node floats, and the DAC switches 0.45 to 0.63 ns later, so DAC-edge coupling lands on I and Q differently.
+     - serious
+     - The coupling is measured for each path separately, from the patterns 1010 and 0101 (half their difference cancels offsets).
+     - front_end bench (``coupling_i_db``, ``coupling_q_db``); the model is not built yet
+   * - R17
+     - Two input phases cannot separate a path's complex gain from input-independent ramps. 2 mV of OTA offset reads as 1.4 degree of phase.
+     - serious
+     - Four input phases, with half-differences of opposite phases.
+     - front_end bench; ``test_offset_ramp_cancels`` injects offsets, coupling and ISI ten times the expected size and reads the same gain and phase
+   * - R18
+     - The kit draws mismatch per device in netlist order, so a front-end deck with another instance order trims another die.
+     - serious
+     - The code search and the transients run in one ngspice run on one circuit.
+     - front_end bench (one deck: 66 operating points at 27 C and 1.8 V and at the corner, then six transients)
+   * - R19
+     - An allowance of 0.1% and 0.05 degree for the front end on top of the measured trim residual gives 53.0 dB of image rejection.
+     - serious
+     - The front end is held to 0.2% of gain and 0.03 degree of phase with the LO running, and the switch nodes to 0.1 fF.
+     - front_end rows (unmet, pending with their figures); ``switch_node_match`` in signoff/network.toml (met, 0.0000 fF)
+   * - R20
+     - CI's count left out the front-end transients inside the model and pair runs.
+     - minor
+     - The model bench is to print the front-end figures itself, and the model fault aims at sndr. Times are measured.
+     - front_end bench: 3.9 to 4.8 CPU minutes a run at slow_cold, 40 runs in CI; the CI time is in the README. The model's share is not built yet
+   * - R21
+     - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
+     - serious
+     - k2 is to be chosen by the model's sweep over that range, and benches print the ratio with the measured Δv1.
+     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: @R21@. The model's sweep is not built yet
+   * - R22
+     - ``make pair`` printed the pair's figures and exited 2, because the locked row model_agreement has no figure yet.
+     - minor
+     - @R22@
+     - @R22COV@
+   * - R23
+     - A pair run of 4096 measured clocks stopped at 172.8 us with "timestep too small", at the same instant at every corner and tone.
+     - serious
+     - @R23@
+     - @R23COV@
+   * - D5
+     - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
+     - serious
+     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. A trim that keeps the RC product of the path, or a phase trim beside the gain trim, is needed. The model must take each seed's measured phase.
+     - network bench ``input_phase_code`` and front_end bench ``phase_deg`` (both pending with their figures)

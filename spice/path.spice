@@ -4,7 +4,7 @@
 xintegrator vdd vss vgp vgn v1p v1n ibias_ota integrator
 
 * SECOND INTEGRATOR AND QUANTIZER
-xgmc vdd vss v1p v1n v2p v2n out outb ibias_gmc gmc
+xgmc vdd vss v1p v1n v2p v2n out outb ibias_gmc vrefp vrefn gmc
 xcomparator vdd vss v2p v2n clk out outb comparator
 
 * DAC1

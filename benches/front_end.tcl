@@ -1,0 +1,407 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "front_end: $message"
+    exit 1
+}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set; run the bench from signoff"
+    }
+    return $::env($name)
+}
+
+# One DAC input pair driven with a repeating bit pattern. Bit k holds from the DAC edge
+# after clock edge k, and the pattern repeats every $length clocks.
+proc dac_pulse {ones start length} {
+    global period delay vdd_corner
+    set high [expr {$ones * $period - 100e-12}]
+    set first [expr {$::first_edge + $start * $period + $delay - 50e-12}]
+    return [list $first $high [expr {$length * $period}]]
+}
+
+# SETTINGS
+set root [pwd]
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set folder [need SIGNOFF_DIR]
+set vdd_corner [need SIGNOFF_VDD]
+set temp_corner [need SIGNOFF_TEMP]
+
+set clock_hz 21.07e6
+set period [expr {1.0 / $clock_hz}]
+set half [expr {$period / 2.0}]
+set flat [expr {$half - 100e-12}]
+set lo_hz [expr {$clock_hz / 2.0}]
+set first_edge 2e-9
+set settle 4
+set window 8
+set stop [expr {$first_edge + ($settle + $window + 1.25) * $period}]
+# At slow_cold, where Rin and C1 are both low, a 0.1 V tone ramped v1 by 0.45 V over the
+# window and pressed the OTA into its upper swing limit near 1.1 V, which read as gain.
+set tone_v 0.05
+set vid 0.1
+
+# The tone starts in the middle of the first Q window. Each path then has integrated the
+# tone for the same time on average, so the integrators' slow leak takes the same share of
+# both ramps. Starting it with the LO would give Q half a clock more, about 0.03% of gain.
+set tone_start [expr {$first_edge + $period / 4.0}]
+
+# A 1 ns step limit read the same figures as 200 ps within 0.003% of gain and 0.001 degree
+# (typical, no mismatch) in 60% of the time. The solver's error control places the steps
+# around the 100 ps edges.
+set max_step 1e-9
+
+# The DAC follows the comparator, which decides 0.45 to 0.63 ns after the rising clock edge.
+set delay 0.5e-9
+
+# RUNS
+# Each run is a DAC pattern (ones, first clock of the ones, length in clocks), an IF phase
+# or rest for the IF at 0.6 V, and a step of the hold current in eighths of the DAC current.
+# The phases 0 and 180 run the pattern 1010 and the phases 90 and 270 the pattern 0101, so
+# the mean of each opposite pair is that pattern's ramp at rest and their difference the
+# DAC's coupling. The two steps of opposite sign convert the ramps to current, and both
+# runs carry patterns that fold no coupling into the band.
+set runs {
+    phase0   {1 0 2} 0    0
+    phase90  {1 1 2} 90   0
+    phase180 {1 0 2} 180  0
+    phase270 {1 1 2} 270  0
+    rest1100 {2 0 4} rest 1
+    rest0011 {2 2 4} rest -1
+}
+
+set transients ""
+foreach {name pattern phase step} $runs {
+    lassign [dac_pulse {*}$pattern] first high length
+    if {$phase eq "rest"} {
+        set amplitude 0
+        set phase 0
+    } else {
+        set amplitude $tone_v
+    }
+    append transients "
+* RUN $name
+alter @vouti\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
+alter @voutbi\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
+alter @voutq\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
+alter @voutbq\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
+alter @vinp\[sin\] = \[ 0.6 $amplitude $lo_hz $tone_start 0 $phase \]
+alter @vinn\[sin\] = \[ 0.6 $amplitude $lo_hz $tone_start 0 [expr {$phase + 180}] \]
+let run_hold_i = hold_i*(1 + $step/8)
+let run_hold_q = hold_q*(1 + $step/8)
+alter gholdi gain = \$&run_hold_i
+alter gholdq gain = \$&run_hold_q
+tran 10p $stop 0 $max_step
+wrdata $name.wr v(v1ip) v(v1in) v(v1qp) v(v1qn)
+destroy all
+"
+}
+
+# SEARCH STATES
+# Each code is read at two operating points, straight and crossed switches, with the
+# virtual grounds held and the DAC high. Every operating point of this circuit needs gmin
+# stepping, which sets the bench's run time.
+set searches ""
+set corner_readings ""
+foreach {label on off} [list s 1.8 0 c 0 1.8] {
+    append searches "alter vlo1 dc = $on
+alter vlo2 dc = $on
+alter vlo3 dc = $off
+alter vlo4 dc = $off
+let code = 0
+while code < 32
+  alter vcode dc = \$&code
+  op
+  let i_${label}_room\[\$&code\] = 500*(i(vsearchip) - i(vsearchin))
+  let q_${label}_room\[\$&code\] = 500*(i(vsearchqp) - i(vsearchqn))
+  let readings = readings + 1
+  destroy all
+  let code = code + 1
+end
+"
+}
+foreach {label on off} [list s $vdd_corner 0 c 0 $vdd_corner] {
+    append corner_readings "alter vlo1 dc = $on
+alter vlo2 dc = $on
+alter vlo3 dc = $off
+alter vlo4 dc = $off
+op
+let i_${label}_corner = 500*(i(vsearchip) - i(vsearchin))
+let q_${label}_corner = 500*(i(vsearchqp) - i(vsearchqn))
+let readings = readings + 1
+destroy all
+"
+}
+
+# DECK
+set deck [file join $folder front_end.sp]
+set handle [open $deck w]
+puts $handle "DAWIF front end with the LO running, trim search and input phases on one die
+.include $header
+.include $netlist
+.include $root/spice/integrator.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vrefp vrefp_source 0 1.0
+rrefp vrefp_source vrefp 20
+vrefn vrefn_source 0 0.2
+rrefn vrefn_source vrefn 20
+
+* IF DRIVE
+vinp inp_source 0 dc [expr {0.6 + $vid / 2}] sin(0.6 0 $lo_hz 0 0 0)
+rinp inp_source inp 100
+vinn inn_source 0 dc [expr {0.6 - $vid / 2}] sin(0.6 0 $lo_hz 0 0 180)
+rinn inn_source inn 100
+
+* LO PHASES
+vlo1 lo1_source 0 dc 0 pulse(0 {vdd} [expr {$first_edge - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+rlo1 lo1_source lo1 50
+vlo2 lo2_source 0 dc 0 pulse(0 {vdd} [expr {$first_edge + $half - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+rlo2 lo2_source lo2 50
+vlo3 lo3_source 0 dc 0 pulse(0 {vdd} [expr {$first_edge + $period - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+rlo3 lo3_source lo3 50
+vlo4 lo4_source 0 dc 0 pulse(0 {vdd} [expr {$first_edge + 3 * $half - 50e-12}] 100p 100p $flat [expr {2 * $period}])
+rlo4 lo4_source lo4 50
+
+* TRIM CODE
+* One source holds the code, and each bit is the supply or zero.
+vcode code 0 dc 16
+btrim0 trim0_source 0 v = v(vdd)*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+rtrim0 trim0_source trim0 50
+btrim1 trim1_source 0 v = v(vdd)*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+rtrim1 trim1_source trim1 50
+btrim2 trim2_source 0 v = v(vdd)*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+rtrim2 trim2_source trim2 50
+btrim3 trim3_source 0 v = v(vdd)*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+rtrim3 trim3_source trim3 50
+btrim4 trim4_source 0 v = v(vdd)*floor((v(code) + 0.5)/16)
+rtrim4 trim4_source trim4 50
+
+* DAC BITS
+vouti outi_source 0 dc {vdd} pulse(0 {vdd} 1 100p 100p 1 2)
+routi outi_source outi 50
+voutbi outbi_source 0 dc 0 pulse({vdd} 0 1 100p 100p 1 2)
+routbi outbi_source outbi 50
+voutq outq_source 0 dc {vdd} pulse(0 {vdd} 1 100p 100p 1 2)
+routq outq_source outq 50
+voutbq outbq_source 0 dc 0 pulse({vdd} 0 1 100p 100p 1 2)
+routbq outbq_source outbq 50
+
+* NETWORK, LO DRIVERS AND DACS
+xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
+xlo1 vdd 0 lo1 gq1 lo_driver
+xlo2 vdd 0 lo2 gi2 lo_driver
+xlo3 vdd 0 lo3 gq3 lo_driver
+xlo4 vdd 0 lo4 gi4 lo_driver
+xdaci vdd 0 outi outbi vrefp vrefn dain daip dac
+xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac
+
+* INTEGRATORS AND THEIR LOADS
+xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
+xintq vdd 0 vgqp vgqn v1qp v1qn ibias_ota_q integrator
+xgmci vdd 0 v1ip v1in v2ip v2in outi outbi ibias_gmc_i vrefp vrefn gmc
+xgmcq vdd 0 v1qp v1qn v2qp v2qn outq outbq ibias_gmc_q vrefp vrefn gmc
+xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias
+
+* WIRING
+cw_v1ip v1ip 0 10f
+cw_v1in v1in 0 10f
+cw_v1qp v1qp 0 10f
+cw_v1qn v1qn 0 10f
+cw_v2ip v2ip 0 5f
+cw_v2in v2in 0 5f
+cw_v2qp v2qp 0 5f
+cw_v2qn v2qn 0 5f
+cw_outi outi 0 5f
+cw_outbi outbi 0 5f
+cw_outq outq 0 5f
+cw_outbq outbq 0 5f
+cw_vrefp vrefp 0 40f
+cw_vrefn vrefn 0 40f
+
+* DC SERVOS
+* The integrators have no DC feedback, so servos below 1 uHz pull their outputs back through
+* the virtual grounds and hold the gm-C outputs. At an operating point the v1 servo current
+* equals the network's current into the virtual ground, which is how the code search reads it.
+esensei dmi 0 v1ip v1in 1
+lsensei dmi dmi_slow 1meg
+rsensei dmi_slow 0 1
+gservoi vgip vgin dmi_slow 0 1m
+esenseq dmq 0 v1qp v1qn 1
+lsenseq dmq dmq_slow 1meg
+rsenseq dmq_slow 0 1
+gservoq vgqp vgqn dmq_slow 0 1m
+esense2i dm2i 0 v2ip v2in 1
+lsense2i dm2i dm2i_slow 1meg
+rsense2i dm2i_slow 0 1
+gservo2i v2ip v2in dm2i_slow 0 1m
+esense2q dm2q 0 v2qp v2qn 1
+lsense2q dm2q dm2q_slow 1meg
+rsense2q dm2q_slow 0 1
+gservo2q v2qp v2qn dm2q_slow 0 1m
+
+* SEARCH HOLD
+* During the code search the virtual grounds are held at 0.6 V and the integrator outputs
+* at their common mode, each through 1 ohm, with the v1 servos off. The OTAs then neither
+* rail nor balance on their own gain, which left some operating points unsolved. The
+* readings are scaled to the servo's units, volts of v1 for 1 mS of servo current. The
+* transients open these resistors to 1 Tohm.
+vsearchv1 searchv1 0 1.05
+rsearchv1ip v1ip searchv1 1
+rsearchv1in v1in searchv1 1
+rsearchv1qp v1qp searchv1 1
+rsearchv1qn v1qn searchv1 1
+vsearchip searchip 0 0.6
+rsearchip vgip searchip 1
+vsearchin searchin 0 0.6
+rsearchin vgin searchin 1
+vsearchqp searchqp 0 0.6
+rsearchqp vgqp searchqp 1
+vsearchqn searchqn 0 0.6
+rsearchqn vgqn searchqn 1
+
+* DAC HOLD
+* The transients start from an operating point with the DAC low, which the frozen servo
+* keeps cancelling. At the first edge these sources take back the DAC's half of that
+* current, so that a pattern of equal ones and zeros leaves only offsets to ramp.
+vhold hold 0 dc 0 pulse(0 1 [expr {$first_edge - 1e-9}] 100p 100p 1 2)
+gholdi vgip vgin hold 0 0
+gholdq vgqp vgqn hold 0 0
+
+.control
+set num_threads=1
+save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
+
+* CODE SEARCH
+* All 32 codes at 27 C and 1.8 V with the DAC high, straight and then crossed switches.
+* Half the difference of a path's two readings is its input current and half the sum its
+* DAC current, as in the trim bench. Readings are copied into vectors made before the
+* first analysis, which the destroy after each one leaves in place.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
+alter gservoi gain = 0
+alter gservoq gain = 0
+let chosen = 16
+let readings = 0
+let code = 0
+let hold_i = 0
+let hold_q = 0
+let run_hold_i = 0
+let run_hold_q = 0
+let i_s_room = 0*vector(32)
+let q_s_room = 0*vector(32)
+let i_c_room = 0*vector(32)
+let q_c_room = 0*vector(32)
+let i_s_corner = 0
+let q_s_corner = 0
+let i_c_corner = 0
+let q_c_corner = 0
+option temp=27
+alter vsup dc = 1.8
+alter vouti dc = 1.8
+alter voutq dc = 1.8
+alter voutbi dc = 0
+alter voutbq dc = 0
+$searches
+let room_i = (i_s_room - i_c_room)/(i_s_room + i_c_room)
+let room_q = (q_s_room - q_c_room)/(q_s_room + q_c_room)
+let mismatch = 100*(room_q/room_i - 1)
+let best = vecmin(abs(mismatch))
+let chosen = vecmax((abs(mismatch) eq best)*vector(32))
+
+* STATIC MISMATCH AT THE CORNER
+option temp=$temp_corner
+alter vsup dc = $vdd_corner
+alter vsearchv1 dc = [expr {7.0 / 12.0 * $vdd_corner}]
+alter vcode dc = \$&chosen
+alter vouti dc = $vdd_corner
+alter voutq dc = $vdd_corner
+alter voutbi dc = 0
+alter voutbq dc = 0
+$corner_readings
+let corner_i = (i_s_corner - i_c_corner)/(i_s_corner + i_c_corner)
+let corner_q = (q_s_corner - q_c_corner)/(q_s_corner + q_c_corner)
+let static_pct = abs(100*(corner_q/corner_i - 1))
+let dac_i = (i_s_corner + i_c_corner)/2
+let dac_q = (q_s_corner + q_c_corner)/2
+let dac_i_ua = 1e3*dac_i
+let dac_q_ua = 1e3*dac_q
+if readings eq 66
+  print readings chosen static_pct dac_i_ua dac_q_ua
+else
+  echo \"ERROR: only \$&readings of 66 operating points were read\"
+  quit 1
+end
+
+* TRANSIENT STATE
+alter rsearchip resistance = 1e12
+alter rsearchin resistance = 1e12
+alter rsearchqp resistance = 1e12
+alter rsearchqn resistance = 1e12
+alter rsearchv1ip resistance = 1e12
+alter rsearchv1in resistance = 1e12
+alter rsearchv1qp resistance = 1e12
+alter rsearchv1qn resistance = 1e12
+alter gservoi gain = 1m
+alter gservoq gain = 1m
+* The transients start from an operating point with the LO stopped, the DAC low and the IF
+* at rest, and the hold sources then cancel the DAC's half of the frozen servo current.
+alter vlo1 dc = 0
+alter vlo2 dc = 0
+alter vlo3 dc = 0
+alter vlo4 dc = 0
+alter vouti dc = 0
+alter voutq dc = 0
+alter voutbi dc = $vdd_corner
+alter voutbq dc = $vdd_corner
+alter vinp dc = 0.6
+alter vinn dc = 0.6
+let hold_i = 1m*dac_i
+let hold_q = 1m*dac_q
+option reltol=1e-4 abstol=1e-13 vntol=1e-7
+save v(v1ip) v(v1in) v(v1qp) v(v1qn)
+set wr_singlescale
+set wr_vecnames
+$transients
+quit 0
+.endc
+.end"
+close $handle
+
+# RUN
+cd $folder
+set start [clock milliseconds]
+if {[catch {exec bash -c {TIMEFORMAT='cpu_seconds %3U %3S'; time ngspice -b front_end.sp -o front_end.log >/dev/null} 2>@1} timing]} {
+    fail "ngspice failed: $timing (see $folder/front_end.log)"
+}
+set wall [expr {([clock milliseconds] - $start) / 60000.0}]
+if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
+    fail "no CPU time in '$timing'"
+}
+set handle [open front_end.log]
+set log [read $handle]
+close $handle
+foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such vector} {(?i)aborted}} {
+    if {[regexp -line $pattern $log line]} {
+        fail "ngspice reported '$line' (see $folder/front_end.log)"
+    }
+}
+
+# MEASURE
+cd $root
+if {[catch {exec python3 -m measure.front_end --log [file join $folder front_end.log] \
+        --folder $folder --period $period --first-edge $first_edge --settle $settle \
+        --window $window 2>@1} figures]} {
+    fail "measurement failed: $figures"
+}
+puts $figures
+puts "cpu_minutes = [format %.2f [expr {($user + $system) / 60.0}]]"
+puts "wall_minutes = [format %.2f $wall]"
+
+# SWITCH NODES
+if {[catch {exec python3 -m measure.switch_nodes $netlist 2>@1} nodes]} {
+    fail "switch-node capacitances failed: $nodes"
+}
+puts $nodes

@@ -1,7 +1,9 @@
 # Block notes
 
 These notes give each block's main choices and its bench figures.
-Every figure is from the schematic with estimated wire loads, run by `signoff sim signoff/dawif.toml BENCH --corner CORNER`, and no block is drawn yet.
+The input network is drawn, and every bench that instantiates it simulates its C-only extraction.
+The other blocks are schematics with estimated wire loads.
+Figures come from `signoff sim signoff/dawif.toml BENCH --corner CORNER` unless a section says otherwise.
 
 ## Input network and mixer
 
@@ -14,6 +16,52 @@ Each switch node carries about 21 fF at typical, so the charge that it dumps whe
 The ladders sit at the input end, where their select switches add nothing to the switch-node capacitance.
 Each bit chooses between two 2.85 um wide branches that differ by 2^k x 0.439 um (50 ohm a step), each with an 8/0.15 um select switch, so heads and switches cancel between the choices.
 The I path carries the same ladder tied to code 16.
+
+### Layout
+
+The network is drawn by layout/network.tcl, which places the kit's device generators and joins them with straight metal.
+`make layout` writes build/layout/network.gds in about 3 s, and `make picture` draws doc/network_layout.png from it.
+
+![Network layout](network_layout.png)
+
+The rows, from the top, are: the resistor row (Rin with both ladders), the channels of the switch nodes, gates and virtual grounds, the mixer quad, a 2 um grounded metal-3 shield, and Rdac with its own channel.
+The input paths are drawn as mirror images: every internal net of I has a twin in Q at the mirrored place, and every input-path track stays in its own half with its twin at the same height in the other half.
+- Rin is one array of 34 units, 32 and a dummy tied to vss at each end. Each leg is a chain of four adjacent pairs, joined by short jumpers at the array's ends. The left half reads IP QN QN IP IP QN QN IP from its end, the right half mirrors it with I and Q exchanged, and every path's centroid lies on the axis.
+- The ladders sit in the same row, IP then QN outwards on the left and QP then IN on the right, each stage's head beside its 8/0.15 um select switch, with a tied dummy head at each end. The trim inverters sit at the left end.
+- The eight mixer switches form two rows of two pairs, each pair sharing its switch node. Every LO phase and both paths are centred on the axis.
+- Rdac is a second array of 34 units in the same pattern, below the shield and the virtual-ground tracks, so that no DAC-side net runs beside a switch node or Rin.
+
+`signoff run signoff/network.toml` (kind analog) finds zero DRC errors (KLayout deck and Magic's full rules), an LVS match, and these extracted figures:
+
+| Figure | Value |
+|---|---|
+| Area | 69650 um2 |
+| Wiring capacitance | 1771.1 fF |
+| Switch nodes sip, sqp | 5.0194 fF each |
+| Switch nodes sin, sqn | 6.5555 fF each |
+| Largest I/Q switch-node difference (row switch_node_match, at most 0.1 fF) | 0.0000 fF |
+| Ladder stage nets | 9.6 to 19.9 fF |
+| Rin inner nets | 1.5 to 4.9 fF |
+| Largest difference between an I net and its Q twin | 0.0026 fF |
+| Switch node to any DAC-side net | 0.000 fF (no extracted capacitor) |
+
+These are wiring capacitances alone. The devices' own junction and body capacitances are in their models, and they are equal by construction.
+The extracted netlist lists the devices in another order than the schematic, and the kit draws mismatch per device in netlist order, so a seed gives another die with the extraction than with the schematic.
+
+The network's AC bench (benches/network_phase.sp) holds the LO static with the straight switches on and the virtual grounds at 0.6 V, and reads the phase of Q's input current against I's at 10.535 MHz for every trim code:
+
+| Corner | Q against I at code 16 (row input_phase_match, at most 0.01 deg) | Largest change over codes 12 to 20 (row input_phase_code, at most 0.02 deg) |
+|---|---|---|
+| typical | 4.3e-6 deg | 0.334 deg |
+| slow | 5.2e-6 deg | 0.413 deg |
+| slow_cold | 3.4e-6 deg | 0.276 deg |
+| fast | 4.4e-6 deg | 0.261 deg |
+
+The first drawing ran every net on its own full-width track. Its ladder nets carried 60 to 135 fF and its Rin nets 20 to 37 fF, unmatched between I and Q by up to 13 fF, and the same bench read 0.389 deg at code 16.
+The code dependence is a property of the ladder itself, not of its drawing: the schematic alone reads 0.235 deg at typical and 0.297 deg at slow.
+A code changes the resistance ahead of each stage node, by 800 ohm at the first stage down to 50 ohm at the last on the 15-to-16 step, and the select switches' and heads' capacitance at those nodes turns that into phase.
+Smaller select switches lower it (0.133 deg on the schematic with 4/0.15 um, 0.081 deg with 2/0.15 um), but with 4/0.15 um the trim bench read a negative code step (-0.014%) and 0.182% of worst mismatch at slow_cold, so the 8/0.15 um switches stay.
+The row input_phase_code is therefore unmet and stands in signoff/pending.
 
 ## LO drivers and DAC
 

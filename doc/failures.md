@@ -25,3 +25,23 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Comparator holding its old state at 0.1, 1 and even 6 mV.** The NAND inputs loaded the latch nodes by the stored state and gave several mV of hysteresis. Fix: isolation inverters between the latch and the SR latch.
 - **gm-C C2 read as 6 pF.** Both DAC2 switches turned on in the bench shorted outp to outn. Fix: the bench holds the bit high only.
 - **gm-C CMFB margin of 36 to 43 degrees.** The pole at the load gates sat near 12 MHz with 5/4 and 3/4 um pMOS. Fix: 2.5/2 and 1.5/2 um devices, now 64 to 70 degrees.
+
+## Network layout
+
+- **Guard rings touching at an offset.** The first layout had about 300 licon.2 errors with difftap.3, li.3 and rpm.2 beside them. Ladder cells abutted at different heights, so their guard rings overlapped in part, their generated contact arrays did not line up, and resistor bodies came within 0.84 um. Fix: every cell 1 um apart in x and 0.6 um in y, each ring tapped to vss on its own.
+- **Unused gate contacts below the metal-1 area rule.** The MOS generator contacts each gate at both ends, and the unused 0.29 x 0.23 um pad fails met1.6. Turning the contact off moves the device off its cell origin. Fix: a 0.29 x 0.3 um metal-1 patch on every unused pad.
+- **Input-path wiring capacitance breaking the I/Q phase match.** With every net on its own full-width metal-3 track, the ladder stage nets carried 60 to 135 fF and the Rin jumper nets 20 to 37 fF, unmatched between I and Q by up to 13 fF. The front-end bench then read 0.28 degree of I/Q phase error with no mismatch at all, where the schematic network reads 0.0003 degree. Only the switch nodes had been matched. Fix: the input paths are drawn as mirror images with short local jumpers, and each input-path track stays in its own half with its Q twin at the same height. Ladder nets now carry 9.6 to 19.9 fF, Rin nets 1.5 to 4.9 fF, and the largest I/Q twin difference is 0.0026 fF.
+- **LO spines missing after the mirroring.** LVS found gq1 and gq3 each one gate short, and the phase bench's operating point converged only through ngspice's transient fallback. The right-side spines were drawn by passing the left side's LO names through the I/Q mirror helper, which maps path, virtual-ground and DAC names but not gi2 to gq1 or gi4 to gq3. Fix: the eight LO and virtual-ground spines are drawn from one explicit list.
+- **Negative switch nodes 0.031 fF apart after mirroring.** In the channel below the quad each LO and virtual-ground net had its own height and ran only on its own side, so sqn's drop crossed the I tracks and sin's the Q tracks at different places. Fix: each mirror pair (gi2 and gq1, gi4 and gq3, vgip and vgqp, vgin and vgqn) shares one height. The difference is now below 0.0001 fF.
+- **Smaller select switches broke the trim's monotonic steps.** With 4/0.15 um switches and Rin shortened to keep 50 kohm, the trim bench at slow_cold read a negative smallest code step (-0.014%) and 0.182% of worst mismatch, because on-resistance mismatch grows as the switch narrows and the 15-to-16 step swaps ten switches. Fix: the 8/0.15 um switches stay, and the ladder's code-dependent phase stays unmet.
+
+## Front-end bench
+
+- **Code search too slow under the kit's compatibility mode.** The search first ran as four DC sweeps of the code with the integrators held by their servos. With `ngbehavior=hsa` every sweep point needed gmin stepping, about 7 s each, so the search alone took about 16 minutes. A search by transient, 100 ns a code, was no faster at the needed tolerance and read currents that the integrators' slewing outputs disturbed. Fix: the virtual grounds and the integrator outputs are held through 1 ohm during the search, with the servos off, and each code is read at two operating points of about 1.2 s each.
+- **Operating points left unsolved with the OTAs open.** Holding only the virtual grounds left each OTA open-loop, railed by its offset, or balanced on its own gain where there was no mismatch. In that nominal case gmin and source stepping both failed and ngspice fell back to a transient operating point. Fix: the integrator outputs are held at their common mode as well during the search.
+- **Tone start reading as gain.** Starting the IF tone with the LO gave Q half a clock more integration than I, and the integrators' slow leak then read about 0.03% of false gain. Fix: the tone starts a quarter clock after the first edge.
+- **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
+
+## Planted faults
+
+- **Dropping the nulling resistor was no fault.** The first planted circuit fault tied C1 straight to the OTA output. The OTA loop's phase margin at slow_cold rose from 64 to 75.7 degrees, so the row passed and the slip was no fault of this loop. The planted fault is now a nulling resistor drawn ten times too long (25 kohm), which reads 37.4 degrees against the 55-degree row.
