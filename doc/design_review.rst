@@ -100,7 +100,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - At slow_cold the gm-C output swung 1.05 V differential (0.40 to 1.47 V single-ended), and 0.93 V at fast, twice typical, because I2 followed the constant-gm bias while Gm followed the degeneration.
      - serious
      - DAC2's current is set by a fixed fraction of vrefp - vrefn across res_high_po units of the degeneration's kind, through two matched pMOS followers, so that I2/Gm holds over the corners.
-     - gmc bench (``i2_over_gm_mv``, ``output_range_mv``) and pair bench (``v2_peak_diff_mv``, ``v2_max_v``, ``v2_min_v``) at every corner: @R13@
+     - gmc bench (``i2_over_gm_mv``, ``output_range_mv``) and pair bench (``v2_peak_diff_mv``, ``v2_max_v``, ``v2_min_v``) at every corner: I2/Gm reads 127.5 to 133.3 mV over the corners (it moved by 13% before), and the peak v2 at -6 dBFS stays inside the gm-C's linear range at every corner (653 mV against 780 mV at slow_cold, 641 mV against 900 mV at fast). At -2 dBFS and slow_cold v2 peaks at 1011 mV, outside the range (``make overload``)
    * - R14
      - The single-stage OTA holds about 13.5 mV at the virtual ground, with 48 mV spikes as an I switch closes, the dynamic part of the gain that the DC trim cannot see.
      - minor
@@ -140,17 +140,17 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious
      - k2 is to be chosen by the model's sweep over that range, and benches print the ratio with the measured Δv1.
-     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: @R21@. The model's sweep is not built yet
+     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.549 at typical, 2.053 at slow (1.33 times typical), 1.104 at slow_cold (0.71) and 1.132 at fast (0.73), the Rdac·C1 spread. The model's sweep is not built yet
    * - R22
      - ``make pair`` printed the pair's figures and exited 2, because the locked row model_agreement has no figure yet.
      - minor
-     - @R22@
-     - @R22COV@
+     - ``make pair`` runs benches/pair_run.tcl, which judges the run by the pair's own printed figures (quadrature_error_deg, amplitude_error_db, power_mw present and numeric).
+     - ``make pair`` at typical exits 0; a missing signoff or a non-numeric record length exits non-zero; tests/test_pair_run.py checks missing, NaN and stale figures with a stand-in signoff
    * - R23
      - A pair run of 4096 measured clocks stopped at 172.8 us with "timestep too small", at the same instant at every corner and tone.
      - serious
-     - @R23@
-     - @R23COV@
+     - ngspice computes a periodic pulse's breakpoints from its period in floating point, and after about 3600 clocks an LO breakpoint landed 1e-21 s from the current time. Every source time of the pair bench is now a whole multiple of 2^-44 s. The record length and level come from the environment, and ``make long`` runs 8192 measured clocks through its own configuration (benches/pair_long.toml) with a 360-minute limit.
+     - the bench's sources and LO drivers alone failed at 174.5 us before the fix and ran cleanly to 400 us after it. ``make long`` has not completed a whole 8192-clock pair run yet (about 240 CPU minutes with the extracted network), and it stands in signoff/pending as ``long_record``
    * - D5
      - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
      - serious

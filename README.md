@@ -58,15 +58,18 @@ Further block figures (gm-C I2/Gm ratio, linear range, comparator delay against 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the sky130A PDK under `PDK_ROOT`, `signoff`, Tcl and Python 3); each installs the Python packages that it needs:
 
 ```
-make pair    # the whole pair at the typical corner, printing its figures (about 5 CPU minutes)
+make layout  # draws the input network into build/layout/network.gds (a few seconds)
+make pair    # the whole pair at the typical corner, printing its figures (about 13 CPU minutes)
 make test    # the known-answer tests of the measurement code
 ```
 
-`make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make layout` comes first, because every bench that holds the network simulates its extraction.
+`make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
+`make picture` redraws doc/network_layout.png, and two runs outside CI record the pair's limits: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes) and `make long` (8192 measured clocks at typical, about 240 CPU minutes).
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
-CI (`.ci/run`) installs its Debian and Python packages, runs `make test`, then `signoff run signoff/dawif.toml`, and prints signoff/pending.
+CI (`.ci/run`) installs its Debian and Python packages, builds the layout, runs `make test`, then `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if any ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
 A whole CI run took 7.1 to 7.3 minutes of wall time (36 to 37 CPU minutes) on 8 cores, of which the four pair runs took 5 to 7 CPU minutes each.
 
 ## Ports
@@ -86,8 +89,9 @@ A whole CI run took 7.1 to 7.3 minutes of wall time (36 to 37 CPU minutes) on 8 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: network, lo_driver, ota, integrator, gmc, comparator, dac, bias, path, dawif |
-| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), and pair.tcl for the whole pair |
-| measure/ | numpy measurement of the pair bench (sinc3, tone fit, errors, power) |
-| tests/ | pytest known-answer tests, with test inputs in tests/cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, block notes and design failures |
+| layout/ | network.tcl, the Magic script that draws the network, and picture.py, which draws its PNG |
+| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), pair.tcl and front_end.tcl, and pair_long.toml for the runs outside CI |
+| measure/ | numpy measurement of the pair, front-end and loop figures and of the extracted switch nodes |
+| tests/ | pytest known-answer tests, with test inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | the configurations (dawif.toml, network.toml), the locked limits and the pending list |
+| doc/ | design review, block notes, design failures and the layout picture |

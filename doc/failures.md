@@ -26,6 +26,18 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **gm-C C2 read as 6 pF.** Both DAC2 switches turned on in the bench shorted outp to outn. Fix: the bench holds the bit high only.
 - **gm-C CMFB margin of 36 to 43 degrees.** The pole at the load gates sat near 12 MHz with 5/4 and 3/4 um pMOS. Fix: 2.5/2 and 1.5/2 um devices, now 64 to 70 degrees.
 
+- **DAC2 followers unbalanced.** The first DAC2 reference fed its two pMOS followers from the constant-gm bias, with their wells on vdd. That put 264 to 290 mV across Rx instead of 300 mV, so I2/Gm ran 136 to 152 mV. The bias follows 1/(mu R^2) while the reference follows 1/R, which unbalanced the two Vsg, and body effect added to it. Fix: each follower in its own well, their tail copied from I2's own reference, and a diode on the high follower's drain so that both see the same Vsd. I2/Gm now reads 127.5 to 133.3 mV.
+- **DAC2 reference starting slowly.** Its 0.3 uA start current charged about 11 pF of mirror gates, so the reference took over 20 us to start and I2 was still rising through the first pair run's measurement. Fix: one bias unit as the start current, scaled by 4 in a short pMOS tail mirror. I2 is half-way 1.3 us after the supply starts and settled within 2 us.
+- **C2 too small at 1.6 times the first cut.** v2 reached 819 mV differential and 1.29 V single-ended at slow_cold, past the 780 mV linear range. Fix: about 2.1 times the first cut's area, giving 653 mV.
+- **gm-C output leaving its linear range at -2 dBFS.** In `make overload` at slow_cold, v2 peaks at 1011 mV differential (0.38 to 1.40 V) during the -2 dBFS tone, against a 780 mV range, and the tone reads 0.54 dB low. The loop stays stable and recovers within 64 clocks of the step to -6 dBFS (0.35 dB, 0.015 degree). Not fixed yet: C2 or the loop's k2 must take the -2 dBFS swing, which the model's k2 sweep is to choose.
+
+## Pair bench
+
+- **Long records stopping at 172.8 us.** ngspice computes a periodic pulse's breakpoints from its period in floating point, and after about 3600 clocks an LO breakpoint landed about 1e-21 s from the current time, which ended the run with "timestep too small". Found with a deck of the bench's sources and LO drivers alone. Fix: every source time is a whole multiple of 2^-44 s, and the same deck runs cleanly to 400 us.
+- **Delayed sin source not at rest.** Before its delay has passed, an ngspice sin source outputs VO + VA sin(phase), not VO. An overload step built from a delayed source would have put a DC offset on the IF input. Fix: the step source starts at zero phase, at the tone's first zero crossing after the clock edge.
+- **Long runs killed by the bench time-out.** signoff's `minutes` limit ended the first 8192-clock run after 20 minutes, and the ordinary pair runs now take 12.5 to 15.4 CPU minutes with the extracted network. Fix: long runs go through their own configuration (benches/pair_long.toml, 360 minutes), and the pair bench's limit is 30 minutes.
+- **`make pair` failing on an unbuilt row.** It ran `signoff sim`, whose exit status also counts the model_agreement row that has no figure until the model is built. Fix: benches/pair_run.tcl judges the run by the pair's own printed figures.
+
 ## Network layout
 
 - **Guard rings touching at an offset.** The first layout had about 300 licon.2 errors with difftap.3, li.3 and rpm.2 beside them. Ladder cells abutted at different heights, so their guard rings overlapped in part, their generated contact arrays did not line up, and resistor bodies came within 0.84 um. Fix: every cell 1 um apart in x and 0.6 um in y, each ring tapped to vss on its own.
