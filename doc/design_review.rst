@@ -80,7 +80,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious
      - Shield Rin and the switch nodes from Rdac and the DAC wiring in the layout, toggle each DAC at fs/2 in the front end with the extracted network, and carry the measured coupling into the model's SNDR.
-     - network layout: Rdac in its own array behind a grounded metal-3 shield, and the extraction finds no capacitor between a switch node and any DAC-side net (``cp_dac_ff`` = 0). front_end bench: ``coupling_i_db`` and ``coupling_q_db`` per path, 61 to 70 dB below full-scale DAC current at slow_cold over 10 seeds. The model that carries it into SNDR is not built yet (pending ``case_dac_coupling``)
+     - network layout: Rdac in its own array behind a grounded metal-3 shield, and the extraction finds no capacitor between a switch node and any DAC-side net (``cp_dac_ff`` = 0). front_end bench: ``coupling_i_db`` and ``coupling_q_db`` per path, 62 to 76 dB below full-scale DAC current over 10 seeds at every corner. The model that carries it into SNDR is not built yet (pending ``case_dac_coupling``)
    * - D2
      - Only the DC trim bench was tied to the extracted network. 1 fF of I/Q switch-node mismatch moves the dynamic gain by 0.23% and image rejection to about 51 dB, which a schematic front end does not show.
      - serious
@@ -109,13 +109,13 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - R15
      - The DAC node overshoots above vrefp at each transition and vrefp bounces, so a clock's charge may depend on the previous bit.
      - minor
-     - Measured as the charge per clock of the patterns 1010 and 1100. It reads 0.004 to 0.063% at slow_cold over 10 seeds and 0.06 to 0.10% at typical without mismatch, so the DAC cell is unchanged. The model is to carry it.
+     - Measured as the charge per clock of the patterns 1010 and 1100. It reads 0.020 to 0.084% over 10 seeds at every corner, below the 0.1% that asks for a fix, so the DAC cell is unchanged. The model is to carry it.
      - front_end bench (``dac_isi_pct``); the model is not built yet
    * - R16
      - At each rising clock edge a Q switch closes and an I switch node floats, and the DAC switches 0.45 to 0.63 ns later, so DAC-edge coupling lands on I and Q differently.
      - serious
      - The coupling is measured for each path separately, from the patterns 1010 and 0101 (half their difference cancels offsets).
-     - front_end bench (``coupling_i_db``, ``coupling_q_db``); the model is not built yet
+     - front_end bench (``coupling_i_db``, ``coupling_q_db``: I 62 to 73 dB and Q 66 to 76 dB below full scale); the model is not built yet
    * - R17
      - Two input phases cannot separate a path's complex gain from input-independent ramps. 2 mV of OTA offset reads as 1.4 degree of phase.
      - serious
@@ -135,7 +135,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - CI's count left out the front-end transients inside the model and pair runs.
      - minor
      - The model bench is to print the front-end figures itself, and the model fault aims at sndr. Times are measured.
-     - front_end bench: 3.9 to 4.8 CPU minutes a run at slow_cold, 40 runs in CI; the CI time is in the README. The model's share is not built yet
+     - front_end bench: 3.0 to 4.5 CPU minutes a run, 40 runs in CI; the CI time is in the README. The model's share is not built yet
    * - R21
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious

@@ -17,41 +17,51 @@ The two bitstreams carry the wanted channel at +165 kHz of I+jQ, and a 5-bit lad
 
 ## Results
 
-All figures below come from the schematic (every analog block as transistors, with estimated wire loads), run by `signoff sim signoff/dawif.toml BENCH --corner CORNER`.
-No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+Every analog block is simulated as transistors. The input network is drawn (layout/network.tcl), and every bench that holds it (pair, trim, ota_loop, front_end) simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
+The figures below come from the CI run of `.ci/run` in a fresh clone (`signoff run signoff/dawif.toml` and `signoff run signoff/network.toml`), with 20 seeds for the trim and 10 for the front end at each corner. The model is not built.
 Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_cold (ss, 1.7 V, -40 C, low R and C), fast (ff, 1.9 V, -40 C, low R and C).
 
-| Row | Limit | Figure | Worst corner | Bench |
-|---|---|---|---|---|
-| quadrature_typical | at most 2 deg | 0.013 deg | typical | pair |
-| amplitude_typical | at most 1 dB | 0.007 dB | typical | pair |
-| quadrature | at most 3 deg | 0.059 deg | slow | pair |
-| amplitude | at most 1.5 dB | 0.33 dB | slow_cold | pair |
-| pair_power | at most 4 mW | 0.99 mW | typical | pair |
-| gain_mismatch, 20 seeds | at most 0.2 % | 0.119 % | slow_cold | trim |
-| untrimmed_mismatch, 20 seeds | printed | 0.45 % | slow_cold | trim |
-| ota_phase_margin | at least 55 deg | 64.0 deg | slow_cold | ota_loop |
-| ota_margin_all | at least 45 deg | 64.0 deg | slow_cold | ota_loop |
-| ota_gbw | at least 30 MHz | 189 MHz | slow | ota_loop |
-| ota_cmfb_margin | at least 45 deg | 80.2 deg | fast | ota_cmfb |
-| gmc_cmfb_margin | at least 45 deg | 63.7 deg | slow_cold | gmc_cmfb |
-| comparator_delay | at most 4 ns | 0.62 ns | slow | comparator |
-| startup_time, 1 us and 1 ms ramps | at most 20 us | 0.97 us | typical, 1 us ramp | startup |
-| startup_bias | at least 1 uA | 9.5 uA | slow | startup |
-| image_rejection, sndr, im3, model_agreement | | not built | | model |
-| logic and flow rows | | not built | | decimator |
+| Row | Limit | Figure | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| gain_mismatch, 20 seeds | at most 0.2 % | 0.119 % | slow_cold | extracted network | trim |
+| untrimmed_mismatch, 20 seeds | printed | 0.31 % | fast | extracted network | trim |
+| quadrature_typical | at most 2 deg | 0.011 deg | typical | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.015 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.060 deg | slow_cold | extracted network | pair |
+| amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair |
+| pair_power | at most 4 mW | 1.13 mW | typical | extracted network | pair |
+| ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
+| ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
+| ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop |
+| ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb |
+| gmc_cmfb_margin | at least 45 deg | 75.4 deg | slow_cold | schematic | gmc_cmfb |
+| comparator_delay | at most 4 ns | 0.62 ns | slow | schematic | comparator |
+| startup_time, 1 us and 1 ms ramps | at most 20 us | 0.97 us | typical, 1 us ramp | schematic | startup |
+| startup_bias | at least 1 uA | 9.5 uA | slow | schematic | startup |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.91 %, unmet | fast | extracted network | front_end |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.36 deg, unmet | slow | extracted network | front_end |
+| switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
+| input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml |
+| input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
+| image_rejection, sndr, im3, model_agreement | | not built | | model | model |
+| logic and flow rows | | not built | | | decimator |
+
+The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 69650 um2.
+Unmet rows stand in signoff/pending with their figures and reasons.
+The front end's gain and phase with the LO running are the weak points: the trim ladder moves Q's phase with its code (0.26 to 0.41 degree over the codes 12 to 20), and the dynamic gain mismatch reaches 0.9% where the static one is trimmed to 0.12%. Both are described in doc/blocks.md and doc/design_review.rst (D5).
 
 The pair bench gives these tones at each corner (amplitude over DAC full scale, phase of A cos(2 pi 165 kHz t + phase) with t = 0 at the start of the IF tone):
 
-| Corner | I amplitude | Q amplitude | I phase | Q phase | Power |
-|---|---|---|---|---|---|
-| typical | -6.007 dBFS | -6.001 dBFS | 114.18 deg | 24.19 deg | 0.99 mW |
-| slow | -6.078 dBFS | -6.079 dBFS | 110.43 deg | 20.49 deg | 0.90 mW |
-| slow_cold | -6.330 dBFS | -6.321 dBFS | 116.54 deg | 26.59 deg | 1.00 mW |
-| fast | -5.970 dBFS | -5.966 dBFS | 117.17 deg | 27.18 deg | 1.06 mW |
+| Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential |
+|---|---|---|---|---|---|---|---|
+| typical | -5.992 dBFS | -5.985 dBFS | 112.64 deg | 22.63 deg | 1.13 mW | 1.549 | 306 mV |
+| slow | -6.065 dBFS | -6.058 dBFS | 109.20 deg | 19.16 deg | 1.02 mW | 2.053 | 185 mV |
+| slow_cold | -6.348 dBFS | -6.336 dBFS | 115.20 deg | 25.14 deg | 1.14 mW | 1.101 | 578 mV |
+| fast | -5.957 dBFS | -5.950 dBFS | 115.51 deg | 25.46 deg | 1.22 mW | 1.132 | 641 mV |
 
-The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.33 dB of its design value at every corner.
-Further block figures (gm-C I2/Gm ratio, linear range, comparator delay against overdrive) are listed in doc/blocks.md.
+The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.35 dB of its design value at every corner.
+The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners, and the peak v2 stays inside the gm-C's linear output range at each of them.
+Further block figures (gm-C I2/Gm and output range, comparator delay against overdrive, the network's layout figures, the overload run) are listed in doc/blocks.md.
 
 ## Set-up and commands
 
@@ -70,7 +80,7 @@ make test    # the known-answer tests of the measurement code
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout, runs `make test`, then `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if any ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 7.1 to 7.3 minutes of wall time (36 to 37 CPU minutes) on 8 cores, of which the four pair runs took 5 to 7 CPU minutes each.
+A whole CI run took 32 minutes of wall time (233 CPU minutes) on 8 cores, against an aim of 30 minutes. The 40 front-end runs take 3 to 4.5 CPU minutes each and the four pair runs 13 to 14.
 
 ## Ports
 

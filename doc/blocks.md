@@ -12,7 +12,7 @@ With the ladder (4.86 kohm at code 16) and a conducting switch (547 ohm at typic
 The ratio drifts to 3.45 at slow_cold and 3.60 at fast, because the ladder and mixer switches do not track the poly.
 
 The mixer switches are nfet_01v8 3/0.15 um (953 ohm at slow).
-Each switch node carries about 21 fF at typical, so the charge that it dumps when its switch closes is about 4.9% of the gain, the same in I and Q because their wiring is mirrored.
+Each switch node carried about 21 fF at typical with the schematic's 5 fF wire estimate, so the charge that it dumps when its switch closes is about 4.9% of the gain. The drawn network's switch nodes carry 5.0 fF (sip, sqp) and 6.6 fF (sin, sqn) of wiring, equal in I and Q because their wiring is mirrored.
 The ladders sit at the input end, where their select switches add nothing to the switch-node capacitance.
 Each bit chooses between two 2.85 um wide branches that differ by 2^k x 0.439 um (50 ohm a step), each with an 8/0.15 um select switch, so heads and switches cancel between the choices.
 The I path carries the same ladder tied to code 16.
@@ -135,10 +135,34 @@ All 32 codes are searched at 27 C and 1.8 V, and the chosen code is measured at 
 
 | Corner (20 seeds) | Trimmed, worst | Untrimmed, worst | Codes chosen | Largest step | Smallest step |
 |---|---|---|---|---|---|
-| typical | 0.052 % | 0.437 % | 12 to 18 | 0.153 % | 0.050 % |
-| slow | 0.071 % | 0.435 % | 12 to 18 | 0.155 % | 0.050 % |
-| slow_cold | 0.119 % | 0.450 % | 12 to 18 | 0.158 % | 0.049 % |
-| fast | 0.047 % | 0.444 % | 12 to 18 | 0.151 % | 0.049 % |
+| typical | 0.053 % | 0.266 % | 14 to 18 | 0.138 % | 0.050 % |
+| slow | 0.055 % | 0.218 % | 14 to 18 | 0.139 % | 0.051 % |
+| slow_cold | 0.119 % | 0.287 % | 14 to 18 | 0.141 % | 0.048 % |
+| fast | 0.067 % | 0.307 % | 13 to 18 | 0.138 % | 0.049 % |
+
+These figures are from the extracted network in the CI run. The first cut's schematic read 0.052 to 0.119 % trimmed and up to 0.450 % untrimmed; the seeds draw other dice on the extraction, because its devices come in another order.
+
+## Front end with the LO running
+
+The front_end bench (benches/front_end.tcl, measure/front_end.py) runs, in one ngspice deck on one die, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias.
+It first reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high, and the virtual grounds and integrator outputs held through 1 ohm, picks the code with the least I/Q difference, and reads the same die's static mismatch at the corner.
+It then runs six transients with the LO running and the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees and at rest with the DAC patterns 1100 and 0011.
+Each path's complex gain comes from its v1 ramp over 8 clocks, as half the difference of opposite phases, over the ramp of a known step of the bench's hold current (an eighth of the path's DAC current).
+The phases 0 and 180 run the DAC pattern 1010 and the phases 90 and 270 the pattern 0101, so their means also give the DAC's coupling into each path, and with the patterns 1100 and 0011 its inter-symbol interference.
+A run takes 3 to 4.5 CPU minutes. The code search needs 66 operating points, each with gmin stepping under the kit's compatibility mode.
+
+| Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
+|---|---|---|---|---|---|---|
+| typical | 0.008 to 0.55 % | 0.023 to 0.26 deg | 0.008 to 0.042 % | 15 to 18 | 0.020 to 0.043 % | 63 to 71 dB, 68 to 76 dB |
+| slow | 0.014 to 0.64 % | 0.007 to 0.36 deg | 0.001 to 0.064 % | 15 to 18 | 0.032 to 0.084 % | 62 to 64 dB, 68 to 70 dB |
+| slow_cold | 0.009 to 0.81 % | 0.010 to 0.19 deg | 0.006 to 0.136 % | 15 to 18 | 0.036 to 0.063 % | 63 to 68 dB, 67 to 70 dB |
+| fast | 0.077 to 0.91 % | 0.041 to 0.20 deg | 0.001 to 0.061 % | 15 to 18 | 0.049 to 0.076 % | 64 to 73 dB, 66 to 69 dB |
+
+The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
+- The phase error follows the chosen code: seeds trimmed to code 15 read 0.16 to 0.36 degree, and most seeds at code 16 read under 0.07 degree. This is the ladder's code-dependent phase (network section above, D5).
+- The gain mismatch is seed-dependent and well above the static residual. On typical seed 8 it read 0.546 % with the 0.05 V tone, 0.552 % with a 200 ps step limit, and 0.666 % with a 0.025 V tone, and on seed 9 0.081 % and 0.143 %. Part of each figure therefore scales as one over the tone (about 0.06 to 0.12 % at 0.05 V), a residue of the input-independent ramps, and seed 8 keeps about 0.4 % that does not. Its cause is not found yet. Seed 8 has the largest OTA offset of the ten (a ramp of 2.9 % of full scale).
+- Without mismatch at typical the bench reads 0.025 % and 0.283 degree on the first drawing of the network, whose input-path wiring was unmatched, and 0.35 % and 0.063 degree on the bare schematic, whose switch nodes carry no wiring at all.
+- The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
 
 ## Pair
 
