@@ -12,6 +12,8 @@ proc need {name} {
     return $::env($name)
 }
 
+source [file join [file dirname [info script]] ngspice_run.tcl]
+
 # One DAC input pair driven with a repeating bit pattern. Bit k holds from the DAC edge
 # after clock edge k, and the pattern repeats every $length clocks.
 proc dac_pulse {ones start length} {
@@ -373,21 +375,8 @@ close $handle
 # RUN
 cd $folder
 set start [clock milliseconds]
-if {[catch {exec bash -c {TIMEFORMAT='cpu_seconds %3U %3S'; time ngspice -b front_end.sp -o front_end.log >/dev/null} 2>@1} timing]} {
-    fail "ngspice failed: $timing (see $folder/front_end.log)"
-}
+set cpu [run_deck front_end.sp front_end.log]
 set wall [expr {([clock milliseconds] - $start) / 60000.0}]
-if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
-    fail "no CPU time in '$timing'"
-}
-set handle [open front_end.log]
-set log [read $handle]
-close $handle
-foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such vector} {(?i)aborted}} {
-    if {[regexp -line $pattern $log line]} {
-        fail "ngspice reported '$line' (see $folder/front_end.log)"
-    }
-}
 
 # MEASURE
 cd $root
@@ -397,7 +386,7 @@ if {[catch {exec python3 -m measure.front_end --log [file join $folder front_end
     fail "measurement failed: $figures"
 }
 puts $figures
-puts "cpu_minutes = [format %.2f [expr {($user + $system) / 60.0}]]"
+puts "cpu_minutes = [format %.2f $cpu]"
 puts "wall_minutes = [format %.2f $wall]"
 
 # SWITCH NODES

@@ -12,6 +12,8 @@ proc need {name} {
     return $::env($name)
 }
 
+source [file join [file dirname [info script]] ngspice_run.tcl]
+
 proc setting {name default {kind double}} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         return $default
@@ -165,24 +167,8 @@ close $handle
 # RUN
 cd $folder
 set start [clock milliseconds]
-if {[catch {exec bash -c {TIMEFORMAT='cpu_seconds %3U %3S'; time ngspice -b pair.sp -o pair.log >/dev/null} 2>@1} timing]} {
-    fail "ngspice failed: $timing (see $folder/pair.log)"
-}
+set cpu [run_deck pair.sp pair.log]
 set wall [expr {([clock milliseconds] - $start) / 60000.0}]
-if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
-    fail "no CPU time in '$timing'"
-}
-if {![file exists pair.log]} {
-    fail "ngspice left no log in $folder"
-}
-set handle [open pair.log]
-set log [read $handle]
-close $handle
-foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such vector}} {
-    if {[regexp -line $pattern $log line]} {
-        fail "ngspice reported '$line' (see $folder/pair.log)"
-    }
-}
 foreach name {pair.wr internal.wr} {
     if {![file exists $name]} {
         fail "ngspice wrote no $name (see $folder/pair.log)"
@@ -213,5 +199,5 @@ if {$overload_dbfs ne ""} {
         puts "overload_$line"
     }
 }
-puts "cpu_minutes = [format %.2f [expr {($user + $system) / 60.0}]]"
+puts "cpu_minutes = [format %.2f $cpu]"
 puts "wall_minutes = [format %.2f $wall]"
