@@ -43,7 +43,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Guard rings touching at an offset.** The first layout had about 300 licon.2 errors with difftap.3, li.3 and rpm.2 beside them. Ladder cells abutted at different heights, so their guard rings overlapped in part, their generated contact arrays did not line up, and resistor bodies came within 0.84 um. Fix: every cell 1 um apart in x and 0.6 um in y, each ring tapped to vss on its own.
 - **Unused gate contacts below the metal-1 area rule.** The MOS generator contacts each gate at both ends, and the unused 0.29 x 0.23 um pad fails met1.6. Turning the contact off moves the device off its cell origin. Fix: a 0.29 x 0.3 um metal-1 patch on every unused pad.
 - **Input-path wiring capacitance breaking the I/Q phase match.** With every net on its own full-width metal-3 track, the ladder stage nets carried 60 to 135 fF and the Rin jumper nets 20 to 37 fF, unmatched between I and Q by up to 13 fF. The front-end bench then read 0.28 degree of I/Q phase error with no mismatch at all, where the schematic network reads 0.0003 degree. Only the switch nodes had been matched. Fix: the input paths are drawn as mirror images with short local jumpers, and each input-path track stays in its own half with its Q twin at the same height. Ladder nets now carry 9.6 to 19.9 fF, Rin nets 1.5 to 4.9 fF, and the largest I/Q twin difference is 0.0026 fF.
-- **LO spines missing after the mirroring.** LVS found gq1 and gq3 each one gate short, and the phase bench's operating point converged only through ngspice's transient fallback. The right-side spines were drawn by passing the left side's LO names through the I/Q mirror helper, which maps path, virtual-ground and DAC names but not gi2 to gq1 or gi4 to gq3. Fix: the eight LO and virtual-ground spines are drawn from one explicit list.
+- **LO spines missing after the mirroring.** LVS found gq1 and gq3 each one gate short, and the phase bench's operating point converged only through ngspice's transient fallback. The right-side spines were drawn by passing the left side's LO names through the I/Q mirror procedure, which maps path, virtual-ground and DAC names but not gi2 to gq1 or gi4 to gq3. Fix: the eight LO and virtual-ground spines are drawn from one explicit list.
 - **Negative switch nodes 0.031 fF apart after mirroring.** In the channel below the quad each LO and virtual-ground net had its own height and ran only on its own side, so sqn's drop crossed the I tracks and sin's the Q tracks at different places. Fix: each mirror pair (gi2 and gq1, gi4 and gq3, vgip and vgqp, vgin and vgqn) shares one height. The difference is now below 0.0001 fF.
 - **Smaller select switches broke the trim's monotonic steps.** With 4/0.15 um switches and Rin shortened to keep 50 kohm, the trim bench at slow_cold read a negative smallest code step (-0.014%) and 0.182% of worst mismatch, because on-resistance mismatch grows as the switch narrows and the 15-to-16 step swaps ten switches. Fix: the 8/0.15 um switches stay, and the ladder's code-dependent phase stays unmet.
 
