@@ -1,18 +1,6 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "front_end: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set; run the bench from signoff"
-    }
-    return $::env($name)
-}
-
-source [file join [file dirname [info script]] ngspice_run.tcl]
+source [file join [file dirname [info script]] command_bench.tcl]
 
 # One DAC input pair driven with a repeating bit pattern. Bit k holds from the DAC edge
 # after clock edge k, and the pattern repeats every $length clocks.
@@ -135,6 +123,12 @@ let q_${label}_corner = 500*(i(vsearchqp) - i(vsearchqn))
 let readings = readings + 1
 destroy all
 "
+}
+
+# SEARCH HOLDS OPENED FOR THE TRANSIENTS
+set open_holds ""
+foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
+    append open_holds "alter rsearch$node resistance = 1e12\n"
 }
 
 # DECK
@@ -338,14 +332,7 @@ else
 end
 
 * TRANSIENT STATE
-alter rsearchip resistance = 1e12
-alter rsearchin resistance = 1e12
-alter rsearchqp resistance = 1e12
-alter rsearchqn resistance = 1e12
-alter rsearchv1ip resistance = 1e12
-alter rsearchv1in resistance = 1e12
-alter rsearchv1qp resistance = 1e12
-alter rsearchv1qn resistance = 1e12
+$open_holds
 alter gservoi gain = 1m
 alter gservoq gain = 1m
 * The transients start from an operating point with the LO stopped, the DAC low and the IF

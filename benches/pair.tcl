@@ -1,18 +1,6 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "pair: $message"
-    exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set; run the bench from signoff"
-    }
-    return $::env($name)
-}
-
-source [file join [file dirname [info script]] ngspice_run.tcl]
+source [file join [file dirname [info script]] command_bench.tcl]
 
 proc setting {name default {kind double}} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -1,3 +1,17 @@
+# PROCEDURES SHARED BY THE COMMAND BENCHES
+# A bench's messages carry its script's name.
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set; run the bench from signoff"
+    }
+    return $::env($name)
+}
+
 # Runs one deck in batch in the current folder and returns the CPU minutes that it took.
 # Any error line of the log fails the bench through the caller's own fail.
 proc run_deck {deck log} {
