@@ -112,7 +112,7 @@ The model must carry the gm-C's leak pole, which the first cut's 34 dB of DC gai
 
 A StrongARM latch with a clocked 4/0.15 um tail and input pair, lvt cross-coupled pairs (1/0.15 um nMOS, 1/0.35 um pMOS), isolation inverters, a NAND SR latch and 2/4 um output buffers.
 The isolation inverters keep the SR latch's state-dependent load off the latch nodes, which otherwise gave several mV of hysteresis.
-The bench drives it through 2 kohm per side onto a model of C2 and loads it with the DAC cell, the gm-C's DAC2 switch gates and a flip-flop's input gates.
+The bench drives it through 1 kohm per side onto a model of the gm-C's C2 (0.6 pF floating, 0.82 pF to ground on each side) and loads it with the DAC cell, the gm-C's DAC2 switch gates and a flip-flop's input gates. Its delays at typical and slow moved by less than 0.01 ns when C2 grew from the first cut's 0.3 and 0.4 pF.
 
 | Corner | 0.1 mV | 1 mV | 10 mV | 100 mV | tau |
 |---|---|---|---|---|---|
