@@ -2,13 +2,30 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test pair bench signoff layout picture clean
+.PHONY: deps test model trim pair bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q tests
+
+# The pair model as a stand-alone Verilator binary, and its cocotb simulator for the trim.
+MODEL_SOURCES := model/dawif_model.sv model/dawif_run.sv
+model: deps build/model/dawif_run build/model/trim/.built
+
+build/model/dawif_run: $(MODEL_SOURCES)
+	rm -rf build/model/obj
+	mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Mdir build/model/obj --top-module dawif_run -o dawif_run $(MODEL_SOURCES) >build/model.log 2>&1 || (cat build/model.log; exit 1)
+	cp build/model/obj/dawif_run $@
+
+build/model/trim/.built: model/dawif_model.sv trim/trim_harness.sv
+	$(PYTHON) -m trim.build build/model/trim
+	touch $@
+
+trim: model
+	$(PYTHON) -m trim.run --build build/model/trim --params model/nominal.params
 
 # one bench at one corner, for example: make bench BENCH=ota_loop CORNER=slow_cold
 CORNER ?= typical
@@ -37,6 +54,32 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/network.gds doc/network_layout.png
+
+# not in CI: model sweeps and the datasheet's plots. MODEL_PARAMS=FOLDER reuses its
+# CORNER.params files, where sweep-level would otherwise run the model bench at each corner.
+SWEEP_CORNERS ?= typical slow slow_cold fast
+SWEEP_PARAMS = $(or $(MODEL_PARAMS),build/sweeps/params)
+
+sweep-level: deps model
+	SIGNOFF=$(SIGNOFF) SWEEP_CORNERS="$(SWEEP_CORNERS)" tclsh benches/sweep_level.tcl
+
+sweep-k2: deps model
+	tclsh benches/sweep_k2.tcl
+
+record-comparator: deps
+	rm -rf build/sweeps/comparator
+	mkdir -p build/sweeps/comparator
+	for corner in typical slow slow_cold fast; do \
+		$(SIGNOFF) sim $(CONFIG) comparator --corner $$corner -j 1 --out build/sweeps/comparator/$$corner \
+			>build/sweeps/comparator/$$corner.log 2>&1 || { cat build/sweeps/comparator/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) doc/plots.py record-comparator build/sweeps/comparator --output doc/results/comparator_delay.csv
+
+plots: deps model
+	mkdir -p build/sweeps
+	build/model/dawif_run +params=$(SWEEP_PARAMS)/slow.params +trim=16 +clocks=32768 +settle=1024 \
+		+bits=build/sweeps/spectrum.bits +tone_hz=10.7e6 +level_dbfs=-6 >build/sweeps/spectrum.log
+	$(PYTHON) doc/plots.py draw --bits build/sweeps/spectrum.bits
 
 clean:
 	rm -rf build

@@ -36,6 +36,11 @@ set header [need SIGNOFF_HEADER]
 set netlist [need SIGNOFF_NETLIST]
 set folder [need SIGNOFF_DIR]
 set vdd [need SIGNOFF_VDD]
+set temp [need SIGNOFF_TEMP]
+set model [file join $root build model dawif_run]
+if {![file exists $model]} {
+    fail "$model is missing; run make model first"
+}
 
 set settle [setting PAIR_SETTLE 64 integer]
 set clocks [setting PAIR_CLOCKS 384 integer]
@@ -163,13 +168,44 @@ foreach name {pair.wr internal.wr} {
     }
 }
 
-# MEASURE
+# PAIR MODEL ON THE SAME STIMULUS
+# The model's parameters come from this corner's own block runs, in a child interpreter
+# whose variables stay apart from this script's. The model's time starts at the first
+# clock edge, where the IF tone sin(2 pi f t) has moved on by 2 pi f times that edge's time.
+# An overload run is not compared, because the model runs at one level.
 cd $root
+set model_option {}
+if {$overload_dbfs eq ""} {
+    set model_folder [file join $folder model]
+    file mkdir $model_folder
+    set child [interp create]
+    $child eval [list set argv0 $argv0]
+    foreach {name value} [list root $root header $header netlist $netlist folder $model_folder \
+            vdd_corner $vdd temp_corner $temp linearity_points {}] {
+        $child eval [list set $name $value]
+    }
+    $child eval [list source [file join $root benches command_bench.tcl]]
+    $child eval [list source [file join $root benches model_parameters.tcl]]
+    set model_params [$child eval {set model_params}]
+    set cpu [expr {$cpu + [$child eval {set parameter_cpu}]}]
+    interp delete $child
+
+    set tone_phase [expr {fmod(360.0 * $tone_hz * $first_edge - 90.0, 360.0)}]
+    set model_bits [file join $model_folder pair.bits]
+    if {[catch {exec $model +params=$model_params +trim=16 +settle=[expr {$overload_clocks + $settle}] \
+            +clocks=$clocks +tone_hz=$tone_hz +level_dbfs=$level_dbfs +tone_phase_deg=$tone_phase \
+            +bits=$model_bits 2>@1} output]} {
+        fail "the pair model failed: $output"
+    }
+    set model_option [list --model $model_bits]
+}
+
+# MEASURE
 set expected [expr {pow(10.0, $level_dbfs / 20.0)}]
 if {[catch {exec python3 -m measure.pair [file join $folder pair.wr] --clock-period $period \
         --first-edge $first_edge --settle [expr {$overload_clocks + $settle}] --clocks $clocks \
         --tone [expr {$tone_hz - $lo_hz}] --expected $expected \
-        --internal [file join $folder internal.wr] 2>@1} figures]} {
+        --internal [file join $folder internal.wr] {*}$model_option 2>@1} figures]} {
     fail "measurement failed: $figures"
 }
 puts $figures

@@ -12,12 +12,13 @@ from .waveform import MeasureError, read_wrdata
 PATHS = ("i", "q")
 COLUMNS = {"i": ("v(v1ip)", "v(v1in)"), "q": ("v(v1qp)", "v(v1qn)")}
 PHASES = ("phase0", "phase90", "phase180", "phase270")
-RESTS = ("rest1100", "rest0011")
+RESTS = ("rest1010", "rest0101")
 RUNS = PHASES + RESTS
 LOG_FIGURES = ("chosen", "static_pct", "dac_i_ua", "dac_q_ua")
 
-# The runs 1100 and 0011 step the bench's hold current by plus and minus an eighth of the
-# path's static DAC current, so their difference is a quarter of the full-scale ramp.
+# The phases 0 and 180 step the bench's hold current by an eighth of the path's static DAC
+# current, and the phases 90 and 270 do not, so their means differ by an eighth of the
+# full-scale ramp.
 HOLD_STEP = 1 / 8
 
 
@@ -77,9 +78,13 @@ def figures_from_ramps(ramps):
     gains = {}
     for path in PATHS:
         # SCALE
-        # The hold current is pulled out of the positive virtual ground, where the DAC's
-        # high state pushes its current in, so the full-scale ramp has the opposite sign.
-        scale = -(ramps["rest1100"][path] - ramps["rest0011"][path]) / (2 * HOLD_STEP)
+        # Every phase runs the DAC pattern 1100, and the tone cancels in the mean of two
+        # opposite phases. The means of 0 and 180 and of 90 and 270 then differ by the hold
+        # step alone. The hold current is pulled out of the positive virtual ground, where the
+        # DAC's high state pushes its current in, so the full-scale ramp has the opposite sign.
+        common = (ramps["phase90"][path] + ramps["phase270"][path]) / 2
+        held = (ramps["phase0"][path] + ramps["phase180"][path]) / 2 - common
+        scale = -held / HOLD_STEP
         if not np.isfinite(scale) or scale == 0:
             raise MeasureError(f"path {path}: the DAC scale ramp is {scale}")
 
@@ -95,25 +100,31 @@ def figures_from_ramps(ramps):
         figures[f"phase_{path}_deg"] = float(np.degrees(np.angle(gain)))
 
         # COUPLING AND INTER-SYMBOL INTERFERENCE
-        # The phases 0 and 180 run the pattern 1010 and the phases 90 and 270 the pattern
-        # 0101, so the mean of each opposite pair is that pattern's ramp at rest. 1010 and
-        # 0101 couple with opposite signs, and 1100 and 0011 fold nothing in band.
-        toggling = (ramps["phase0"][path] + ramps["phase180"][path]) / 2
-        inverted = (ramps["phase90"][path] + ramps["phase270"][path]) / 2
-        coupling = (toggling - inverted) / 2 / scale
+        # The pattern 1100 has nothing at fs/2 for the tone at the LO frequency to mix with.
+        # The rests 1010 and 0101 couple with opposite signs, and their mean against the
+        # phases' common ramp is the charge of two more transitions every four clocks.
+        coupling = (ramps["rest1010"][path] - ramps["rest0101"][path]) / 2 / scale
         if coupling == 0:
             raise MeasureError(f"path {path}: coupling reads exactly zero")
         figures[f"coupling_{path}_db"] = float(-20 * np.log10(abs(coupling)))
-        # The hold steps of 1100 and 0011 are equal and opposite, so their mean is free of them.
-        isi = ((toggling + inverted) - (ramps["rest1100"][path] + ramps["rest0011"][path])) / 2 / scale
+        isi = ((ramps["rest1010"][path] + ramps["rest0101"][path]) / 2 - common) / scale
         figures[f"dac_isi_{path}_pct"] = float(100 * abs(isi))
-        figures[f"offset_{path}_pct"] = float(100 * np.mean([ramps[name][path] for name in PHASES]) / scale)
+        figures[f"offset_{path}_pct"] = float(100 * common / scale)
+
+        # SIGNED FIGURES FOR THE PAIR MODEL
+        # Each in units of the path's full-scale DAC charge, with the sign of the DAC's high
+        # state. The pattern 1100 holds one transition every two clocks.
+        figures[f"coupling_{path}"] = float(coupling)
+        figures[f"isi_{path}"] = float(isi)
+        figures[f"offset_{path}"] = float(common / scale - isi)
+        figures[f"ramp_{path}_v"] = float(abs(scale))
 
     # I/Q MISMATCH
     # At the near-zero IF Q lags I by 90 degrees, so j Q / I is 1 for a perfect pair.
     ratio = 1j * gains["q"] / gains["i"]
     figures["gain_pct"] = float(100 * abs(abs(ratio) - 1))
     figures["phase_deg"] = float(abs(np.degrees(np.angle(ratio))))
+    figures["phase_error_deg"] = float(np.degrees(np.angle(ratio)))
     figures["dac_isi_pct"] = max(figures["dac_isi_i_pct"], figures["dac_isi_q_pct"])
     return figures
 

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from .loop import dac1_step, dac2_ratio, swing
+from .spectrum import read_bits
 from .tone import amplitude_error, bitstream_tone, quadrature_error
 from .waveform import MeasureError, read_wrdata, sample_bits, supply_power
 
@@ -73,6 +74,19 @@ def measure_loop(path, instants, streams, tone, start, stop):
     return figures
 
 
+def model_agreement(path, figures, clock_period, clocks, tone):
+    """The model's filtered tone amplitudes, and the larger of their distances in dB from the pair's."""
+    model = dict(zip(PATHS, read_bits(path, clocks)))
+    agreement = {}
+    for path_name in PATHS:
+        amplitude, _ = bitstream_tone(model[path_name], clock_period, tone, 0.0)
+        agreement[f"model_amplitude_{path_name}_dbfs"] = 20 * np.log10(amplitude)
+    agreement["model_agreement_db"] = max(
+        abs(agreement[f"model_amplitude_{path_name}_dbfs"] - figures[f"amplitude_{path_name}_dbfs"])
+        for path_name in PATHS)
+    return agreement
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
@@ -83,11 +97,15 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, required=True, help="Hz, near-zero IF")
     parser.add_argument("--expected", type=float, required=True, help="tone amplitude over full scale")
     parser.add_argument("--internal", help="waveform of the integrator outputs, for the loop figures")
+    parser.add_argument("--model", help="the pair model's bits over the measured clocks, same stimulus")
     arguments = parser.parse_args(argv)
     try:
         figures = measure(arguments.waveform, arguments.clock_period, arguments.first_edge,
                           arguments.settle, arguments.clocks, arguments.tone, arguments.expected,
                           internal=arguments.internal)
+        if arguments.model:
+            figures.update(model_agreement(arguments.model, figures, arguments.clock_period,
+                                           arguments.clocks, arguments.tone))
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -46,24 +46,23 @@ XCX tap_high tap_low sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.6 and 0.3 V, held 
 * the followers' currents in step, and the bias unit starts the loop within about 0.5 us
 * of the bias; the high follower is widened for its share.
 XMTD tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; short, so tail_gate falls fast at start-up
-XMTX sx_high tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; 26.7 uA, wide for headroom at ss, 1.7 V
+XMTX sx_high tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; 28.6 uA, wide for headroom at ss, 1.7 V
 XMC1 tail_gate dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; one DAC2 unit, half of I2's reference
 XMCS tail_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; one bias unit
 XMFH fh_drain tap_high sx_high sx_high sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1 ; own wells, so body effect cannot unbalance the pair
 XMFD fh_drain fh_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; gives both followers about the same Vsd, against drain-induced offset
-XMFL dac2ref tap_low sx_low sx_low sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; 6.7 uA
-XRR1 sx_high rr1 vss sky130_fd_pr__res_high_po w=1.41 l=32 ; Rx, six units of the degeneration
+XMFL dac2ref tap_low sx_low sx_low sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 ; 7.7 uA
+XRR1 sx_high rr1 vss sky130_fd_pr__res_high_po w=1.41 l=32 ; Rx, five units of the degeneration, for k2 near 1.9 at typical Rdac C1
 XRR2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1.41 l=32
 XRR3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1.41 l=32
 XRR4 rr3 rr4 vss sky130_fd_pr__res_high_po w=1.41 l=32
-XRR5 rr4 rr5 vss sky130_fd_pr__res_high_po w=1.41 l=32
-XRR6 rr5 sx_low vss sky130_fd_pr__res_high_po w=1.41 l=32
+XRR5 rr4 sx_low vss sky130_fd_pr__res_high_po w=1.41 l=32
 
 * DAC2
 * Diode and DAC2 are two units each, drawn ABBA with the tails around them.
-XMR1 dac2ref dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 6.7 uA from the followers
+XMR1 dac2ref dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 7.7 uA from the followers
 XMR2 dac2ref dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-XMD1 dac2 dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; two units, 6.7 uA steered, I2 = 3.3 uA
+XMD1 dac2 dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; two units, 7.7 uA steered, I2 = 3.8 uA
 XMD2 dac2 dac2ref vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMSP dac2 bit outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; a high bit pulls outp down
 XMSN dac2 bitb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -71,11 +70,11 @@ XMSN dac2 bitb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * FIXED LOADS
 XML vbl ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; one unit into the load diode
 XMPD vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; lvt leaves the outputs room above 0.9 V at ss, 1.7 V
-XMLP outp vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; 20 uA, 86% of tail plus half DAC2
+XMLP outp vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; 20 uA, 84% of tail plus half DAC2
 XMLN outn vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1
 
 * CMFB LOADS
-XMCP outp cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1 ; the remaining 3.3 uA; short for a fast cmg node
+XMCP outp cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1 ; the remaining 3.8 uA; short for a fast cmg node
 XMCN outn cmg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1
 * The loop probe of the CMFB bench sits across this resistor.
 XRCM cmo cmg vss sky130_fd_pr__res_high_po w=1.41 l=2

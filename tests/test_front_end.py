@@ -26,13 +26,18 @@ def polar(magnitude, degrees):
 
 
 def window_ramps(gain, scale, offset=0.0, coupling=0.0, isi=0.0):
-    """Ramps over the window of one path, from its complex gain and its DAC scale ramp."""
-    patterns = {0: offset + coupling * scale + isi * scale, 180: offset + coupling * scale + isi * scale,
-                90: offset - coupling * scale + isi * scale, 270: offset - coupling * scale + isi * scale}
-    ramps = {f"phase{phase}": (gain * scale * cmath.exp(1j * math.radians(phase))).real + patterns[phase]
+    """Ramps over the window of one path, from its complex gain and its DAC scale ramp.
+
+    The phases carry the pattern 1100, whose transitions hold isi times the scale, and the
+    phases 0 and 180 the hold step too. 1010 and 0101 have twice as many transitions and
+    couple with opposite signs.
+    """
+    ramps = {f"phase{phase}": (gain * scale * cmath.exp(1j * math.radians(phase))).real + offset + isi * scale
              for phase in (0, 90, 180, 270)}
-    ramps["rest1100"] = offset - HOLD_STEP * scale
-    ramps["rest0011"] = offset + HOLD_STEP * scale
+    for phase in (0, 180):
+        ramps[f"phase{phase}"] -= HOLD_STEP * scale
+    ramps["rest1010"] = offset + 2 * isi * scale + coupling * scale
+    ramps["rest0101"] = offset + 2 * isi * scale - coupling * scale
     return ramps
 
 
@@ -153,8 +158,8 @@ def test_truncated_record_fails():
 
 def test_missing_run_fails():
     records = pair(polar(0.4, -222.0))
-    del records["rest0011"]
-    with pytest.raises(MeasureError, match="rest0011 is missing"):
+    del records["rest0101"]
+    with pytest.raises(MeasureError, match="rest0101 is missing"):
         measure(records)
 
 

@@ -1,7 +1,3 @@
-#!/usr/bin/env tclsh
-
-source [file join [file dirname [info script]] command_bench.tcl]
-
 # One DAC input pair driven with a repeating bit pattern. Bit k holds from the DAC edge
 # after clock edge k, and the pattern repeats every $length clocks.
 proc dac_pulse {ones start length} {
@@ -10,14 +6,6 @@ proc dac_pulse {ones start length} {
     set first [expr {$::first_edge + $start * $period + $delay - 50e-12}]
     return [list $first $high [expr {$length * $period}]]
 }
-
-# SETTINGS
-set root [pwd]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set folder [need SIGNOFF_DIR]
-set vdd_corner [need SIGNOFF_VDD]
-set temp_corner [need SIGNOFF_TEMP]
 
 set clock_hz 21.07e6
 set period [expr {1.0 / $clock_hz}]
@@ -36,6 +24,8 @@ set vid 0.1
 # The tone starts in the middle of the first Q window. Each path then has integrated the
 # tone for the same time on average, so the integrators' slow leak takes the same share of
 # both ramps. Starting it with the LO would give Q half a clock more, about 0.03% of gain.
+# A gate switches the tone on there. A delayed sin source would hold its starting value
+# before the delay, which at 90 and 270 degrees fed Q a DC input for a quarter clock.
 set tone_start [expr {$first_edge + $period / 4.0}]
 
 # A 1 ns step limit read the same figures as 200 ps within 0.003% of gain and 0.001 degree
@@ -49,17 +39,18 @@ set delay 0.5e-9
 # RUNS
 # Each run is a DAC pattern (ones, first clock of the ones, length in clocks), an IF phase
 # or rest for the IF at 0.6 V, and a step of the hold current in eighths of the DAC current.
-# The phases 0 and 180 run the pattern 1010 and the phases 90 and 270 the pattern 0101, so
-# the mean of each opposite pair is that pattern's ramp at rest and their difference the
-# DAC's coupling. The two steps of opposite sign convert the ramps to current, and both
-# runs carry patterns that fold no coupling into the band.
+# The four phases run the pattern 1100, which has no component at fs/2. With 1010 and
+# 0101 there, the DAC's switching at the LO frequency mixed with the tone into a ramp that
+# changed sign with the tone, and read as 0.3% of I/Q gain and 0.12 degree of phase at fast.
+# The phases 0 and 180 carry a hold step and 90 and 270 none, which converts the ramps to
+# current, and the rests 1010 and 0101 give the DAC's coupling and inter-symbol interference.
 set runs {
-    phase0   {1 0 2} 0    0
-    phase90  {1 1 2} 90   0
-    phase180 {1 0 2} 180  0
-    phase270 {1 1 2} 270  0
-    rest1100 {2 0 4} rest 1
-    rest0011 {2 2 4} rest -1
+    phase0   {2 0 4} 0    1
+    phase90  {2 0 4} 90   0
+    phase180 {2 0 4} 180  1
+    phase270 {2 0 4} 270  0
+    rest1010 {1 0 2} rest 0
+    rest0101 {1 1 2} rest 0
 }
 
 set transients ""
@@ -77,8 +68,8 @@ alter @vouti\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
 alter @voutbi\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
 alter @voutq\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
 alter @voutbq\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
-alter @vinp\[sin\] = \[ 0.6 $amplitude $lo_hz $tone_start 0 $phase \]
-alter @vinn\[sin\] = \[ 0.6 $amplitude $lo_hz $tone_start 0 [expr {$phase + 180}] \]
+alter vtone dc = $amplitude
+alter vtone_phase dc = $phase
 let run_hold_i = hold_i*(1 + $step/8)
 let run_hold_q = hold_q*(1 + $step/8)
 alter gholdi gain = \$&run_hold_i
@@ -125,6 +116,46 @@ destroy all
 "
 }
 
+# INPUT LINEARITY
+# At the chosen code, straight switches, virtual grounds held: the input current against
+# the differential input, for the cubic term that the model's two-tone test carries. Only
+# the run without mismatch reads it, because the stretch row is read there alone.
+set linearity ""
+if {$linearity_points ne ""} {
+    set linearity "alter vcode dc = \$&chosen
+alter vlo1 dc = 1.8
+alter vlo2 dc = 1.8
+alter vlo3 dc = 0
+alter vlo4 dc = 0
+let sweep_v = vector([llength $linearity_points])
+let sweep_i = vector([llength $linearity_points])
+let sweep_q = vector([llength $linearity_points])
+"
+    set index 0
+    foreach input $linearity_points {
+        append linearity "alter vinp dc = [expr {0.6 + $input / 2.0}]
+alter vinn dc = [expr {0.6 - $input / 2.0}]
+op
+let sweep_v\[$index\] = $input
+let sweep_i\[$index\] = 500*(i(vsearchip) - i(vsearchin))
+let sweep_q\[$index\] = 500*(i(vsearchqp) - i(vsearchqn))
+destroy all
+"
+        incr index
+    }
+    append linearity "alter vinp dc = [expr {0.6 + $vid / 2}]
+alter vinn dc = [expr {0.6 - $vid / 2}]
+let index = 0
+while index < [llength $linearity_points]
+  let point_v = sweep_v\[index\]
+  let point_i = sweep_i\[index\]
+  let point_q = sweep_q\[index\]
+  echo \"sweep \$&point_v \$&point_i \$&point_q\"
+  let index = index + 1
+end
+"
+}
+
 # SEARCH HOLDS OPENED FOR THE TRANSIENTS
 set open_holds ""
 foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
@@ -147,9 +178,16 @@ vrefn vrefn_source 0 0.2
 rrefn vrefn_source vrefn 20
 
 * IF DRIVE
-vinp inp_source 0 dc [expr {0.6 + $vid / 2}] sin(0.6 0 $lo_hz 0 0 0)
+* Each side is its DC level plus the tone, which the gate's edge switches on at tone_start.
+* The edge is a breakpoint, so a time step ends exactly there.
+vinp input_p 0 dc [expr {0.6 + $vid / 2}]
+vinn input_n 0 dc [expr {0.6 - $vid / 2}]
+vtone tone 0 dc 0
+vtone_phase tone_phase 0 dc 0
+vtone_gate tone_gate 0 dc 0 pulse(0 1 $tone_start 1p 1p 1 2)
+binp inp_source 0 v = v(input_p) + v(tone_gate)*v(tone)*sin(2*pi*$lo_hz*(time - $tone_start) + v(tone_phase)*pi/180)
 rinp inp_source inp 100
-vinn inn_source 0 dc [expr {0.6 - $vid / 2}] sin(0.6 0 $lo_hz 0 0 180)
+binn inn_source 0 v = v(input_n) - v(tone_gate)*v(tone)*sin(2*pi*$lo_hz*(time - $tone_start) + v(tone_phase)*pi/180)
 rinn inn_source inn 100
 
 * LO PHASES
@@ -306,6 +344,15 @@ let room_q = (q_s_room - q_c_room)/(q_s_room + q_c_room)
 let mismatch = 100*(room_q/room_i - 1)
 let best = vecmin(abs(mismatch))
 let chosen = vecmax((abs(mismatch) eq best)*vector(32))
+let code = 0
+while code < 32
+  let static_i = room_i\[code\]/$vid
+  let static_q = room_q\[code\]/$vid
+  echo \"static_i_\$&code = \$&static_i\"
+  echo \"static_q_\$&code = \$&static_q\"
+  let code = code + 1
+end
+$linearity
 
 * STATIC MISMATCH AT THE CORNER
 option temp=$temp_corner
@@ -358,26 +405,3 @@ quit 0
 .endc
 .end"
 close $handle
-
-# RUN
-cd $folder
-set start [clock milliseconds]
-set cpu [run_deck front_end.sp front_end.log]
-set wall [expr {([clock milliseconds] - $start) / 60000.0}]
-
-# MEASURE
-cd $root
-if {[catch {exec python3 -m measure.front_end --log [file join $folder front_end.log] \
-        --folder $folder --period $period --first-edge $first_edge --settle $settle \
-        --window $window 2>@1} figures]} {
-    fail "measurement failed: $figures"
-}
-puts $figures
-puts "cpu_minutes = [format %.2f $cpu]"
-puts "wall_minutes = [format %.2f $wall]"
-
-# SWITCH NODES
-if {[catch {exec python3 -m measure.switch_nodes $netlist 2>@1} nodes]} {
-    fail "switch-node capacitances failed: $nodes"
-}
-puts $nodes

@@ -1,0 +1,199 @@
+"""Parameter files of the pair model from the front-end, loop-filter and timing runs."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import front_end
+from .waveform import MeasureError
+
+PATHS = ("i", "q")
+BOLTZMANN = 1.380649e-23
+FULL_SCALE_V = 0.5          # differential IF amplitude of 0 dBFS
+VREFP, VCM = 1.0, 0.6
+
+LOOP_FILTER = [f"{name}_{path}" for path in PATHS for name in ("leak1_s", "gm_c2", "leak2_s", "noise_current")]
+COMPARATOR = ["decision_100", "decision_300", "decision_1000"]
+DAC_DELAY = ["i2_over_gm_v", "dac1_delay_s"]
+
+
+def read_figures(path, names):
+    """Values of "name = number" lines of an ngspice log; each name must be there once, finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} in the log")
+    return found
+
+
+def read_tables(path):
+    """The static-LO gains per volt of both paths over the 32 codes, from the search.
+
+    The search reads each path's input current over its DAC current with the DAC high. An
+    input that the DAC's high state balances therefore reads negative, and the model's gain,
+    which raises the ones density, is its negative.
+    """
+    names = [f"static_{path_name}_{code}" for path_name in PATHS for code in range(32)]
+    figures = read_figures(path, names)
+    tables = {path_name: -np.array([figures[f"static_{path_name}_{code}"] for code in range(32)])
+              for path_name in PATHS}
+    for path_name, table in tables.items():
+        if not np.all(table > 0):
+            raise MeasureError(f"path {path_name}: the static gains change sign over the codes")
+    return tables
+
+
+def read_sweep(path):
+    """Input voltages and the two paths' input currents of the linearity sweep, if it ran."""
+    rows = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if fields and fields[0] == "sweep":
+            try:
+                rows.append([float(field) for field in fields[1:4]])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unparsed sweep line {line.strip()!r}") from None
+    return np.array(rows) if rows else None
+
+
+def cubic_term(voltages, currents):
+    """Third-order coefficient over the linear one of a current against voltage, 1/V^2."""
+    if len(voltages) < 5:
+        raise MeasureError(f"a cubic fit needs at least 5 points, got {len(voltages)}")
+    coefficients = np.polyfit(voltages, currents, 3)
+    if coefficients[2] == 0:
+        raise MeasureError("the sweep shows no linear gain")
+    return float(coefficients[0] / coefficients[2])
+
+
+def comparator(timing):
+    """Delay at 10 mV and regeneration time constant from the delays at 10, 30 and 100 mV."""
+    delays = [timing[f"decision_{tenths}"] for tenths in (100, 300, 1000)]
+    if not all(0 < delay < 20e-9 for delay in delays):
+        raise MeasureError(f"comparator delays {delays} are not decisions within half a clock")
+    if not delays[0] >= delays[1] >= delays[2]:
+        raise MeasureError(f"comparator delays {delays} do not fall with overdrive")
+    return delays[0], (delays[0] - delays[2]) / math.log(10.0)
+
+
+def resistor_floor(static_per_volt, dac_current, temperature):
+    """Thermal noise current of Rin and Rdac in parallel, per side, at a differential test current.
+
+    Rin follows from the static gain, i/v = 1/(2 Rin), and Rdac from the DAC current,
+    (vrefp - VCM)/Rdac.
+    """
+    r_in = 1 / (2 * static_per_volt * dac_current)
+    r_dac = (VREFP - VCM) / dac_current
+    parallel = r_in * r_dac / (r_in + r_dac)
+    return math.sqrt(4 * BOLTZMANN * (temperature + 273.15) / (2 * parallel))
+
+
+def parameters(fe, tables, loop, timing, dac_current, temperature, window, tone_v, sweep=None):
+    """Model parameters by name. fe holds the front end's figures, dac_current the DAC currents in A."""
+    values = {"chosen_code": fe["code"]}
+    decision, tau = comparator(timing)
+    for path in PATHS:
+        # FRONT END
+        # The bench's tone of tone_v a side gives an ideal path 2 tone_v / 0.5 V of full scale.
+        values[f"gain_{path}"] = fe[f"gain_{path}"] / (2 * tone_v / FULL_SCALE_V)
+        values[f"phase_deg_{path}"] = fe["phase_error_deg"] if path == "q" else 0.0
+        values[f"step_v_{path}"] = fe[f"ramp_{path}_v"] / window
+        values[f"isi_{path}"] = fe[f"isi_{path}"]
+        values[f"coupling_{path}"] = fe[f"coupling_{path}"]
+        values[f"offset_{path}"] = fe[f"offset_{path}"]
+
+        # LOOP FILTER
+        values[f"leak1_s_{path}"] = loop[f"leak1_s_{path}"]
+        values[f"gm_c2_{path}"] = loop[f"gm_c2_{path}"]
+        values[f"i2_c2_{path}"] = timing["i2_over_gm_v"] * loop[f"gm_c2_{path}"]
+        values[f"leak2_s_{path}"] = loop[f"leak2_s_{path}"]
+
+        # NOISE
+        # An estimate from .noise with the straight switches held, which ngspice's transient
+        # cannot give. The poly resistors must be seen to make their thermal noise.
+        floor = resistor_floor(tables[path][16], dac_current[path], temperature)
+        density = loop[f"noise_current_{path}"]
+        if not density >= 0.8 * floor:
+            raise MeasureError(f"path {path}: input noise {density:.3g} A/rtHz is below the resistors' "
+                               f"thermal floor {floor:.3g}, so the poly resistors make no noise")
+        values[f"noise_{path}"] = (density / dac_current[path]) ** 2
+
+        # COMPARATOR AND DAC
+        values[f"decision_s_{path}"] = decision
+        values[f"tau_s_{path}"] = tau
+        values[f"dac1_delay_s_{path}"] = timing["dac1_delay_s"]
+
+        for code in range(32):
+            values[f"static_{path}_{code}"] = float(tables[path][code])
+        if sweep is not None:
+            values[f"cubic_{path}"] = cubic_term(sweep[:, 0], sweep[:, 1 if path == "i" else 2])
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {name} is {value}")
+    return values
+
+
+def write(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value:.10g}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--front-end-log", required=True)
+    parser.add_argument("--loop-filter-log", required=True)
+    parser.add_argument("--comparator-log", required=True)
+    parser.add_argument("--dac-delay-log", required=True)
+    parser.add_argument("--folder", required=True, help="folder of the front end's waveform files")
+    parser.add_argument("--period", type=float, required=True)
+    parser.add_argument("--first-edge", type=float, required=True)
+    parser.add_argument("--settle", type=int, required=True)
+    parser.add_argument("--window", type=int, required=True)
+    parser.add_argument("--tone-v", type=float, required=True, help="V, the front end's tone a side")
+    parser.add_argument("--temperature", type=float, required=True, help="C, the corner's")
+    parser.add_argument("--output", required=True, help="parameter file to write")
+    arguments = parser.parse_args(argv)
+    try:
+        fe = front_end.measure(arguments.front_end_log, arguments.folder, arguments.period,
+                               arguments.first_edge, arguments.settle, arguments.window)
+        search = front_end.read_log(arguments.front_end_log)
+        tables = read_tables(arguments.front_end_log)
+        loop = read_figures(arguments.loop_filter_log, LOOP_FILTER)
+        timing = read_figures(arguments.comparator_log, COMPARATOR)
+        timing.update(read_figures(arguments.dac_delay_log, DAC_DELAY))
+        dac_current = {path: abs(search[f"dac_{path}_ua"]) * 1e-6 for path in PATHS}
+        values = parameters(fe, tables, loop, timing, dac_current, arguments.temperature,
+                            arguments.window, arguments.tone_v, read_sweep(arguments.front_end_log))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    write(arguments.output, values)
+    order = ["gain_pct", "phase_deg", "static_pct", "code", "dac_isi_pct", "coupling_i_db", "coupling_q_db"]
+    for name in order + sorted(set(fe) - set(order)):
+        value = fe[name]
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for name in ("decision_s_i", "tau_s_i", "dac1_delay_s_i", "gm_c2_i", "leak2_s_i", "leak1_s_i"):
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -52,8 +52,18 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Code search too slow under the kit's compatibility mode.** The search first ran as four DC sweeps of the code with the integrators held by their servos. With `ngbehavior=hsa` every sweep point needed gmin stepping, about 7 s each, so the search alone took about 16 minutes. A search by transient, 100 ns a code, was no faster at the needed tolerance and read currents that the integrators' slewing outputs disturbed. Fix: the virtual grounds and the integrator outputs are held through 1 ohm during the search, with the servos off, and each code is read at two operating points of about 1.2 s each.
 - **Operating points left unsolved with the OTAs open.** Holding only the virtual grounds left each OTA open-loop, railed by its offset, or balanced on its own gain where there was no mismatch. In that nominal case gmin and source stepping both failed and ngspice fell back to a transient operating point. Fix: the integrator outputs are held at their common mode as well during the search.
 - **Tone start reading as gain.** Starting the IF tone with the LO gave Q half a clock more integration than I, and the integrators' slow leak then read about 0.03% of false gain. Fix: the tone starts a quarter clock after the first edge.
+- **DAC pattern mixing with the tone.** The phase runs drove the DAC with 1010 (phases 0 and 180) and 0101 (90 and 270), so that the same runs also gave the DAC's coupling. The DAC's switching at fs/2, the LO frequency, then mixed with the tone through the virtual ground's spikes and the switches, into a ramp that changed sign with the tone and survived the half-differences. With no mismatch the bench read 0.44% of I/Q gain and 0.15 degree of phase at fast, while the whole pair's I and Q tones at the same corner differ by 0.007 dB (0.08%). Fix: all four phases run the pattern 1100, which has nothing at fs/2, and two rest runs (1010 and 0101) give the coupling. The same die then reads 0.13% and 0.028 degree.
+- **Delayed sin source feeding Q a DC input.** The tone came from a sin source delayed to a quarter clock after the first edge. Before its delay such a source holds VO + VA sin(phase), so at 90 and 270 degrees Q's first window integrated plus and minus the full amplitude as DC. Fix: a gate source with a breakpoint at the start switches a B-source tone on.
 - **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
+
+## Pair model
+
+- **Static gains of the wrong sign.** The model's trim failed at its first run with a negative path gain. The code search reads each path's input current over its DAC current with the DAC high, and an input that the high DAC balances reads negative there, while the model's static gain must raise the ones density. Fix: the parameter file takes the negative of the searched table and fails on a table that changes sign.
+- **Comparator delays from 0.1 and 1 mV in a seeded run.** The comparator bench's smallest overdrives can fall below a seeded comparator's offset, which then never decides the other way. Fix: the model's comparator deck reads 10, 30 and 100 mV, and tau comes from 10 and 100 mV.
+- **"timestep too small" in the comparator deck.** Written with .param times, the clock's falling edges and the input's steps fell about 1e-20 s apart. Fix: all source times on the 2^-44 s grid, as in the pair bench.
+- **Image rejection known answers off by up to 0.5 dB.** The ideal pair leaks the image into +165 kHz at about -88 dB by itself (the image's sum products near fs, folded by the sampled loop), and that vector adds to an LO error's leak. The direct reading of 0.1 degree of LO error is 61.7 dB one way and 60.8 dB the other, against 61.2 dB. Not a fault of the model. The known-answer tests take the ideal pair's leak out coherently, and the direct reading stays in as a listed miss (``test_lo_error_direct_reading``, expected to fail).
 
 ## Planted faults
 
 - **Dropping the nulling resistor was no fault.** The first planted circuit fault tied C1 straight to the OTA output. The OTA loop's phase margin at slow_cold rose from 64 to 75.7 degrees, so the row passed and the slip was no fault of this loop. The planted fault is now a nulling resistor drawn ten times too long (25 kohm), which reads 37.4 degrees against the 55-degree row.
+- **Half the DAC2 current was no fault at slow.** The planted model fault was first to draw Rx at 0.69 um, which about halves I2. A model run at the slow corner's parameters with I2 halved read 56.9 dB of SNDR against the 56 dB row, because the loop ratio there is 2.05. The fault draws Rx at 0.35 um instead, which cuts I2/Gm from 133 mV to 39 mV at slow (the model's own gm-C deck on the patched netlist).
