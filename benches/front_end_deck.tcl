@@ -13,6 +13,10 @@ set half [expr {$period / 2.0}]
 set flat [expr {$half - 100e-12}]
 set lo_hz [expr {$clock_hz / 2.0}]
 set first_edge 2e-9
+# The ramps are read over 8 clocks after 4 of settling. Read over 4-clock windows placed
+# along such a run, one die's I/Q gain mismatch moved from 0.002 to 0.43% with the window's
+# place, and a die without mismatch read 0.26 to 0.29% over the first window at slow and fast,
+# so the bench resolves the I/Q gain to about 0.2% and no better.
 set settle 4
 set window 8
 set stop [expr {$first_edge + ($settle + $window + 1.25) * $period}]
@@ -42,13 +46,15 @@ set delay 0.5e-9
 # The four phases run the pattern 1100, which has no component at fs/2. With 1010 and
 # 0101 there, the DAC's switching at the LO frequency mixed with the tone into a ramp that
 # changed sign with the tone, and read as 0.3% of I/Q gain and 0.12 degree of phase at fast.
-# The phases 0 and 180 carry a hold step and 90 and 270 none, which converts the ramps to
-# current, and the rests 1010 and 0101 give the DAC's coupling and inter-symbol interference.
+# The two steps of opposite sign, with no tone, convert the ramps to current, and the rests
+# 1010 and 0101 give the DAC's coupling and inter-symbol interference.
 set runs {
-    phase0   {2 0 4} 0    1
+    phase0   {2 0 4} 0    0
     phase90  {2 0 4} 90   0
-    phase180 {2 0 4} 180  1
+    phase180 {2 0 4} 180  0
     phase270 {2 0 4} 270  0
+    rest1100 {2 0 4} rest 1
+    rest0011 {2 2 4} rest -1
     rest1010 {1 0 2} rest 0
     rest0101 {1 1 2} rest 0
 }
@@ -257,25 +263,7 @@ cw_vrefp vrefp 0 40f
 cw_vrefn vrefn 0 40f
 
 * DC SERVOS
-* The integrators have no DC feedback, so servos below 1 uHz pull their outputs back through
-* the virtual grounds and hold the gm-C outputs. At an operating point the v1 servo current
-* equals the network's current into the virtual ground, which is how the code search reads it.
-esensei dmi 0 v1ip v1in 1
-lsensei dmi dmi_slow 1meg
-rsensei dmi_slow 0 1
-gservoi vgip vgin dmi_slow 0 1m
-esenseq dmq 0 v1qp v1qn 1
-lsenseq dmq dmq_slow 1meg
-rsenseq dmq_slow 0 1
-gservoq vgqp vgqn dmq_slow 0 1m
-esense2i dm2i 0 v2ip v2in 1
-lsense2i dm2i dm2i_slow 1meg
-rsense2i dm2i_slow 0 1
-gservo2i v2ip v2in dm2i_slow 0 1m
-esense2q dm2q 0 v2qp v2qn 1
-lsense2q dm2q dm2q_slow 1meg
-rsense2q dm2q_slow 0 1
-gservo2q v2qp v2qn dm2q_slow 0 1m
+.include $root/benches/integrator_servos.inc
 
 * SEARCH HOLD
 * During the code search the virtual grounds are held at 0.6 V and the integrator outputs

@@ -111,23 +111,7 @@ cw_v2qp v2qp 0 5f
 cw_v2qn v2qn 0 5f
 
 * DC SERVOS
-* The same sub-uHz servos as in the front-end bench hold both integrators' outputs.
-esensei dmi 0 v1ip v1in 1
-lsensei dmi dmi_slow 1meg
-rsensei dmi_slow 0 1
-gservoi vgip vgin dmi_slow 0 1m
-esenseq dmq 0 v1qp v1qn 1
-lsenseq dmq dmq_slow 1meg
-rsenseq dmq_slow 0 1
-gservoq vgqp vgqn dmq_slow 0 1m
-esense2i dm2i 0 v2ip v2in 1
-lsense2i dm2i dm2i_slow 1meg
-rsense2i dm2i_slow 0 1
-gservo2i v2ip v2in dm2i_slow 0 1m
-esense2q dm2q 0 v2qp v2qn 1
-lsense2q dm2q dm2q_slow 1meg
-rsense2q dm2q_slow 0 1
-gservo2q v2qp v2qn dm2q_slow 0 1m
+.include $root/benches/integrator_servos.inc
 
 * TEST CURRENTS
 itesti vgip vgin dc 0 ac 1
@@ -144,8 +128,8 @@ quit 0
 }
 
 # COMPARATOR DECK
-# The comparator's decision delay at 10, 30 and 100 mV, loaded as in the comparator bench.
-# Smaller overdrives are left out, because a seeded comparator's offset can reach them.
+# The comparator's decision delay at 30, 100 and 300 mV, loaded as in the comparator bench.
+# Seeded comparators showed offsets beyond 10 mV, so smaller overdrives are left out.
 proc comparator_deck {deck} {
     global root header netlist vdd_corner
     set handle [open $deck w]
@@ -174,9 +158,11 @@ vvg vg 0 0.6
 set num_threads=1
 
 * DECISION DELAYS
-* The rising decision after the third clock edge, and the falling one after the fourth.
+* The rising decision after the third clock edge, and the falling one after the fourth. A
+* seeded comparator whose offset exceeds the overdrive never toggles, and that overdrive
+* then prints no figure.
 save v(clk) v(out)
-foreach tenths 100 300 1000
+foreach tenths 300 1000 3000
   let overdrive = \$tenths*0.1m
   alterparam vod = \$&overdrive
   reset
@@ -184,10 +170,16 @@ foreach tenths 100 300 1000
   let vh = 0.5*$vdd_corner
   meas tran tclk2 when v(clk)=\$&vh rise=3
   meas tran tclk3 when v(clk)=\$&vh rise=4
-  meas tran tout2 when v(out)=\$&vh rise=1 from=\$&tclk2
-  meas tran tout3 when v(out)=\$&vh fall=1 from=\$&tclk3
-  let decision = max(tout2 - tclk2, tout3 - tclk3)
-  echo \"decision_\$tenths = \$&decision\"
+  meas tran out_high max v(out) from=\$&tclk2 to=168n
+  meas tran out_low min v(out) from=\$&tclk2 to=168n
+  if out_high - out_low > vh
+    meas tran tout2 when v(out)=\$&vh rise=1 from=\$&tclk2
+    meas tran tout3 when v(out)=\$&vh fall=1 from=\$&tclk3
+    let decision = max(tout2 - tclk2, tout3 - tclk3)
+    echo \"decision_\$tenths = \$&decision\"
+  else
+    echo \"comparator held its state at \$tenths tenths of a mV\"
+  end
   destroy all
 end
 quit 0
@@ -227,16 +219,17 @@ cw_outb outb 0 5f"
 }
 
 # GM-C AND DAC1 DELAY DECK
-# The gm-C's Gm and DAC2 current with held outputs, as in the gmc bench. The comparator at 10 mV drives the DAC into the drawn network's Rdac with the virtual
-# grounds held. The delay runs from the latch output's crossing to the middle of the
-# virtual-ground current's step, so it holds the distributed delay of Rdac's units.
+# The gm-C's Gm and DAC2 current with held outputs, as in the gmc bench. The comparator at
+# 100 mV, above any seeded offset, drives the DAC into the drawn network's Rdac with the
+# virtual grounds held. The delay runs from the latch output's crossing to the middle of
+# the virtual-ground current's step, so it holds the distributed delay of Rdac's units.
 proc dac_delay_deck {deck} {
     global root header netlist vdd_corner
     set handle [open $deck w]
     puts $handle "DAWIF gm-C currents and DAC1 delay into the drawn network for the pair model
 .include $header
 .include $netlist
-.param vod=10m
+.param vod=100m
 .param vcm=0.9
 
 * SUPPLY, REFERENCES, IF AT REST AND CODE 16

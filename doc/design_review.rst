@@ -40,12 +40,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The quantization term was 3.5 dB optimistic, because the loop delay exceeds 0.1 Ts and only k2/k1 derates a 1-bit loop.
      - minor
      - Budget redone, k2 chosen by a model sweep at the worst delay.
-     - model sndr row and the k2 sweep; the model is not built yet
+     - model sndr row, and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delay and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.7 to 2.3 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, and the first cut's 1.57 did not. Rx in the gm-C went from six units to five, for k2 near 1.84
    * - R6
      - Decision delay grows as tau ln(V0/abs(v)), which with an NRZ DAC acts as jitter. Standard devices regenerate in weak inversion at slow_cold.
      - serious
      - lvt cross-coupled pairs, tau at most 60 ps, 2.5 ns design target at 10 mV, the model's delay law t0 + tau ln(V0/abs(v)).
-     - comparator bench at 0.1, 1, 10 and 100 mV at every corner (row comparator_delay at slow); the model's delay law is not built yet
+     - comparator bench at 0.1, 1, 10 and 100 mV at every corner (row comparator_delay at slow); the model takes t0 and tau from its own comparator deck at 10, 30 and 100 mV at each corner and seed
    * - R7
      - Ladder head mismatch at 0.69 um makes the 15-to-16 step non-monotonic and the worst-of-20 residual 0.22%.
      - serious
@@ -55,22 +55,22 @@ Where the covering part is not built yet, the row says so and the case stands in
      - A one-polarity static-LO reading carries 1.28 Vos/Vd of offset, 14 LSB for 2 mV of OTA offset.
      - serious
      - Straight and crossed readings at one DC input, half the difference, Vd at most 0.15 V.
-     - trim bench (both readings); the known-answer tests of the cocotb trim script with an offset are not built yet
+     - trim bench (both readings); the cocotb trim reads both polarities, and ``tests/test_trim.py`` holds an offset that must cancel where a one-polarity reading moves the code
    * - R9
      - No seeded bench gave the model the dynamic I/Q gain and phase, so the model misses agreement by about 0.57 dB and image rejection by about 1 dB.
      - serious
      - Front end inside the seeded model bench. I and Q switch-node wiring mirrored, Cp matched within 0.2 fF.
-     - network cell (mirrored wire loads); the model and its front end are not built yet
+     - model bench: the front end runs in the same deck as the code search at every corner and seed, and the model takes its gain and phase; pair bench ``model_agreement_db``
    * - R10
      - The loop's phase at 165 kHz moves 0.042 degrees per 1% of k2/k1 error, which the trim cannot correct.
      - serious
      - DAC2 current and gm2 from like devices, per-path k1 and k2 passed to the model.
-     - gmc_cmfb bench printing ``k2_over_k1`` at every corner; the model row is not built yet
+     - gmc bench (``i2_over_gm_mv``) at every corner; the model takes each path's Gm/C2 and I2/C2 from its own runs (image_rejection row)
    * - R11
      - A single res_high_po device lumps its capacitance, so ngspice shows none of Rdac's 3.4 ns distributed delay.
      - minor
      - Rin and Rdac as at least 8 series devices.
-     - network cell, pair bench; the model's delay parameters are not built yet
+     - network cell, pair bench; the model's DAC delay is read from the DAC into the drawn Rdac at every corner and seed (4.0 ns at typical)
    * - R12
      - CI missed its 30-minute aim on the plan's own figures.
      - minor
@@ -80,22 +80,22 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious
      - Shield Rin and the switch nodes from Rdac and the DAC wiring in the layout, toggle each DAC at fs/2 in the front end with the extracted network, and carry the measured coupling into the model's SNDR.
-     - network layout: Rdac in its own array behind a grounded metal-3 shield, and the extraction finds no capacitor between a switch node and any DAC-side net (``cp_dac_ff`` = 0). front_end bench: ``coupling_i_db`` and ``coupling_q_db`` per path, 62 to 76 dB below full-scale DAC current over 10 seeds at every corner. The model that carries it into SNDR is not built yet (pending ``case_dac_coupling``)
+     - network layout: Rdac in its own array behind a grounded metal-3 shield, and the extraction finds no capacitor between a switch node and any DAC-side net (``cp_dac_ff`` = 0). model bench: ``coupling_i_db`` and ``coupling_q_db`` per path from the rests 1010 and 0101 at every corner and seed, carried into the model as a charge on each DAC transition whose sign follows the clock's parity, and so into the sndr and image_rejection rows
    * - D2
      - Only the DC trim bench was tied to the extracted network. 1 fF of I/Q switch-node mismatch moves the dynamic gain by 0.23% and image rejection to about 51 dB, which a schematic front end does not show.
      - serious
      - The pair bench and the model's front end use the extracted network at every corner, and the layout run checks the switch-node match, now within 0.1 fF.
-     - signoff/dawif.toml simulates the network's C-only extraction in the pair, trim, ota_loop and front_end benches. signoff/network.toml holds ``switch_node_match`` (0.0000 fF) and ``input_phase_match`` (at most 5.2e-6 degree at code 16), and its planted fault moves one switch-node jog by 1 um, which the row catches (0.165 fF). The model's front end is not built yet
+     - signoff/dawif.toml simulates the network's C-only extraction in the pair, trim, ota_loop and model benches. signoff/network.toml holds ``switch_node_match`` (0.0000 fF) and ``input_phase_match`` (at most 5.2e-6 degree at code 16), and its planted fault moves one switch-node jog by 1 um, which the row catches (0.165 fF). The model's front end runs the extracted network at every corner and seed
    * - D3
      - A model that picks its trim code at the corner's temperature retrims after drift. A part trimmed at 27 C with 0.2% drift at 85 C reaches 53.8 dB, while the model prints 55.2 dB.
      - serious
      - The model chooses the code from the same seed's static gains at 27 C, holds it, and then loads the corner's parameters for the image test. The transistor trim bench already searches at 27 C and 1.8 V and measures at the corner.
-     - trim bench; the model is not built yet (pending ``case_trim_temperature``)
+     - trim bench; model bench: the cocotb trim reads the model on the static table that the same die's search read at 27 C and 1.8 V, the code is held, and the image, SNDR and two-tone runs use the corner's figures
    * - D4
      - A decimator capturing on the rising clock edge races the comparator, whose delay spreads with input level, so bits are lost or repeated at the fast corner.
      - serious
      - Capture bit_i and bit_q on the falling edge of clk, and constrain their arrival in the flow from the comparator's measured minimum and maximum delays.
-     - not built yet: decimator RTL and flow (pending ``case_decimator_edge``)
+     - rtl/dawif_decimator.sv captures on the falling edge; the logic bench drives the bits 0.9 ns after the rising edge; the flow constrains bit_i and bit_q to arrive 0.33 to 0.86 ns after the rising edge (the comparator bench's shortest and longest delays) and meets setup and hold at slow and fast with a 5% derate
    * - R13
      - At slow_cold the gm-C output swung 1.05 V differential (0.40 to 1.47 V single-ended), and 0.93 V at fast, twice typical, because I2 followed the constant-gm bias while Gm followed the degeneration.
      - serious
@@ -110,12 +110,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The DAC node overshoots above vrefp at each transition and vrefp bounces, so a clock's charge may depend on the previous bit.
      - minor
      - Measured as the charge per clock of the patterns 1010 and 1100. It reads 0.020 to 0.084% over 10 seeds at every corner, below the 0.1% that asks for a fix, so the DAC cell is unchanged. The model is to carry it.
-     - front_end bench (``dac_isi_pct``); the model is not built yet
+     - model bench (``dac_isi_pct``, from the rests 1010 and 0101 against 1100 and 0011), carried into the model as a charge on each DAC transition
    * - R16
      - At each rising clock edge a Q switch closes and an I switch node floats, and the DAC switches 0.45 to 0.63 ns later, so DAC-edge coupling lands on I and Q differently.
      - serious
      - The coupling is measured for each path separately, from the patterns 1010 and 0101 (half their difference cancels offsets).
-     - front_end bench (``coupling_i_db``, ``coupling_q_db``: I 62 to 73 dB and Q 66 to 76 dB below full scale); the model is not built yet
+     - model bench (``coupling_i_db``, ``coupling_q_db`` per path), carried by the model with its sign
    * - R17
      - Two input phases cannot separate a path's complex gain from input-independent ramps. 2 mV of OTA offset reads as 1.4 degree of phase.
      - serious
@@ -125,7 +125,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The kit draws mismatch per device in netlist order, so a front-end deck with another instance order trims another die.
      - serious
      - The code search and the transients run in one ngspice run on one circuit.
-     - front_end bench (one deck: 66 operating points at 27 C and 1.8 V and at the corner, then six transients)
+     - model bench (one deck: 66 operating points at 27 C and 1.8 V and at the corner, then eight transients); the pair bench runs its own front end for its model parameters
    * - R19
      - An allowance of 0.1% and 0.05 degree for the front end on top of the measured trim residual gives 53.0 dB of image rejection.
      - serious
@@ -135,7 +135,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - CI's count left out the front-end transients inside the model and pair runs.
      - minor
      - The model bench is to print the front-end figures itself, and the model fault aims at sndr. Times are measured.
-     - front_end bench: 3.0 to 4.5 CPU minutes a run, 40 runs in CI; the CI time is in the README. The model's share is not built yet
+     - the separate front_end bench is gone: the model bench prints the front end's figures, and the rows front_end_gain and front_end_phase read them. The planted model fault (DAC2's reference resistor drawn at 0.35 um) is caught by sndr at slow, one run. Times are in the README
    * - R21
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum  # noqa: E402
+from measure.model_parameters import read_figures  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 PATHS = ("i", "q")
@@ -96,25 +96,6 @@ def need(params, name, where):
     if name not in params:
         raise MeasureError(f"{where}: no {name}")
     return params[name]
-
-
-def read_figures(path, names):
-    """Values of "name = number" lines of a log, each name exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if match and match.group(1) in names:
-            name = match.group(1)
-            if name in found:
-                raise MeasureError(f"{path}: {name} is printed twice")
-            found[name] = number(match.group(2), f"{path}: {name}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-    return found
 
 
 # MAXIMUM STABLE AMPLITUDE

@@ -12,13 +12,12 @@ from .waveform import MeasureError, read_wrdata
 PATHS = ("i", "q")
 COLUMNS = {"i": ("v(v1ip)", "v(v1in)"), "q": ("v(v1qp)", "v(v1qn)")}
 PHASES = ("phase0", "phase90", "phase180", "phase270")
-RESTS = ("rest1010", "rest0101")
+RESTS = ("rest1100", "rest0011", "rest1010", "rest0101")
 RUNS = PHASES + RESTS
 LOG_FIGURES = ("chosen", "static_pct", "dac_i_ua", "dac_q_ua")
 
-# The phases 0 and 180 step the bench's hold current by an eighth of the path's static DAC
-# current, and the phases 90 and 270 do not, so their means differ by an eighth of the
-# full-scale ramp.
+# The runs 1100 and 0011 step the bench's hold current by plus and minus an eighth of the
+# path's static DAC current, so their difference is a quarter of the full-scale ramp.
 HOLD_STEP = 1 / 8
 
 
@@ -78,15 +77,14 @@ def figures_from_ramps(ramps):
     gains = {}
     for path in PATHS:
         # SCALE
-        # Every phase runs the DAC pattern 1100, and the tone cancels in the mean of two
-        # opposite phases. The means of 0 and 180 and of 90 and 270 then differ by the hold
-        # step alone. The hold current is pulled out of the positive virtual ground, where the
-        # DAC's high state pushes its current in, so the full-scale ramp has the opposite sign.
-        common = (ramps["phase90"][path] + ramps["phase270"][path]) / 2
-        held = (ramps["phase0"][path] + ramps["phase180"][path]) / 2 - common
-        scale = -held / HOLD_STEP
+        # The hold steps of opposite sign leave out any even-order bend of the integrator, which
+        # a one-sided step on top of the tone read as 0.1 to 0.3% of I/Q gain. The hold current
+        # is pulled out of the positive virtual ground, where the DAC's high state pushes its
+        # current in, so the full-scale ramp has the opposite sign.
+        scale = -(ramps["rest1100"][path] - ramps["rest0011"][path]) / (2 * HOLD_STEP)
         if not np.isfinite(scale) or scale == 0:
             raise MeasureError(f"path {path}: the DAC scale ramp is {scale}")
+        common = (ramps["rest1100"][path] + ramps["rest0011"][path]) / 2
 
         # COMPLEX GAIN
         # A ramp that does not depend on the input drops out of both half differences.
@@ -101,15 +99,16 @@ def figures_from_ramps(ramps):
 
         # COUPLING AND INTER-SYMBOL INTERFERENCE
         # The pattern 1100 has nothing at fs/2 for the tone at the LO frequency to mix with.
-        # The rests 1010 and 0101 couple with opposite signs, and their mean against the
-        # phases' common ramp is the charge of two more transitions every four clocks.
+        # The rests 1010 and 0101 couple with opposite signs, and their mean against that of
+        # 1100 and 0011, whose hold steps cancel, is the charge of two more transitions every
+        # four clocks.
         coupling = (ramps["rest1010"][path] - ramps["rest0101"][path]) / 2 / scale
         if coupling == 0:
             raise MeasureError(f"path {path}: coupling reads exactly zero")
         figures[f"coupling_{path}_db"] = float(-20 * np.log10(abs(coupling)))
         isi = ((ramps["rest1010"][path] + ramps["rest0101"][path]) / 2 - common) / scale
         figures[f"dac_isi_{path}_pct"] = float(100 * abs(isi))
-        figures[f"offset_{path}_pct"] = float(100 * common / scale)
+        figures[f"offset_{path}_pct"] = float(100 * np.mean([ramps[name][path] for name in PHASES]) / scale)
 
         # SIGNED FIGURES FOR THE PAIR MODEL
         # Each in units of the path's full-scale DAC charge, with the sign of the DAC's high

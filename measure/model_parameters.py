@@ -17,12 +17,12 @@ FULL_SCALE_V = 0.5          # differential IF amplitude of 0 dBFS
 VREFP, VCM = 1.0, 0.6
 
 LOOP_FILTER = [f"{name}_{path}" for path in PATHS for name in ("leak1_s", "gm_c2", "leak2_s", "noise_current")]
-COMPARATOR = ["decision_100", "decision_300", "decision_1000"]
+OVERDRIVES = {"decision_300": 0.03, "decision_1000": 0.1, "decision_3000": 0.3}  # V
 DAC_DELAY = ["i2_over_gm_v", "dac1_delay_s"]
 
 
 def read_figures(path, names):
-    """Values of "name = number" lines of an ngspice log; each name must be there once, finite."""
+    """Values of "name = number" lines of a log; each name must be there once, finite."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
@@ -30,6 +30,8 @@ def read_figures(path, names):
     for line in path.read_text(errors="replace").splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise MeasureError(f"{path}: {match.group(1)} is printed twice")
             try:
                 value = float(match.group(2))
             except ValueError:
@@ -41,6 +43,17 @@ def read_figures(path, names):
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)} in the log")
     return found
+
+
+def read_decisions(path):
+    """The comparator's delays at the overdrives where it toggled; at least one must be there."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else None
+    if text is None:
+        raise MeasureError(f"{path}: no such log")
+    names = [name for name in OVERDRIVES if re.search(rf"^\s*{name}\s*=", text, re.M)]
+    if not names:
+        raise MeasureError(f"{path}: no comparator delay in the log")
+    return read_figures(path, names)
 
 
 def read_tables(path):
@@ -84,13 +97,18 @@ def cubic_term(voltages, currents):
 
 
 def comparator(timing):
-    """Delay at 10 mV and regeneration time constant from the delays at 10, 30 and 100 mV."""
-    delays = [timing[f"decision_{tenths}"] for tenths in (100, 300, 1000)]
+    """Delay at 10 mV and regeneration time constant, fitted as t0 - tau ln(v) to the overdrives read."""
+    points = [(OVERDRIVES[name], delay) for name, delay in timing.items() if name in OVERDRIVES]
+    if len(points) < 2:
+        raise MeasureError(f"the comparator decided at {len(points)} of the overdrives 30, 100 and 300 mV; "
+                           "its offset is larger than all but the largest")
+    overdrives, delays = (np.array(values) for values in zip(*sorted(points)))
     if not all(0 < delay < 20e-9 for delay in delays):
-        raise MeasureError(f"comparator delays {delays} are not decisions within half a clock")
-    if not delays[0] >= delays[1] >= delays[2]:
-        raise MeasureError(f"comparator delays {delays} do not fall with overdrive")
-    return delays[0], (delays[0] - delays[2]) / math.log(10.0)
+        raise MeasureError(f"comparator delays {list(delays)} are not decisions within half a clock")
+    if not all(np.diff(delays) <= 0):
+        raise MeasureError(f"comparator delays {list(delays)} do not fall with overdrive")
+    slope, intercept = np.polyfit(np.log(overdrives), delays, 1)
+    return float(intercept + slope * np.log(0.01)), float(-slope)
 
 
 def resistor_floor(static_per_volt, dac_current, temperature):
@@ -177,7 +195,7 @@ def main(argv=None):
         search = front_end.read_log(arguments.front_end_log)
         tables = read_tables(arguments.front_end_log)
         loop = read_figures(arguments.loop_filter_log, LOOP_FILTER)
-        timing = read_figures(arguments.comparator_log, COMPARATOR)
+        timing = read_decisions(arguments.comparator_log)
         timing.update(read_figures(arguments.dac_delay_log, DAC_DELAY))
         dac_current = {path: abs(search[f"dac_{path}_ua"]) * 1e-6 for path in PATHS}
         values = parameters(fe, tables, loop, timing, dac_current, arguments.temperature,

@@ -28,14 +28,14 @@ def polar(magnitude, degrees):
 def window_ramps(gain, scale, offset=0.0, coupling=0.0, isi=0.0):
     """Ramps over the window of one path, from its complex gain and its DAC scale ramp.
 
-    The phases carry the pattern 1100, whose transitions hold isi times the scale, and the
-    phases 0 and 180 the hold step too. 1010 and 0101 have twice as many transitions and
-    couple with opposite signs.
+    The phases and the rests 1100 and 0011 carry the pattern 1100, whose transitions hold
+    isi times the scale; 1010 and 0101 have twice as many transitions and couple with
+    opposite signs.
     """
     ramps = {f"phase{phase}": (gain * scale * cmath.exp(1j * math.radians(phase))).real + offset + isi * scale
              for phase in (0, 90, 180, 270)}
-    for phase in (0, 180):
-        ramps[f"phase{phase}"] -= HOLD_STEP * scale
+    ramps["rest1100"] = offset + isi * scale - HOLD_STEP * scale
+    ramps["rest0011"] = offset + isi * scale + HOLD_STEP * scale
     ramps["rest1010"] = offset + 2 * isi * scale + coupling * scale
     ramps["rest0101"] = offset + 2 * isi * scale - coupling * scale
     return ramps
@@ -124,6 +124,20 @@ def test_offset_ramp_cancels():
     for name in ("gain_i", "gain_q", "phase_i_deg", "phase_q_deg", "gain_pct", "phase_deg"):
         assert dirty[name] == pytest.approx(clean[name], abs=1e-5)
     assert dirty["offset_i_pct"] == pytest.approx(100 * (0.25 * tone / SCALE + 4e-4), rel=1e-4)
+
+
+def test_even_order_bend_cancels():
+    # An integrator whose ramp bends as r + 2 r^2 (in units of the full-scale ramp) must read
+    # the same gain, because each figure is a half-difference of opposite excursions.
+    tone_i, tone_q = GAIN_I, polar(0.4 * 1.0015, -222.02)
+    straight_i = window_ramps(tone_i, SCALE, coupling=1e-4)
+    straight_q = window_ramps(tone_q, SCALE * 1.01, coupling=2e-4)
+    bent_i = {name: value + 2 * value**2 / abs(SCALE) for name, value in straight_i.items()}
+    bent_q = {name: value + 2 * value**2 / abs(SCALE * 1.01) for name, value in straight_q.items()}
+    clean = measure(waveforms(straight_i, straight_q))
+    bent = measure(waveforms(bent_i, bent_q))
+    for name in ("gain_pct", "phase_deg"):
+        assert bent[name] == pytest.approx(clean[name], abs=1e-4)
 
 
 def test_coupling_is_read_per_path():

@@ -215,7 +215,7 @@ def test_trim_table_known_answer():
 
 @pytest.mark.parametrize("name, message", [
     ("sweep_front_end_truncated.log", "static_q_31"),
-    ("sweep_front_end_garbled.log", "not a number"),
+    ("sweep_front_end_garbled.log", "unparsed value"),
     ("sweep_front_end_absent.log", "no such"),
 ])
 def test_bad_trim_logs_fail(name, message):
@@ -241,7 +241,7 @@ def test_comparator_table_known_answer():
 
 @pytest.mark.parametrize("folder, corners, message", [
     ("sweep_comparator_missing", ["typical"], "delay_1mv_ns"),
-    ("sweep_comparator_garbled", ["typical"], "not a number"),
+    ("sweep_comparator_garbled", ["typical"], "unparsed value"),
     ("sweep_comparator", ["typical", "fast"], "no such"),
 ])
 def test_bad_comparator_logs_fail(folder, corners, message):

@@ -100,8 +100,12 @@ A whole CI run took 32 minutes of wall time (233 CPU minutes) on 8 cores, agains
 |---|---|
 | spice/ | one subcircuit a file: network, lo_driver, ota, integrator, gmc, comparator, dac, bias, path, dawif |
 | layout/ | network.tcl, the Magic script that draws the network, and picture.py, which draws its PNG |
-| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), pair.tcl and front_end.tcl, and pair_long.toml for the runs outside CI |
-| measure/ | numpy measurement of the pair, front-end and loop figures and of the extracted switch nodes |
+| model/ | the real-number model of the pair (dawif_model.sv), its stand-alone run (dawif_run.sv) and its nominal parameters |
+| rtl/, tb/ | the sinc3 decimator, its self-checking bench and its Icarus reset test |
+| flow/ | the decimator's OpenROAD configuration, constraints and timing scripts |
+| trim/ | the cocotb production trim on the model, with its measurement code |
+| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), the command benches (pair, model, logic, flow), the sweeps, and pair_long.toml for the runs outside CI |
+| measure/ | numpy measurement of the pair, front-end, loop and spectrum figures, the model's parameter files, and the extracted switch nodes |
 | tests/ | pytest known-answer tests, with test inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations (dawif.toml, network.toml), the locked limits and the pending list |
-| doc/ | design review, block notes, design failures and the layout picture |
+| doc/ | datasheet, design review, block notes, design failures, plots and their recorded results (doc/results) |

@@ -144,25 +144,54 @@ These figures are from the extracted network in the CI run. The first cut's sche
 
 ## Front end with the LO running
 
-The front_end bench (benches/front_end.tcl, measure/front_end.py) runs, in one ngspice deck on one die, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias.
+The model bench (benches/model.tcl with benches/front_end_deck.tcl) runs, in one ngspice deck on one die, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias.
 It first reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high, and the virtual grounds and integrator outputs held through 1 ohm, picks the code with the least I/Q difference, and reads the same die's static mismatch at the corner.
-It then runs six transients with the LO running and the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees and at rest with the DAC patterns 1100 and 0011.
-Each path's complex gain comes from its v1 ramp over 8 clocks, as half the difference of opposite phases, over the ramp of a known step of the bench's hold current (an eighth of the path's DAC current).
-The phases 0 and 180 run the DAC pattern 1010 and the phases 90 and 270 the pattern 0101, so their means also give the DAC's coupling into each path, and with the patterns 1100 and 0011 its inter-symbol interference.
-A run takes 3 to 4.5 CPU minutes. The code search needs 66 operating points, each with gmin stepping under the kit's compatibility mode.
+It then runs six transients with the LO running and the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees, and at rest with the DAC patterns 1010 and 0101.
+Each path's complex gain comes from its v1 ramp over 8 clocks, as half the difference of opposite phases, over the ramp of a known step of the bench's hold current (an eighth of the path's DAC current), which the phases 0 and 180 carry and 90 and 270 do not.
+All four phases run the DAC pattern 1100, which has nothing at fs/2 for the tone to mix with. The rests give the DAC's coupling into each path and its inter-symbol interference.
+The tone is switched on by a gate in the middle of the first Q window, because a delayed sin source holds its starting value before its delay.
 
-| Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
-|---|---|---|---|---|---|---|
-| typical | 0.008 to 0.55 % | 0.023 to 0.26 deg | 0.008 to 0.042 % | 15 to 18 | 0.020 to 0.043 % | 63 to 71 dB, 68 to 76 dB |
-| slow | 0.014 to 0.64 % | 0.007 to 0.36 deg | 0.001 to 0.064 % | 15 to 18 | 0.032 to 0.084 % | 62 to 64 dB, 68 to 70 dB |
-| slow_cold | 0.009 to 0.81 % | 0.010 to 0.19 deg | 0.006 to 0.136 % | 15 to 18 | 0.036 to 0.063 % | 63 to 68 dB, 67 to 70 dB |
-| fast | 0.077 to 0.91 % | 0.041 to 0.20 deg | 0.001 to 0.061 % | 15 to 18 | 0.049 to 0.076 % | 64 to 73 dB, 66 to 69 dB |
+FRONT_END_TABLE
 
-The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
-- The phase error follows the chosen code: seeds trimmed to code 15 read 0.16 to 0.36 degree, and most seeds at code 16 read under 0.07 degree. This is the ladder's code-dependent phase (network section above, D5).
-- The gain mismatch is seed-dependent and well above the static residual. On typical seed 8 it read 0.546 % with the 0.05 V tone, 0.552 % with a 200 ps step limit, and 0.666 % with a 0.025 V tone, and on seed 9 0.081 % and 0.143 %. Part of each figure therefore scales as one over the tone (about 0.06 to 0.12 % at 0.05 V), a residue of the input-independent ramps, and seed 8 keeps about 0.4 % that does not. Its cause is not found yet. Seed 8 has the largest OTA offset of the ten (a ramp of 2.9 % of full scale).
-- Without mismatch at typical the bench reads 0.025 % and 0.283 degree on the first drawing of the network, whose input-path wiring was unmatched, and 0.35 % and 0.063 degree on the bare schematic, whose switch nodes carry no wiring at all.
-- The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
+FRONT_END_NOTES
+
+## Pair model
+
+The model (model/dawif_model.sv) is a real-number description of the pair for Verilator.
+Each rising edge of its clock advances both paths by one clock in 64 steps, and each step's input charge is the IF integrated exactly over the pieces of the step that its LO windows cover, so a window edge is never rounded to a step.
+Per path it holds:
+- the input current, the IF times the path's conversion gain over the ideal (from the front end), advanced by the path's IF phase error, times the commutation (+1 straight, -1 crossed, 0 otherwise), with Q's windows moved by the LO error;
+- C1 with the OTA's finite gain, as a leak time constant;
+- Gm/C2 with the gm-C's leak, and DAC2's current over C2;
+- the comparator, whose decision at each rising edge comes t0 + tau ln(10 mV/abs(v2)) after it, and the DAC's own delay from the latch into the virtual ground, with Rdac's distributed delay;
+- the NRZ DAC, with a charge on each transition (inter-symbol interference) and a coupled charge into the path whose sign follows the clock's parity, as the LO windows do (D1);
+- a seeded Gaussian input current sized from a .noise run, an estimate;
+- the Q ladder as the 32-code table of static gains from the same die's search, and a static-LO mode with the straight or the crossed switches held closed.
+
+The model bench simulates, at each corner and seed, the front end, the loop filter (first integrator's leak at 100 Hz, Gm/C2 and the gm-C leak at 165 kHz, and the input-referred noise current at 165 kHz, all with the straight switches held), the comparator (10, 30 and 100 mV) and the gm-C's I2/Gm with the DAC's delay into the drawn Rdac, and writes their figures into one parameter file (measure/model_parameters.py).
+The .noise run must see the poly resistors' thermal noise: a density below 0.8 of that of Rin and Rdac in parallel fails the bench.
+The cocotb trim then picks the code on the model, the code is held, and the model runs the image test (2^17 clocks per run, the wanted tone from 10.700 MHz and the image from 10.370 MHz, Q's LO 0.1 degree late and then early), the SNDR record (2^15 clocks) and, without mismatch, the two-tone test.
+
+MODEL_TABLE
+
+The model's known answers (tests/test_model.py) are run by `make test`: an ideal pair with 0.1 degree of LO error, with 0.2% of gain mismatch, and with 0.05 degree of path phase plus the LO error both ways reads 61.2, 60.0, 57.7 and 67.2 dB, within 0.3 dB; a swapped LO order puts the wanted tone at -165 kHz; and the ideal loop's in-band noise is within 2 dB of a clocked difference-equation reference on the same stimulus.
+The ideal pair leaks the image into +165 kHz at about -88 dB by itself, through the image's sum products near fs that the sampled loop folds back, so those known answers take that leak out coherently, and the direct reading (61.7 and 60.8 dB) stays in as a listed miss.
+
+## Production trim
+
+The production trim (trim/) runs as a cocotb test on the model in its static-LO mode.
+It applies 0.12 V differential, reads each path's ones density over 16384 clocks after 256 clocks of settling, with the straight switches closed and then the crossed ones, takes half the difference as the path's gain, searches all 32 codes, picks the code with the least I/Q difference and rechecks it.
+A thin harness (trim/trim_harness.sv) hands the bits over in 32-clock words, so Python wakes once a word. A trim takes about 20 s with the model's noise.
+The model bench prints the trim's code (trim_code) and its rechecked and untrimmed mismatch.
+
+## Decimator
+
+rtl/dawif_decimator.sv is a sinc3 decimator by 16: three integrators at the clock rate, a decimation counter and three combs at 1.317 MHz, with 14-bit registers whose two's complement wrap the combs take out.
+bit_i and bit_q are captured on the falling edge of clk, half a clock after the comparators' rising-edge decisions (D4).
+The logic bench runs the model at its nominal parameters for 4800 clocks, feeds its bits through the decimator in Icarus and compares every word against a direct convolution with the 46-tap response, and a second Icarus bench counts unknown outputs from the first clock of reset on.
+The flow bench runs the kit's stock OpenROAD flow for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 5% derate, and input delays for bit_i and bit_q of 0.33 to 0.86 ns after the rising edge, the comparator bench's shortest and longest delays.
+
+DECIMATOR_TABLE
 
 ## Pair
 

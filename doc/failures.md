@@ -53,6 +53,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Operating points left unsolved with the OTAs open.** Holding only the virtual grounds left each OTA open-loop, railed by its offset, or balanced on its own gain where there was no mismatch. In that nominal case gmin and source stepping both failed and ngspice fell back to a transient operating point. Fix: the integrator outputs are held at their common mode as well during the search.
 - **Tone start reading as gain.** Starting the IF tone with the LO gave Q half a clock more integration than I, and the integrators' slow leak then read about 0.03% of false gain. Fix: the tone starts a quarter clock after the first edge.
 - **DAC pattern mixing with the tone.** The phase runs drove the DAC with 1010 (phases 0 and 180) and 0101 (90 and 270), so that the same runs also gave the DAC's coupling. The DAC's switching at fs/2, the LO frequency, then mixed with the tone through the virtual ground's spikes and the switches, into a ramp that changed sign with the tone and survived the half-differences. With no mismatch the bench read 0.44% of I/Q gain and 0.15 degree of phase at fast, while the whole pair's I and Q tones at the same corner differ by 0.007 dB (0.08%). Fix: all four phases run the pattern 1100, which has nothing at fs/2, and two rest runs (1010 and 0101) give the coupling. The same die then reads 0.13% and 0.028 degree.
+- **Seeded dies reading 0.3 to 0.75% of I/Q gain mismatch.** With the DAC pattern fixed, typical seed 2 (static residual 0.04%) still read 0.41%. Swapping the two integrators' connections on the same die moved it to 0.19%, while swapping the DACs, LO drivers or gm-Cs moved it by under 0.03%. A scale taken from a one-sided hold step on top of the tone moved it by another 0.1 to 0.3%, because the integrators bend at the bench's open-loop v1 excursions. Fix: the scale comes from hold steps of both signs with no tone, so that every figure is a half-difference of opposite excursions, which a known-answer test with a bent ramp checks. Not fixed: read over 4-clock windows placed along one run, the same die gave 0.002 to 0.43% with the window's place, and a die without mismatch gave 0.26 to 0.29% over the first 4-clock window at slow and fast. The bench keeps its 8-clock window after 4 clocks, and resolves the I/Q gain with the LO running to about 0.2% and no better.
 - **Delayed sin source feeding Q a DC input.** The tone came from a sin source delayed to a quarter clock after the first edge. Before its delay such a source holds VO + VA sin(phase), so at 90 and 270 degrees Q's first window integrated plus and minus the full amplitude as DC. Fix: a gate source with a breakpoint at the start switches a B-source tone on.
 - **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
 
