@@ -32,15 +32,15 @@ CORNER ?= typical
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pair: deps
+pair: deps model
 	SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/pair
 
 # not in CI: 8192 measured clocks, about 100 CPU minutes
-long: deps
+long: deps model
 	PAIR_CLOCKS=8192 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/long benches/pair_long.toml pair_long
 
 # not in CI: -2 dBFS for 256 clocks, then -6 dBFS, measured after 64 clocks of settling
-overload: deps
+overload: deps model
 	PAIR_OVERLOAD_DBFS=-2 PAIR_OVERLOAD_CLOCKS=256 PAIR_LEVEL_DBFS=-6 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl slow_cold build/overload benches/pair_long.toml pair_long
 
 signoff: deps

@@ -12,27 +12,38 @@ proc need {name} {
     return $::env($name)
 }
 
-# Runs one deck in batch in the current folder and returns the CPU minutes that it took.
-# Any error line of the log fails the bench through the caller's own fail.
-proc run_deck {deck log} {
-    set folder [pwd]
+# Starts one deck in batch in the current folder and returns the channel that finish_deck reads.
+proc start_deck {deck log} {
     set command "TIMEFORMAT='cpu_seconds %3U %3S'; time ngspice -b $deck -o $log >/dev/null"
-    if {[catch {exec bash -c $command 2>@1} timing]} {
-        fail "ngspice failed: $timing (see $folder/$log)"
+    return [list [open "|bash -c [list $command] 2>@1" r] [pwd] $log]
+}
+
+# Waits for a started deck and returns the CPU minutes that it took. Any error line of the
+# log fails the bench through the caller's own fail.
+proc finish_deck {run} {
+    lassign $run channel folder log
+    set timing [read $channel]
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed: $timing $message (see $folder/$log)"
     }
     if {![regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $timing -> user system]} {
         fail "no CPU time in '$timing'"
     }
-    if {![file exists $log]} {
+    set path [file join $folder $log]
+    if {![file exists $path]} {
         fail "ngspice left no log in $folder"
     }
-    set handle [open $log]
+    set handle [open $path]
     set text [read $handle]
     close $handle
     foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no such vector} {(?i)aborted}} {
         if {[regexp -line $pattern $text line]} {
-            fail "ngspice reported '$line' (see $folder/$log)"
+            fail "ngspice reported '$line' (see $path)"
         }
     }
     return [expr {($user + $system) / 60.0}]
+}
+
+proc run_deck {deck log} {
+    return [finish_deck [start_deck $deck $log]]
 }

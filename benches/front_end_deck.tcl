@@ -168,10 +168,14 @@ foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
     append open_holds "alter rsearch$node resistance = 1e12\n"
 }
 
-# DECK
-set deck [file join $folder front_end.sp]
-set handle [open $deck w]
-puts $handle "DAWIF front end with the LO running, trim search and input phases on one die
+# DECKS
+# The code search and the front end are two runs of one circuit. The kit draws mismatch per
+# device in netlist order from the seed, so two decks whose circuits are the same text hold
+# the same die. In between, the production trim picks its code on the model, and the front
+# end is read at that code.
+proc front_end_circuit {} {
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    return "DAWIF front end with the LO running, trim search and input phases on one die
 .include $header
 .include $netlist
 .include $root/spice/integrator.spice
@@ -293,7 +297,13 @@ vhold hold 0 dc 0 pulse(0 1 [expr {$first_edge - 1e-9}] 100p 100p 1 2)
 gholdi vgip vgin hold 0 0
 gholdq vgqp vgqn hold 0 0
 
-.control
+"
+}
+
+proc front_end_search_deck {deck} {
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    set handle [open $deck w]
+    puts $handle "[front_end_circuit].control
 set num_threads=1
 save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 
@@ -340,13 +350,54 @@ while code < 32
   echo \"static_q_\$&code = \$&static_q\"
   let code = code + 1
 end
+let room_dac_i_ua = 1e3*(i_s_room\[chosen\] + i_c_room\[chosen\])/2
+let room_dac_q_ua = 1e3*(q_s_room\[chosen\] + q_c_room\[chosen\])/2
 $linearity
+if readings eq 64
+  print readings chosen room_dac_i_ua room_dac_q_ua
+else
+  echo \"ERROR: only \$&readings of 64 operating points were read\"
+  quit 1
+end
+quit 0
+.endc
+.end
+"
+    close $handle
+}
+
+proc front_end_deck {deck code} {
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    set handle [open $deck w]
+    puts $handle "[front_end_circuit].control
+set num_threads=1
+save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 
 * STATIC MISMATCH AT THE CORNER
+* At the code that the production trim picked on the model.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
+alter gservoi gain = 0
+alter gservoq gain = 0
+let chosen = 16
+let readings = 0
+let code = 0
+let hold_i = 0
+let hold_q = 0
+let run_hold_i = 0
+let run_hold_q = 0
+let i_s_room = 0*vector(32)
+let q_s_room = 0*vector(32)
+let i_c_room = 0*vector(32)
+let q_c_room = 0*vector(32)
+let i_s_corner = 0
+let q_s_corner = 0
+let i_c_corner = 0
+let q_c_corner = 0
+let chosen = $code
 option temp=$temp_corner
 alter vsup dc = $vdd_corner
 alter vsearchv1 dc = [expr {7.0 / 12.0 * $vdd_corner}]
-alter vcode dc = \$&chosen
+alter vcode dc = $code
 alter vouti dc = $vdd_corner
 alter voutq dc = $vdd_corner
 alter voutbi dc = 0
@@ -359,10 +410,10 @@ let dac_i = (i_s_corner + i_c_corner)/2
 let dac_q = (q_s_corner + q_c_corner)/2
 let dac_i_ua = 1e3*dac_i
 let dac_q_ua = 1e3*dac_q
-if readings eq 66
+if readings eq 2
   print readings chosen static_pct dac_i_ua dac_q_ua
 else
-  echo \"ERROR: only \$&readings of 66 operating points were read\"
+  echo \"ERROR: only \$&readings of 2 operating points were read\"
   quit 1
 end
 
@@ -392,4 +443,6 @@ $transients
 quit 0
 .endc
 .end"
-close $handle
+    close $handle
+}
+

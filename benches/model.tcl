@@ -55,17 +55,16 @@ if {$nominal} {
     set linearity_points {-0.15 -0.1 -0.05 0.05 0.1 0.15}
 }
 
-# PARAMETERS FROM THE BLOCKS
+# CODE SEARCH AND BLOCKS
 set start [clock milliseconds]
 source [file join $root benches model_parameters.tcl]
-puts $parameter_figures
-set params $model_params
+set trim_params [model_blocks]
 
 # PRODUCTION TRIM
 # The tester reads the model with the LO static, on the static table that the same die's
-# search read at 27 C and 1.8 V. The code is then held for the corner's runs. The loop
-# filter's corner figures do not move a ones density, so one parameter file serves both.
-if {[catch {exec python3 -m trim.run --build $trim_build --params $params \
+# search read at 27 C and 1.8 V, and the loop filter's figures. The code is then held: the
+# front end is read at it, and the corner's runs use it.
+if {[catch {exec python3 -m trim.run --build $trim_build --params $trim_params \
         --folder [file join $folder trim] 2>@1} trim]} {
     fail "production trim failed: $trim"
 }
@@ -79,6 +78,10 @@ foreach {name label} {code trim_code trim_mismatch_pct trim_mismatch_pct
     }
     puts "$label = $value"
 }
+
+# FRONT END AT THE TRIMMED CODE
+set params [model_front_end $code]
+puts $parameter_figures
 
 # IMAGE REJECTION
 # Q's LO moved by 0.1 degree each way; the worse direction is kept.

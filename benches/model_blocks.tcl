@@ -23,9 +23,9 @@ vtrim0 trim0 0 0"
 # LOOP FILTER DECK
 # The network with its straight switches held closed, both integrators, gm-Cs loaded by
 # their comparators, and the DC servos of the front-end bench. A test current between each
-# path's virtual grounds gives the first integrator's leak at 100 Hz, the gm-C's Gm/C2 and
-# leak at 165 kHz, and the input-referred noise current. Sparse 1.3 solves it, because KLU
-# breaks .noise.
+# path's virtual grounds gives the first integrator's leak and capacitance at 100 Hz, the
+# gm-C's Gm/C2 and leak at 165 kHz, and the input-referred noise current. Sparse 1.3 solves
+# it, because KLU breaks .noise.
 proc loop_filter_deck {deck} {
     global root header netlist
     set analyses ""
@@ -39,7 +39,9 @@ alter @itest$other\[acmag\] = 0
 ac lin 1 100 100
 let admittance = 1/(v(v1${path}p) - v(v1${path}n))
 let leak1 = imag(admittance)/(2*pi*100*real(admittance))
+let c1 = imag(admittance)/(2*pi*100)
 echo \"leak1_s_$path = \$&leak1\"
+echo \"c1_$path = \$&c1\"
 destroy all
 
 * gm-C: v2/v1 = (Gm/C2)/(Go/C2 + j w)

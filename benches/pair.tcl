@@ -158,15 +158,10 @@ wrdata internal.wr v(xdut.xpathi.v1p) v(xdut.xpathi.v1n) v(xdut.xpathi.v2p) v(xd
 close $handle
 
 # RUN
+# The pair runs while this script simulates the model's blocks beside it.
 cd $folder
 set start [clock milliseconds]
-set cpu [run_deck pair.sp pair.log]
-set wall [expr {([clock milliseconds] - $start) / 60000.0}]
-foreach name {pair.wr internal.wr} {
-    if {![file exists $name]} {
-        fail "ngspice wrote no $name (see $folder/pair.log)"
-    }
-}
+set pair_run [start_deck pair.sp pair.log]
 
 # PAIR MODEL ON THE SAME STIMULUS
 # The model's parameters come from this corner's own block runs, in a child interpreter
@@ -174,6 +169,7 @@ foreach name {pair.wr internal.wr} {
 # clock edge, where the IF tone sin(2 pi f t) has moved on by 2 pi f times that edge's time.
 # An overload run is not compared, because the model runs at one level.
 cd $root
+set cpu 0.0
 set model_option {}
 if {$overload_dbfs eq ""} {
     set model_folder [file join $folder model]
@@ -186,7 +182,8 @@ if {$overload_dbfs eq ""} {
     }
     $child eval [list source [file join $root benches command_bench.tcl]]
     $child eval [list source [file join $root benches model_parameters.tcl]]
-    set model_params [$child eval {set model_params}]
+    $child eval {model_blocks}
+    set model_params [$child eval {model_front_end 16}]
     set cpu [expr {$cpu + [$child eval {set parameter_cpu}]}]
     interp delete $child
 
@@ -198,6 +195,15 @@ if {$overload_dbfs eq ""} {
         fail "the pair model failed: $output"
     }
     set model_option [list --model $model_bits]
+}
+
+# PAIR RESULTS
+set cpu [expr {$cpu + [finish_deck $pair_run]}]
+set wall [expr {([clock milliseconds] - $start) / 60000.0}]
+foreach name {pair.wr internal.wr} {
+    if {![file exists [file join $folder $name]]} {
+        fail "ngspice wrote no $name (see $folder/pair.log)"
+    }
 }
 
 # MEASURE

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan.
 Each finding below is a failing case that they could show, with the fix taken into the design and the test or run that covers it.
 A second reading of the plan added D1 to D4.
-R13 to R23 come from a review of the first landing and of the plan's next stages, and D5 from the front-end bench.
+R13 to R23 come from a review of the first landing and of the plan's next stages, and D5 and D6 from the front-end bench.
 Where the covering part is not built yet, the row says so and the case stands in the pending list (signoff/pending).
 
 .. list-table::
@@ -125,7 +125,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The kit draws mismatch per device in netlist order, so a front-end deck with another instance order trims another die.
      - serious
      - The code search and the transients run in one ngspice run on one circuit.
-     - model bench (one deck: 66 operating points at 27 C and 1.8 V and at the corner, then eight transients); the pair bench runs its own front end for its model parameters
+     - model bench: the code search and the front end are two runs of one circuit text, which hold the same die (typical seed 2 reads 0.039882% of static mismatch at code 16 in both), so the front end is read at the code that the production trim picked on the model in between; the pair bench runs its own search and front end for its model parameters
    * - R19
      - An allowance of 0.1% and 0.05 degree for the front end on top of the measured trim residual gives 53.0 dB of image rejection.
      - serious
@@ -156,3 +156,9 @@ Where the covering part is not built yet, the row says so and the case stands in
      - serious
      - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. A trim that keeps the RC product of the path, or a phase trim beside the gain trim, is needed. The model must take each seed's measured phase.
      - network bench ``input_phase_code`` and front_end bench ``phase_deg`` (both pending with their figures)
+   * - D6
+     - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
+     - serious
+     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit.
+     - model bench (``gain_pct``, ``phase_deg``); ``test_even_order_bend_cancels``; the rows front_end_gain and front_end_phase and the image_rejection row, pending with their figures
+

@@ -16,7 +16,9 @@ BOLTZMANN = 1.380649e-23
 FULL_SCALE_V = 0.5          # differential IF amplitude of 0 dBFS
 VREFP, VCM = 1.0, 0.6
 
-LOOP_FILTER = [f"{name}_{path}" for path in PATHS for name in ("leak1_s", "gm_c2", "leak2_s", "noise_current")]
+LOOP_FILTER = [f"{name}_{path}" for path in PATHS
+               for name in ("leak1_s", "c1", "gm_c2", "leak2_s", "noise_current")]
+SEARCH = ["chosen", "room_dac_i_ua", "room_dac_q_ua"]
 OVERDRIVES = {"decision_300": 0.03, "decision_1000": 0.1, "decision_3000": 0.3}  # V
 DAC_DELAY = ["i2_over_gm_v", "dac1_delay_s"]
 
@@ -123,19 +125,28 @@ def resistor_floor(static_per_volt, dac_current, temperature):
     return math.sqrt(4 * BOLTZMANN * (temperature + 273.15) / (2 * parallel))
 
 
-def parameters(fe, tables, loop, timing, dac_current, temperature, window, tone_v, sweep=None):
-    """Model parameters by name. fe holds the front end's figures, dac_current the DAC currents in A."""
-    values = {"chosen_code": fe["code"]}
+def parameters(tables, loop, timing, dac_current, temperature, period, chosen, fe=None, window=None,
+               tone_v=None, sweep=None):
+    """Model parameters by name; dac_current holds the DAC currents in A.
+
+    Without the front end's figures (fe) the file serves the production trim. The static
+    mode reads none of the front end's dynamic figures, and the first integrator's step per
+    clock then comes from its capacitance in the loop-filter deck.
+    """
+    values = {"chosen_code": chosen}
     decision, tau = comparator(timing)
     for path in PATHS:
         # FRONT END
         # The bench's tone of tone_v a side gives an ideal path 2 tone_v / 0.5 V of full scale.
-        values[f"gain_{path}"] = fe[f"gain_{path}"] / (2 * tone_v / FULL_SCALE_V)
-        values[f"phase_deg_{path}"] = fe["phase_error_deg"] if path == "q" else 0.0
-        values[f"step_v_{path}"] = fe[f"ramp_{path}_v"] / window
-        values[f"isi_{path}"] = fe[f"isi_{path}"]
-        values[f"coupling_{path}"] = fe[f"coupling_{path}"]
-        values[f"offset_{path}"] = fe[f"offset_{path}"]
+        if fe is None:
+            values[f"step_v_{path}"] = dac_current[path] * period / abs(loop[f"c1_{path}"])
+        else:
+            values[f"gain_{path}"] = fe[f"gain_{path}"] / (2 * tone_v / FULL_SCALE_V)
+            values[f"phase_deg_{path}"] = fe["phase_error_deg"] if path == "q" else 0.0
+            values[f"step_v_{path}"] = fe[f"ramp_{path}_v"] / window
+            values[f"isi_{path}"] = fe[f"isi_{path}"]
+            values[f"coupling_{path}"] = fe[f"coupling_{path}"]
+            values[f"offset_{path}"] = fe[f"offset_{path}"]
 
         # LOOP FILTER
         values[f"leak1_s_{path}"] = loop[f"leak1_s_{path}"]
@@ -176,40 +187,54 @@ def write(path, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--front-end-log", required=True)
+    parser.add_argument("--search-log", required=True, help="log of the code search")
     parser.add_argument("--loop-filter-log", required=True)
     parser.add_argument("--comparator-log", required=True)
     parser.add_argument("--dac-delay-log", required=True)
-    parser.add_argument("--folder", required=True, help="folder of the front end's waveform files")
     parser.add_argument("--period", type=float, required=True)
-    parser.add_argument("--first-edge", type=float, required=True)
-    parser.add_argument("--settle", type=int, required=True)
-    parser.add_argument("--window", type=int, required=True)
-    parser.add_argument("--tone-v", type=float, required=True, help="V, the front end's tone a side")
     parser.add_argument("--temperature", type=float, required=True, help="C, the corner's")
     parser.add_argument("--output", required=True, help="parameter file to write")
+    parser.add_argument("--front-end-log", help="log of the front end; without it the file serves the trim")
+    parser.add_argument("--folder", help="folder of the front end's waveform files")
+    parser.add_argument("--first-edge", type=float)
+    parser.add_argument("--settle", type=int)
+    parser.add_argument("--window", type=int)
+    parser.add_argument("--tone-v", type=float, help="V, the front end's tone a side")
     arguments = parser.parse_args(argv)
+    front_end_arguments = (arguments.folder, arguments.first_edge, arguments.settle, arguments.window,
+                           arguments.tone_v)
+    if arguments.front_end_log and None in front_end_arguments:
+        parser.error("--front-end-log needs --folder, --first-edge, --settle, --window and --tone-v")
     try:
-        fe = front_end.measure(arguments.front_end_log, arguments.folder, arguments.period,
-                               arguments.first_edge, arguments.settle, arguments.window)
-        search = front_end.read_log(arguments.front_end_log)
-        tables = read_tables(arguments.front_end_log)
+        tables = read_tables(arguments.search_log)
+        search = read_figures(arguments.search_log, SEARCH)
         loop = read_figures(arguments.loop_filter_log, LOOP_FILTER)
         timing = read_decisions(arguments.comparator_log)
         timing.update(read_figures(arguments.dac_delay_log, DAC_DELAY))
-        dac_current = {path: abs(search[f"dac_{path}_ua"]) * 1e-6 for path in PATHS}
-        values = parameters(fe, tables, loop, timing, dac_current, arguments.temperature,
-                            arguments.window, arguments.tone_v, read_sweep(arguments.front_end_log))
+        sweep = read_sweep(arguments.search_log)
+        fe = None
+        chosen = int(search["chosen"])
+        dac_current = {path: abs(search[f"room_dac_{path}_ua"]) * 1e-6 for path in PATHS}
+        if arguments.front_end_log:
+            fe = front_end.measure(arguments.front_end_log, arguments.folder, arguments.period,
+                                   arguments.first_edge, arguments.settle, arguments.window)
+            corner = front_end.read_log(arguments.front_end_log)
+            chosen = int(corner["chosen"])
+            dac_current = {path: abs(corner[f"dac_{path}_ua"]) * 1e-6 for path in PATHS}
+        values = parameters(tables, loop, timing, dac_current, arguments.temperature, arguments.period,
+                            chosen, fe, arguments.window, arguments.tone_v, sweep)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     write(arguments.output, values)
-    order = ["gain_pct", "phase_deg", "static_pct", "code", "dac_isi_pct", "coupling_i_db", "coupling_q_db"]
-    for name in order + sorted(set(fe) - set(order)):
-        value = fe[name]
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    for name in ("decision_s_i", "tau_s_i", "dac1_delay_s_i", "gm_c2_i", "leak2_s_i", "leak1_s_i"):
-        print(f"{name} = {values[name]:.6g}")
+    if fe is not None:
+        order = ["gain_pct", "phase_deg", "static_pct", "code", "dac_isi_pct", "coupling_i_db", "coupling_q_db"]
+        for name in order + sorted(set(fe) - set(order)):
+            value = fe[name]
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        print(f"search_code = {int(search['chosen'])}")
+        for name in ("decision_s_i", "tau_s_i", "dac1_delay_s_i", "gm_c2_i", "leak2_s_i", "leak1_s_i"):
+            print(f"{name} = {values[name]:.6g}")
     return 0
 
 

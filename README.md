@@ -65,17 +65,20 @@ Further block figures (gm-C I2/Gm and output range, comparator delay against ove
 
 ## Set-up and commands
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the sky130A PDK under `PDK_ROOT`, `signoff`, Tcl and Python 3); each installs the Python packages that it needs:
+The machine must have ngspice 45, the sky130A PDK under `PDK_ROOT`, the OpenROAD flow scripts under `FLOW_HOME`, Verilator 5.036 or newer, Icarus Verilog, Magic, Netgen, KLayout, `signoff`, Tcl and Python 3. Each make target installs the Python packages that it needs (numpy, pytest, cocotb and matplotlib).
 
 ```
 make layout  # draws the input network into build/layout/network.gds (a few seconds)
-make pair    # the whole pair at the typical corner, printing its figures (about 13 CPU minutes)
-make test    # the known-answer tests of the measurement code
+make model   # builds the pair model and its cocotb simulator into build/model (about 1 minute)
+make test    # the known-answer tests of the measurement code, the model, the trim and the decimator
+make pair    # the whole pair at the typical corner, with the model on the same stimulus (about 17 CPU minutes)
+make trim    # the cocotb production trim on the model's nominal parameters
 ```
 
-`make layout` comes first, because every bench that holds the network simulates its extraction.
+`make layout` comes first, because every bench that holds the network simulates its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-`make picture` redraws doc/network_layout.png, and two runs outside CI record the pair's limits: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes) and `make long` (8192 measured clocks at typical, about 240 CPU minutes).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 240 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive) and `make plots` (the PNGs in doc/).
+`make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.

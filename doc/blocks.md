@@ -144,12 +144,15 @@ These figures are from the extracted network in the CI run. The first cut's sche
 
 ## Front end with the LO running
 
-The model bench (benches/model.tcl with benches/front_end_deck.tcl) runs, in one ngspice deck on one die, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias.
-It first reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high, and the virtual grounds and integrator outputs held through 1 ohm, picks the code with the least I/Q difference, and reads the same die's static mismatch at the corner.
-It then runs six transients with the LO running and the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees, and at rest with the DAC patterns 1010 and 0101.
-Each path's complex gain comes from its v1 ramp over 8 clocks, as half the difference of opposite phases, over the ramp of a known step of the bench's hold current (an eighth of the path's DAC current), which the phases 0 and 180 carry and 90 and 270 do not.
-All four phases run the DAC pattern 1100, which has nothing at fs/2 for the tone to mix with. The rests give the DAC's coupling into each path and its inter-symbol interference.
+The model bench (benches/model.tcl with benches/front_end_deck.tcl) holds, in one circuit, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias, and runs it twice.
+The first run reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high, and the virtual grounds and integrator outputs held through 1 ohm.
+The production trim then picks its code on the model from that table, and the second run reads the same die's static mismatch at the corner at that code and then the front end with the LO running.
+The kit draws mismatch per device in netlist order from the seed, so the two runs, whose circuits are the same text, hold the same die: at typical seed 2 both read 0.039882% of static mismatch at code 16.
+The second run has eight transients with the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees, and at rest with the DAC patterns 1100 and 0011 (with hold steps of plus and minus an eighth of the DAC current) and 1010 and 0101.
+Each path's complex gain comes from its v1 ramp over 8 clocks after 4 of settling, as half the difference of opposite phases, over the ramp of the hold steps.
+All four phases run the DAC pattern 1100, which has nothing at fs/2 for the tone to mix with, and the rests give the DAC's coupling into each path and its inter-symbol interference.
 The tone is switched on by a gate in the middle of the first Q window, because a delayed sin source holds its starting value before its delay.
+The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-clock windows placed along one run, one die gave 0.002 to 0.43% with the window's place (D6).
 
 FRONT_END_TABLE
 
