@@ -17,51 +17,57 @@ The two bitstreams carry the wanted channel at +165 kHz of I+jQ, and a 5-bit lad
 
 ## Results
 
-Every analog block is simulated as transistors. The input network is drawn (layout/network.tcl), and every bench that holds it (pair, trim, ota_loop, front_end) simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
-The figures below come from the CI run of `.ci/run` in a fresh clone (`signoff run signoff/dawif.toml` and `signoff run signoff/network.toml`), with 20 seeds for the trim and 10 for the front end at each corner. The model is not built.
+Every analog block is simulated as transistors. The input network is drawn (layout/network.tcl), and every bench that holds it (pair, trim, ota_loop, model) simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
+A real-number model of the pair (model/) runs in Verilator on parameters that the model bench simulates at each corner and seed, with the cocotb production trim (trim/) choosing each die's code on it. The sinc3 decimator (rtl/) has a self-checking bench, an Icarus reset test and a stock OpenROAD flow (flow/).
+The figures below come from `signoff run signoff/dawif.toml` on this code, run in the project, with 20 seeds for the trim and 10 for the model bench at each corner, and from `signoff run signoff/network.toml`.
 Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_cold (ss, 1.7 V, -40 C, low R and C), fast (ff, 1.9 V, -40 C, low R and C).
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | gain_mismatch, 20 seeds | at most 0.2 % | 0.119 % | slow_cold | extracted network | trim |
-| untrimmed_mismatch, 20 seeds | printed | 0.31 % | fast | extracted network | trim |
-| quadrature_typical | at most 2 deg | 0.011 deg | typical | extracted network | pair |
-| amplitude_typical | at most 1 dB | 0.015 dB | typical | extracted network | pair |
-| quadrature | at most 3 deg | 0.060 deg | slow_cold | extracted network | pair |
+| untrimmed_mismatch, 20 seeds | printed | 0.31 % | | extracted network | trim |
+| image_rejection, 10 seeds | at least 54 dB | 45.6 dB, unmet | slow | model | model |
+| sndr | at least 56 dB | 61.9 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 67.1 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.026 dB | slow_cold | model against extracted network | pair |
+| quadrature_typical | at most 2 deg | 0.013 deg | typical | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.004 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.051 deg | fast | extracted network | pair |
 | amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair |
-| pair_power | at most 4 mW | 1.13 mW | typical | extracted network | pair |
+| pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb |
-| gmc_cmfb_margin | at least 45 deg | 75.4 deg | slow_cold | schematic | gmc_cmfb |
+| gmc_cmfb_margin | at least 45 deg | 76.6 deg | slow_cold | schematic | gmc_cmfb |
 | comparator_delay | at most 4 ns | 0.62 ns | slow | schematic | comparator |
 | startup_time, 1 us and 1 ms ramps | at most 20 us | 0.97 us | typical, 1 us ramp | schematic | startup |
 | startup_bias | at least 1 uA | 9.5 uA | slow | schematic | startup |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.91 %, unmet | fast | extracted network | front_end |
-| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.36 deg, unmet | slow | extracted network | front_end |
+| logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
+| flow_violations | 0 | 0 | | routed decimator | flow |
+| flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.64 %, unmet | slow | extracted network | model |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.36 deg, unmet | slow | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
 | input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
-| image_rejection, sndr, im3, model_agreement | | not built | | model | model |
-| logic and flow rows | | not built | | | decimator |
 
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 69650 um2.
-Unmet rows stand in signoff/pending with their figures and reasons.
-The front end's gain and phase with the LO running are the weak points: the trim ladder moves Q's phase with its code (0.26 to 0.41 degree over the codes 12 to 20), and the dynamic gain mismatch reaches 0.9% where the static one is trimmed to 0.12%. Both are described in doc/blocks.md and doc/design_review.rst (D5).
+Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
+Image rejection is the weak point: the dice trimmed to code 15 carry the Q ladder's code-dependent phase (0.18 to 0.36 degree, D5) and read 45.6 to 52.0 dB, and four dice at code 16 carry 0.32 to 0.41% of I/Q gain mismatch with the LO running, which the static trim cannot see (52.2 to 53.4 dB). The other 29 of the 40 seeded dice read 54.2 to 60.8 dB. Both causes are described in doc/design_review.rst (D5, D6) and doc/blocks.md.
+One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
 The pair bench gives these tones at each corner (amplitude over DAC full scale, phase of A cos(2 pi 165 kHz t + phase) with t = 0 at the start of the IF tone):
 
-| Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential |
-|---|---|---|---|---|---|---|---|
-| typical | -5.992 dBFS | -5.985 dBFS | 112.64 deg | 22.63 deg | 1.13 mW | 1.549 | 306 mV |
-| slow | -6.065 dBFS | -6.058 dBFS | 109.20 deg | 19.16 deg | 1.02 mW | 2.053 | 185 mV |
-| slow_cold | -6.348 dBFS | -6.336 dBFS | 115.20 deg | 25.14 deg | 1.14 mW | 1.101 | 578 mV |
-| fast | -5.957 dBFS | -5.950 dBFS | 115.51 deg | 25.46 deg | 1.22 mW | 1.132 | 641 mV |
+| Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential | Model I, Q amplitude |
+|---|---|---|---|---|---|---|---|---|
+| typical | -6.004 dBFS | -6.001 dBFS | 111.88 deg | 21.89 deg | 1.15 mW | 1.807 | 284 mV | -6.003, -5.993 dBFS |
+| slow | -6.085 dBFS | -6.069 dBFS | 108.19 deg | 18.16 deg | 1.03 mW | 2.383 | 207 mV | -6.062, -6.045 dBFS |
+| slow_cold | -6.354 dBFS | -6.353 dBFS | 114.66 deg | 24.65 deg | 1.15 mW | 1.274 | 610 mV | -6.334, -6.327 dBFS |
+| fast | -5.958 dBFS | -5.965 dBFS | 114.91 deg | 24.96 deg | 1.24 mW | 1.300 | 567 mV | -5.962, -5.951 dBFS |
 
 The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.35 dB of its design value at every corner.
-The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners, and the peak v2 stays inside the gm-C's linear output range at each of them.
-Further block figures (gm-C I2/Gm and output range, comparator delay against overdrive, the network's layout figures, the overload run) are listed in doc/blocks.md.
+The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners. DAC2's reference resistor went from six units of the degeneration to five, so that the ratio sits near 1.8 at typical, inside the range that the model's k2 sweep found best (doc/datasheet.md).
 
 ## Set-up and commands
 
