@@ -69,11 +69,11 @@ puts [plots [list level-summary $table]]
 file copy -force $table [file join $root doc results sndr_level.csv]
 
 # TRIM TABLE
-# The static table comes from the front end of the model bench, so it is recorded only
+# The static table comes from the code search of the model bench, so it is recorded only
 # when this sweep ran that bench at typical.
 if {[dict exists $bench_runs typical]} {
     set run [dict get $bench_runs typical]
-    plots [list record-trim [file join $run front_end.log] --output [file join $root doc results trim_codes.csv] \
+    plots [list record-trim [file join $run front_end_search.log] --output [file join $root doc results trim_codes.csv] \
         --run "model bench nominal run at typical on [revision]"]
     puts "trim table recorded from $run"
 }

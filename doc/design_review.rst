@@ -40,7 +40,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The quantization term was 3.5 dB optimistic, because the loop delay exceeds 0.1 Ts and only k2/k1 derates a 1-bit loop.
      - minor
      - Budget redone, k2 chosen by a model sweep at the worst delay.
-     - model sndr row, and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delay and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.7 to 2.3 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, and the first cut's 1.57 did not. Rx in the gm-C went from six units to five, for k2 near 1.84
+     - model sndr row (61.9 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 2.0 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 60.7 dB over the range)
    * - R6
      - Decision delay grows as tau ln(V0/abs(v)), which with an NRZ DAC acts as jitter. Standard devices regenerate in weak inversion at slow_cold.
      - serious
@@ -100,7 +100,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - At slow_cold the gm-C output swung 1.05 V differential (0.40 to 1.47 V single-ended), and 0.93 V at fast, twice typical, because I2 followed the constant-gm bias while Gm followed the degeneration.
      - serious
      - DAC2's current is set by a fixed fraction of vrefp - vrefn across res_high_po units of the degeneration's kind, through two matched pMOS followers, so that I2/Gm holds over the corners.
-     - gmc bench (``i2_over_gm_mv``, ``output_range_mv``) and pair bench (``v2_peak_diff_mv``, ``v2_max_v``, ``v2_min_v``) at every corner: I2/Gm reads 127.5 to 133.3 mV over the corners (it moved by 13% before), and the peak v2 at -6 dBFS stays inside the gm-C's linear range at every corner (653 mV against 780 mV at slow_cold, 641 mV against 900 mV at fast). At -2 dBFS and slow_cold v2 peaks at 1011 mV, outside the range (``make overload``)
+     - gmc bench (``i2_over_gm_mv``, ``output_range_mv``) and pair bench (``v2_peak_diff_mv``, ``v2_max_v``, ``v2_min_v``) at every corner: I2/Gm reads 149.2 to 155.2 mV over the corners with the five-unit Rx (it moved by 13% in the first cut), and the peak v2 at -6 dBFS stays inside the gm-C's linear range at every corner (610 mV against 780 mV at slow_cold, 567 mV against 900 mV at fast). At -2 dBFS and slow_cold v2 peaked at 1011 mV with the six-unit Rx, outside the range (``make overload``, not rerun since)
    * - R14
      - The single-stage OTA holds about 13.5 mV at the virtual ground, with 48 mV spikes as an I switch closes, the dynamic part of the gain that the DC trim cannot see.
      - minor
@@ -140,7 +140,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious
      - k2 is to be chosen by the model's sweep over that range, and benches print the ratio with the measured Δv1.
-     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.549 at typical, 2.053 at slow (1.33 times typical), 1.104 at slow_cold (0.71) and 1.132 at fast (0.73), the Rdac·C1 spread. The model's sweep is not built yet
+     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.807 at typical, 2.383 at slow (1.32 times typical), 1.274 at slow_cold (0.71) and 1.300 at fast (0.72), the Rdac·C1 spread; ``make sweep-k2`` chose k2 over that range, and Rx went from six units to five to put the ratio near it
    * - R22
      - ``make pair`` printed the pair's figures and exited 2, because the locked row model_agreement has no figure yet.
      - minor
