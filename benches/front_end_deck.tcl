@@ -168,13 +168,35 @@ foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
     append open_holds "alter rsearch$node resistance = 1e12\n"
 }
 
+# SEARCH STATE
+# Both runs hold the virtual grounds and the integrator outputs with the servos off, and
+# make every vector that they fill before their first analysis.
+set search_state "option reltol=1e-6 abstol=1e-15 vntol=1e-9
+alter gservoi gain = 0
+alter gservoq gain = 0
+let chosen = 16
+let readings = 0
+let code = 0
+let hold_i = 0
+let hold_q = 0
+let run_hold_i = 0
+let run_hold_q = 0
+let i_s_room = 0*vector(32)
+let q_s_room = 0*vector(32)
+let i_c_room = 0*vector(32)
+let q_c_room = 0*vector(32)
+let i_s_corner = 0
+let q_s_corner = 0
+let i_c_corner = 0
+let q_c_corner = 0"
+
 # DECKS
 # The code search and the front end are two runs of one circuit. The kit draws mismatch per
 # device in netlist order from the seed, so two decks whose circuits are the same text hold
 # the same die. In between, the production trim picks its code on the model, and the front
 # end is read at that code.
 proc front_end_circuit {} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
     return "DAWIF front end with the LO running, trim search and input phases on one die
 .include $header
 .include $netlist
@@ -301,7 +323,7 @@ gholdq vgqp vgqn hold 0 0
 }
 
 proc front_end_search_deck {deck} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
     set handle [open $deck w]
     puts $handle "[front_end_circuit].control
 set num_threads=1
@@ -312,24 +334,7 @@ save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 * Half the difference of a path's two readings is its input current and half the sum its
 * DAC current, as in the trim bench. Readings are copied into vectors made before the
 * first analysis, which the destroy after each one leaves in place.
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
-alter gservoi gain = 0
-alter gservoq gain = 0
-let chosen = 16
-let readings = 0
-let code = 0
-let hold_i = 0
-let hold_q = 0
-let run_hold_i = 0
-let run_hold_q = 0
-let i_s_room = 0*vector(32)
-let q_s_room = 0*vector(32)
-let i_c_room = 0*vector(32)
-let q_c_room = 0*vector(32)
-let i_s_corner = 0
-let q_s_corner = 0
-let i_c_corner = 0
-let q_c_corner = 0
+$search_state
 option temp=27
 alter vsup dc = 1.8
 alter vouti dc = 1.8
@@ -367,7 +372,7 @@ quit 0
 }
 
 proc front_end_deck {deck code} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients
+    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
     set handle [open $deck w]
     puts $handle "[front_end_circuit].control
 set num_threads=1
@@ -375,24 +380,7 @@ save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 
 * STATIC MISMATCH AT THE CORNER
 * At the code that the production trim picked on the model.
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
-alter gservoi gain = 0
-alter gservoq gain = 0
-let chosen = 16
-let readings = 0
-let code = 0
-let hold_i = 0
-let hold_q = 0
-let run_hold_i = 0
-let run_hold_q = 0
-let i_s_room = 0*vector(32)
-let q_s_room = 0*vector(32)
-let i_c_room = 0*vector(32)
-let q_c_room = 0*vector(32)
-let i_s_corner = 0
-let q_s_corner = 0
-let i_c_corner = 0
-let q_c_corner = 0
+$search_state
 let chosen = $code
 option temp=$temp_corner
 alter vsup dc = $vdd_corner
