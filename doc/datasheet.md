@@ -19,8 +19,8 @@ A 5-bit ladder on the Q input resistor trims the I/Q gain in production, and a s
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | 10.7 MHz IF, 0.6 V common mode, 1.0 Vpp differential full scale (0 dBFS) |
-| lo1, lo2, lo3, lo4 | input | 25% LO phases at 10.535 MHz in time order, each edge on a clock edge; I uses lo2 and lo4, Q lo1 and lo3 |
-| clk | input | 21.07 MHz; the comparators decide on the rising edge |
+| lo1, lo2, lo3, lo4 | input | 25% LO phases at 10.535 MHz in time order with each edge on a clock edge, lo2 and lo4 for I and lo1 and lo3 for Q |
+| clk | input | 21.07 MHz, the comparators deciding on the rising edge |
 | vrefp, vrefn | input | DAC references, 1.0 V and 0.2 V, decoupled inside |
 | trim4..trim0 | input | static Q gain code, 16 nominal, 0.1% of gain a step |
 | outi, outq | output | 1-bit streams, high for a positive decision, settled by the falling edge of clk |

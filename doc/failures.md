@@ -26,7 +26,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **gm-C C2 read as 6 pF.** Both DAC2 switches turned on in the bench shorted outp to outn. Fix: the bench holds the bit high only.
 - **gm-C CMFB margin of 36 to 43 degrees.** The pole at the load gates sat near 12 MHz with 5/4 and 3/4 um pMOS. Fix: 2.5/2 and 1.5/2 um devices, now 64 to 70 degrees.
 
-- **DAC2 followers unbalanced.** The first DAC2 reference fed its two pMOS followers from the constant-gm bias, with their wells on vdd. That put 264 to 290 mV across Rx instead of 300 mV, so I2/Gm ran 136 to 152 mV. The bias follows 1/(mu R^2) while the reference follows 1/R, which unbalanced the two Vsg, and body effect added to it. Fix: each follower in its own well, their tail copied from I2's own reference, and a diode on the high follower's drain so that both see the same Vsd. I2/Gm now reads 127.5 to 133.3 mV.
+- **DAC2 followers unbalanced.** The first DAC2 reference fed its two pMOS followers from the constant-gm bias, with their wells on vdd. That put 264 to 290 mV across Rx instead of 300 mV, so I2/Gm ran 136 to 152 mV. The bias follows 1/(mu R^2) while the reference follows 1/R, which unbalanced the two Vsg, and body effect added to it. Fix: each follower in its own well, their tail copied from I2's own reference, and a diode on the high follower's drain so that both see the same Vsd. I2/Gm then read 127.5 to 133.3 mV, and 149.2 to 155.2 mV since Rx went from six units to five for the model's k2.
 - **DAC2 reference starting slowly.** Its 0.3 uA start current charged about 11 pF of mirror gates, so the reference took over 20 us to start and I2 was still rising through the first pair run's measurement. Fix: one bias unit as the start current, scaled by 4 in a short pMOS tail mirror. I2 is half-way 1.3 us after the supply starts and settled within 2 us.
 - **C2 too small at 1.6 times the first cut.** v2 reached 819 mV differential and 1.29 V single-ended at slow_cold, past the 780 mV linear range. Fix: about 2.1 times the first cut's area, giving 653 mV.
 - **gm-C output leaving its linear range at -2 dBFS.** In `make overload` at slow_cold, v2 peaks at 1011 mV differential (0.38 to 1.40 V) during the -2 dBFS tone, against a 780 mV range, and the tone reads 0.54 dB low. The loop stays stable and recovers within 64 clocks of the step to -6 dBFS (0.35 dB, 0.015 degree). Not fixed yet: C2 or the loop's k2 must take the -2 dBFS swing, which the model's k2 sweep is to choose.
@@ -67,4 +67,4 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 ## Planted faults
 
 - **Dropping the nulling resistor was no fault.** The first planted circuit fault tied C1 straight to the OTA output. The OTA loop's phase margin at slow_cold rose from 64 to 75.7 degrees, so the row passed and the slip was no fault of this loop. The planted fault is now a nulling resistor drawn ten times too long (25 kohm), which reads 37.4 degrees against the 55-degree row.
-- **Half the DAC2 current was no fault at slow.** The planted model fault was first to draw Rx at 0.69 um, which about halves I2. A model run at the slow corner's parameters with I2 halved read 56.9 dB of SNDR against the 56 dB row, because the loop ratio there is 2.05. The fault draws Rx at 0.35 um instead, which cuts I2/Gm from 133 mV to 39 mV at slow (the model's own gm-C deck on the patched netlist).
+- **Half the DAC2 current was no fault at slow.** The planted model fault was first to draw Rx at 0.69 um, which about halves I2. A model run at the slow corner's parameters with I2 halved read 56.9 dB of SNDR against the 56 dB row, because the loop ratio there is 2.05. The fault draws Rx at 0.35 um instead, which cut I2/Gm from 133 mV to 39 mV at slow with the six-unit Rx, and cuts it from 155 mV to 46 mV with the five-unit one; the sign-off run's fault reads 43.6 dB of SNDR at slow.
