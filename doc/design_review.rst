@@ -75,7 +75,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - CI missed its 30-minute aim on the plan's own figures.
      - minor
      - Trim search as operating points, times measured and recorded.
-     - CI log; the README states the measured time
+     - CI log; the README states the measured time. With the model bench and the pair's model blocks, a whole CI run takes 55 minutes on 8 cores, and the 30-minute aim is missed
    * - D1
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious

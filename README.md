@@ -89,7 +89,7 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout, runs `make test`, then `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if any ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 32 minutes of wall time (233 CPU minutes) on 8 cores, against an aim of 30 minutes. The 40 front-end runs take 3 to 4.5 CPU minutes each and the four pair runs 13 to 14.
+A whole CI run took 55 minutes of wall time on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0), against an aim of 30 minutes, which it misses. The model bench's 44 runs take 5 to 9 minutes each on the loaded machine and fill about 30 minutes, and the four pair runs (15 to 18 minutes each, their model blocks beside their transients) start only after them, in the order of the specification's rows.
 
 ## Ports
 
