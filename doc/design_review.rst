@@ -105,7 +105,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The single-stage OTA holds about 13.5 mV at the virtual ground, with 48 mV spikes as an I switch closes, the dynamic part of the gain that the DC trim cannot see.
      - minor
      - None in the circuit. The dynamic I/Q match is measured per seed.
-     - front_end bench (``gain_pct``, ``phase_deg``); see D5 and the pending rows ``front_end_gain`` and ``front_end_phase``
+     - model bench (``gain_pct``, ``phase_deg``); see D5 and the pending rows ``front_end_gain`` and ``front_end_phase``
    * - R15
      - The DAC node overshoots above vrefp at each transition and vrefp bounces, so a clock's charge may depend on the previous bit.
      - minor
@@ -120,7 +120,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - Two input phases cannot separate a path's complex gain from input-independent ramps. 2 mV of OTA offset reads as 1.4 degree of phase.
      - serious
      - Four input phases, with half-differences of opposite phases.
-     - front_end bench; ``test_offset_ramp_cancels`` injects offsets, coupling and ISI ten times the expected size and reads the same gain and phase
+     - model bench; ``test_offset_ramp_cancels`` injects offsets, coupling and ISI ten times the expected size and reads the same gain and phase
    * - R18
      - The kit draws mismatch per device in netlist order, so a front-end deck with another instance order trims another die.
      - serious
@@ -155,7 +155,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
      - serious
      - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. A trim that keeps the RC product of the path, or a phase trim beside the gain trim, is needed. The model must take each seed's measured phase.
-     - network bench ``input_phase_code`` and front_end bench ``phase_deg`` (both pending with their figures)
+     - network bench ``input_phase_code`` and model bench ``phase_deg`` (both pending with their figures)
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious
