@@ -168,6 +168,27 @@ foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
     append open_holds "alter rsearch$node resistance = 1e12\n"
 }
 
+# PAIR BLOCKS
+# The pair's analog blocks without their clocked parts, in the front end's order. The
+# loop-filter deck adds the comparators as the gm-Cs' loads.
+proc pair_blocks {{loads ""}} {
+    return "* NETWORK, LO DRIVERS AND DACS
+xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
+xlo1 vdd 0 lo1 gq1 lo_driver
+xlo2 vdd 0 lo2 gi2 lo_driver
+xlo3 vdd 0 lo3 gq3 lo_driver
+xlo4 vdd 0 lo4 gi4 lo_driver
+xdaci vdd 0 outi outbi vrefp vrefn dain daip dac
+xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac
+
+* INTEGRATORS AND THEIR LOADS
+xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
+xintq vdd 0 vgqp vgqn v1qp v1qn ibias_ota_q integrator
+xgmci vdd 0 v1ip v1in v2ip v2in outi outbi ibias_gmc_i vrefp vrefn gmc
+xgmcq vdd 0 v1qp v1qn v2qp v2qn outq outbq ibias_gmc_q vrefp vrefn gmc
+${loads}xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias"
+}
+
 # SEARCH STATE
 # Both runs hold the virtual grounds and the integrator outputs with the servos off, and
 # make every vector that they fill before their first analysis.
@@ -256,21 +277,7 @@ routq outq_source outq 50
 voutbq outbq_source 0 dc 0 pulse({vdd} 0 1 100p 100p 1 2)
 routbq outbq_source outbq 50
 
-* NETWORK, LO DRIVERS AND DACS
-xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
-xlo1 vdd 0 lo1 gq1 lo_driver
-xlo2 vdd 0 lo2 gi2 lo_driver
-xlo3 vdd 0 lo3 gq3 lo_driver
-xlo4 vdd 0 lo4 gi4 lo_driver
-xdaci vdd 0 outi outbi vrefp vrefn dain daip dac
-xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac
-
-* INTEGRATORS AND THEIR LOADS
-xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
-xintq vdd 0 vgqp vgqn v1qp v1qn ibias_ota_q integrator
-xgmci vdd 0 v1ip v1in v2ip v2in outi outbi ibias_gmc_i vrefp vrefn gmc
-xgmcq vdd 0 v1qp v1qn v2qp v2qn outq outbq ibias_gmc_q vrefp vrefn gmc
-xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias
+[pair_blocks]
 
 * WIRING
 cw_v1ip v1ip 0 10f
@@ -322,14 +329,20 @@ gholdq vgqp vgqn hold 0 0
 "
 }
 
-proc front_end_search_deck {deck} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
+# The circuit and the start of the control section, which both runs share, then the run's own.
+proc write_front_end {deck control} {
     set handle [open $deck w]
     puts $handle "[front_end_circuit].control
 set num_threads=1
 save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 
-* CODE SEARCH
+$control"
+    close $handle
+}
+
+proc front_end_search_deck {deck} {
+    global vid searches linearity search_state
+    write_front_end $deck "* CODE SEARCH
 * All 32 codes at 27 C and 1.8 V with the DAC high, straight and then crossed switches.
 * Half the difference of a path's two readings is its input current and half the sum its
 * DAC current, as in the trim bench. Readings are copied into vectors made before the
@@ -368,17 +381,11 @@ quit 0
 .endc
 .end
 "
-    close $handle
 }
 
 proc front_end_deck {deck code} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
-    set handle [open $deck w]
-    puts $handle "[front_end_circuit].control
-set num_threads=1
-save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
-
-* STATIC MISMATCH AT THE CORNER
+    global vdd_corner temp_corner corner_readings open_holds transients search_state
+    write_front_end $deck "* STATIC MISMATCH AT THE CORNER
 * At the code that the production trim picked on the model.
 $search_state
 let chosen = $code
@@ -431,6 +438,5 @@ $transients
 quit 0
 .endc
 .end"
-    close $handle
 }
 

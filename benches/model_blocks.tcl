@@ -1,6 +1,6 @@
 # Decks of the blocks whose figures the pair model takes, besides the front end. Each writes
-# its figures as "name = number" lines into their logs. The caller sets root, header,
-# netlist, folder and vdd_corner.
+# its figures as "name = number" lines into its log. The caller sets root, header,
+# netlist, folder and vdd_corner, and sources front_end_deck.tcl first for pair_blocks.
 
 # Supplies, references and IF at rest, as every bench has them.
 proc model_supplies {} {
@@ -86,21 +86,9 @@ voutq outq 0 {vdd}
 voutbq outbq 0 0
 vclk clk 0 0
 
-* PAIR WITHOUT ITS CLOCKED PARTS
-xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
-xlo1 vdd 0 lo1 gq1 lo_driver
-xlo2 vdd 0 lo2 gi2 lo_driver
-xlo3 vdd 0 lo3 gq3 lo_driver
-xlo4 vdd 0 lo4 gi4 lo_driver
-xdaci vdd 0 outi outbi vrefp vrefn dain daip dac
-xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac
-xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
-xintq vdd 0 vgqp vgqn v1qp v1qn ibias_ota_q integrator
-xgmci vdd 0 v1ip v1in v2ip v2in outi outbi ibias_gmc_i vrefp vrefn gmc
-xgmcq vdd 0 v1qp v1qn v2qp v2qn outq outbq ibias_gmc_q vrefp vrefn gmc
-xcompi vdd 0 v2ip v2in clk ci cbi comparator
+[pair_blocks "xcompi vdd 0 v2ip v2in clk ci cbi comparator
 xcompq vdd 0 v2qp v2qn clk cq cbq comparator
-xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias
+"]
 
 * WIRING
 cw_v1ip v1ip 0 10f
