@@ -169,8 +169,8 @@ foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
 }
 
 # PAIR BLOCKS
-# The pair's analog blocks without their clocked parts, in the front end's order. The
-# loop-filter deck adds the comparators as the gm-Cs' loads.
+# The pair's analog blocks without their clocked parts, in the front end's order, with the
+# integrators' wire loads. The loop-filter deck adds the comparators as the gm-Cs' loads.
 proc pair_blocks {{loads ""}} {
     return "* NETWORK, LO DRIVERS AND DACS
 xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
@@ -186,7 +186,17 @@ xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
 xintq vdd 0 vgqp vgqn v1qp v1qn ibias_ota_q integrator
 xgmci vdd 0 v1ip v1in v2ip v2in outi outbi ibias_gmc_i vrefp vrefn gmc
 xgmcq vdd 0 v1qp v1qn v2qp v2qn outq outbq ibias_gmc_q vrefp vrefn gmc
-${loads}xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias"
+${loads}xbias vdd 0 ibias_ota_i ibias_ota_q ibias_gmc_i ibias_gmc_q bias
+
+* WIRING
+cw_v1ip v1ip 0 10f
+cw_v1in v1in 0 10f
+cw_v1qp v1qp 0 10f
+cw_v1qn v1qn 0 10f
+cw_v2ip v2ip 0 5f
+cw_v2in v2in 0 5f
+cw_v2qp v2qp 0 5f
+cw_v2qn v2qn 0 5f"
 }
 
 # SEARCH STATE
@@ -278,16 +288,6 @@ voutbq outbq_source 0 dc 0 pulse({vdd} 0 1 100p 100p 1 2)
 routbq outbq_source outbq 50
 
 [pair_blocks]
-
-* WIRING
-cw_v1ip v1ip 0 10f
-cw_v1in v1in 0 10f
-cw_v1qp v1qp 0 10f
-cw_v1qn v1qn 0 10f
-cw_v2ip v2ip 0 5f
-cw_v2in v2in 0 5f
-cw_v2qp v2qp 0 5f
-cw_v2qn v2qn 0 5f
 cw_outi outi 0 5f
 cw_outbi outbi 0 5f
 cw_outq outq 0 5f

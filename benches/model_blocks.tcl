@@ -90,16 +90,6 @@ vclk clk 0 0
 xcompq vdd 0 v2qp v2qn clk cq cbq comparator
 "]
 
-* WIRING
-cw_v1ip v1ip 0 10f
-cw_v1in v1in 0 10f
-cw_v1qp v1qp 0 10f
-cw_v1qn v1qn 0 10f
-cw_v2ip v2ip 0 5f
-cw_v2in v2in 0 5f
-cw_v2qp v2qp 0 5f
-cw_v2qn v2qn 0 5f
-
 * DC SERVOS
 .include $root/benches/integrator_servos.inc
 
