@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots
+.PHONY: deps test model trim pair bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots crossed
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -42,6 +42,13 @@ long: deps model
 # not in CI: -2 dBFS for 256 clocks, then -6 dBFS, measured after 64 clocks of settling
 overload: deps model
 	PAIR_OVERLOAD_DBFS=-2 PAIR_OVERLOAD_CLOCKS=256 PAIR_LEVEL_DBFS=-6 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl slow_cold build/overload benches/pair_long.toml pair_long
+
+# not in CI: each block's shortest bench once at the crossings of the corners' ranges
+CROSSINGS := slow_cold_rc_high,slow_hot_rc_low,fast_hot_low_supply,fast_hot_rc_high,fast_cold_rc_high
+crossed: deps model layout
+	$(SIGNOFF) sim benches/crossed.toml ota_loop ota_cmfb gmc_cmfb gmc comparator startup model --corner $(CROSSINGS) --samples 0 --out build/crossed/blocks
+	$(SIGNOFF) sim benches/crossed.toml trim --corner $(CROSSINGS) --samples 4 --out build/crossed/trim
+	$(SIGNOFF) sim benches/crossed_network.toml network_phase --corner $(CROSSINGS) --out build/crossed/network
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)

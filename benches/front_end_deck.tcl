@@ -34,8 +34,11 @@ set tone_start [expr {$first_edge + $period / 4.0}]
 
 # A 1 ns step limit read the same figures as 200 ps within 0.003% of gain and 0.001 degree
 # (typical, no mismatch) in 60% of the time. The solver's error control places the steps
-# around the 100 ps edges.
+# around the 100 ps edges. A charge tolerance of 0.1 fC and a truncation-error factor of 14
+# (defaults 0.01 fC and 7) save a third of the time steps, and moved one die's figures by
+# 0.01% of gain and 0.008 degree (slow, seed 1).
 set max_step 1e-9
+set transient_options "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-13 trtol=14"
 
 # The DAC follows the comparator, which decides 0.45 to 0.63 ns after the rising clock edge.
 set delay 0.5e-9
@@ -171,7 +174,9 @@ foreach node {ip in qp qn v1ip v1in v1qp v1qn} {
 # PAIR BLOCKS
 # The pair's analog blocks without their clocked parts, in the front end's order, with the
 # integrators' wire loads. The loop-filter deck adds the comparators as the gm-Cs' loads.
-proc pair_blocks {{loads ""}} {
+# The code search holds the first three alone, which come first so that their devices draw
+# the same mismatch as in the other decks.
+proc input_blocks {} {
     return "* NETWORK, LO DRIVERS AND DACS
 xnet inp inn vgip vgin vgqp vgqn gi2 gi4 gq1 gq3 daip dain daqp daqn trim0 trim1 trim2 trim3 trim4 vdd 0 network
 xlo1 vdd 0 lo1 gq1 lo_driver
@@ -179,7 +184,11 @@ xlo2 vdd 0 lo2 gi2 lo_driver
 xlo3 vdd 0 lo3 gq3 lo_driver
 xlo4 vdd 0 lo4 gi4 lo_driver
 xdaci vdd 0 outi outbi vrefp vrefn dain daip dac
-xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac
+xdacq vdd 0 outq outbq vrefp vrefn daqn daqp dac"
+}
+
+proc pair_blocks {{loads ""}} {
+    return "[input_blocks]
 
 * INTEGRATORS AND THEIR LOADS
 xinti vdd 0 vgip vgin v1ip v1in ibias_ota_i integrator
@@ -203,8 +212,6 @@ cw_v2qn v2qn 0 5f"
 # Both runs hold the virtual grounds and the integrator outputs with the servos off, and
 # make every vector that they fill before their first analysis.
 set search_state "option reltol=1e-6 abstol=1e-15 vntol=1e-9
-alter gservoi gain = 0
-alter gservoq gain = 0
 let chosen = 16
 let readings = 0
 let code = 0
@@ -222,17 +229,50 @@ let i_c_corner = 0
 let q_c_corner = 0"
 
 # DECKS
-# The code search and the front end are two runs of one circuit. The kit draws mismatch per
-# device in netlist order from the seed, so two decks whose circuits are the same text hold
-# the same die. In between, the production trim picks its code on the model, and the front
-# end is read at that code.
-proc front_end_circuit {} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period vdd_corner temp_corner searches corner_readings linearity open_holds transients search_state
-    return "DAWIF front end with the LO running, trim search and input phases on one die
+# The code search and the front end are two runs on one die. The kit draws mismatch per
+# device in netlist order from the seed, and the search holds the front end's first blocks
+# in the same order, so its network, LO drivers and DACs are those of the front end. The
+# integrators stay out of the search, whose virtual grounds are held: without the gm-Cs'
+# DAC2 on the references both paths' DAC currents read 0.05% higher together (slow, seed 1),
+# and their ratio, which picks the code, moved by less than 1e-5. In between, the
+# production trim picks its code on the model, and the front end is read at that code.
+proc front_end_circuit {whole} {
+    global root header netlist vid lo_hz tone_start first_edge half flat period
+    if {$whole} {
+        set title "DAWIF front end with the LO running, static mismatch and input phases on one die"
+        set integrators ".include $root/spice/integrator.spice\n"
+        set blocks [pair_blocks]
+        set servos "
+* DC SERVOS
+.include $root/benches/integrator_servos.inc
+"
+        set output_hold "vsearchv1 searchv1 0 1.05
+rsearchv1ip v1ip searchv1 1
+rsearchv1in v1in searchv1 1
+rsearchv1qp v1qp searchv1 1
+rsearchv1qn v1qn searchv1 1
+"
+        set dac_hold "
+* DAC HOLD
+* The transients start from an operating point with the DAC low, which the frozen servo
+* keeps cancelling. At the first edge these sources take back the DAC's half of that
+* current, so that a pattern of equal ones and zeros leaves only offsets to ramp.
+vhold hold 0 dc 0 pulse(0 1 [expr {$first_edge - 1e-9}] 100p 100p 1 2)
+gholdi vgip vgin hold 0 0
+gholdq vgqp vgqn hold 0 0
+"
+    } else {
+        set title "DAWIF trim code search on the front end's network, LO drivers and DACs"
+        set integrators ""
+        set blocks [input_blocks]
+        set servos ""
+        set output_hold ""
+        set dac_hold ""
+    }
+    return "$title
 .include $header
 .include $netlist
-.include $root/spice/integrator.spice
-
+${integrators}
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}
 vrefp vrefp_source 0 1.0
@@ -287,29 +327,21 @@ routq outq_source outq 50
 voutbq outbq_source 0 dc 0 pulse({vdd} 0 1 100p 100p 1 2)
 routbq outbq_source outbq 50
 
-[pair_blocks]
+$blocks
 cw_outi outi 0 5f
 cw_outbi outbi 0 5f
 cw_outq outq 0 5f
 cw_outbq outbq 0 5f
 cw_vrefp vrefp 0 40f
 cw_vrefn vrefn 0 40f
-
-* DC SERVOS
-.include $root/benches/integrator_servos.inc
-
+$servos
 * SEARCH HOLD
-* During the code search the virtual grounds are held at 0.6 V and the integrator outputs
-* at their common mode, each through 1 ohm, with the v1 servos off. The OTAs then neither
-* rail nor balance on their own gain, which left some operating points unsolved. The
-* readings are scaled to the servo's units, volts of v1 for 1 mS of servo current. The
-* transients open these resistors to 1 Tohm.
-vsearchv1 searchv1 0 1.05
-rsearchv1ip v1ip searchv1 1
-rsearchv1in v1in searchv1 1
-rsearchv1qp v1qp searchv1 1
-rsearchv1qn v1qn searchv1 1
-vsearchip searchip 0 0.6
+* For the static readings the virtual grounds are held at 0.6 V through 1 ohm. In the front
+* end the integrator outputs are held at their common mode too, with the v1 servos off, so
+* that the OTAs neither rail nor balance on their own gain, which left some operating
+* points unsolved. The readings are scaled to the servo's units, volts of v1 for 1 mS of
+* servo current. The transients open these resistors to 1 Tohm.
+${output_hold}vsearchip searchip 0 0.6
 rsearchip vgip searchip 1
 vsearchin searchin 0 0.6
 rsearchin vgin searchin 1
@@ -317,22 +349,14 @@ vsearchqp searchqp 0 0.6
 rsearchqp vgqp searchqp 1
 vsearchqn searchqn 0 0.6
 rsearchqn vgqn searchqn 1
-
-* DAC HOLD
-* The transients start from an operating point with the DAC low, which the frozen servo
-* keeps cancelling. At the first edge these sources take back the DAC's half of that
-* current, so that a pattern of equal ones and zeros leaves only offsets to ramp.
-vhold hold 0 dc 0 pulse(0 1 [expr {$first_edge - 1e-9}] 100p 100p 1 2)
-gholdi vgip vgin hold 0 0
-gholdq vgqp vgqn hold 0 0
-
+$dac_hold
 "
 }
 
 # The circuit and the start of the control section, which both runs share, then the run's own.
-proc write_front_end {deck control} {
+proc write_front_end {deck whole control} {
     set handle [open $deck w]
-    puts $handle "[front_end_circuit].control
+    puts $handle "[front_end_circuit $whole].control
 set num_threads=1
 save i(vsearchip) i(vsearchin) i(vsearchqp) i(vsearchqn)
 
@@ -342,7 +366,7 @@ $control"
 
 proc front_end_search_deck {deck} {
     global vid searches linearity search_state
-    write_front_end $deck "* CODE SEARCH
+    write_front_end $deck 0 "* CODE SEARCH
 * All 32 codes at 27 C and 1.8 V with the DAC high, straight and then crossed switches.
 * Half the difference of a path's two readings is its input current and half the sum its
 * DAC current, as in the trim bench. Readings are copied into vectors made before the
@@ -384,10 +408,12 @@ quit 0
 }
 
 proc front_end_deck {deck code} {
-    global vdd_corner temp_corner corner_readings open_holds transients search_state
-    write_front_end $deck "* STATIC MISMATCH AT THE CORNER
-* At the code that the production trim picked on the model.
+    global vdd_corner temp_corner corner_readings open_holds transients search_state transient_options
+    write_front_end $deck 1 "* STATIC MISMATCH AT THE CORNER
+* At the code that the production trim picked on the model, with the v1 servos off.
 $search_state
+alter gservoi gain = 0
+alter gservoq gain = 0
 let chosen = $code
 option temp=$temp_corner
 alter vsup dc = $vdd_corner
@@ -430,7 +456,7 @@ alter vinp dc = 0.6
 alter vinn dc = 0.6
 let hold_i = 1m*dac_i
 let hold_q = 1m*dac_q
-option reltol=1e-4 abstol=1e-13 vntol=1e-7
+option $transient_options
 save v(v1ip) v(v1in) v(v1qp) v(v1qn)
 set wr_singlescale
 set wr_vecnames

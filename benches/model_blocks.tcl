@@ -140,13 +140,14 @@ set num_threads=1
 * DECISION DELAYS
 * The rising decision after the third clock edge, and the falling one after the fourth. A
 * seeded comparator whose offset exceeds the overdrive never toggles, and that overdrive
-* then prints no figure.
+* then prints no figure. A 50 ps step limit reads each delay about 10 ps longer than 20 ps
+* (slow, seed 1), 0.02% of a clock, in half the time.
 save v(clk) v(out)
 foreach tenths 300 1000 3000
   let overdrive = \$tenths*0.1m
   alterparam vod = \$&overdrive
   reset
-  tran 5p 170n 0 20p
+  tran 5p 170n 0 50p
   let vh = 0.5*$vdd_corner
   meas tran tclk2 when v(clk)=\$&vh rise=3
   meas tran tclk3 when v(clk)=\$&vh rise=4
