@@ -148,8 +148,9 @@ xloadq clk outq 0 0 vdd vdd qq sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-* A charge tolerance of 0.1 fC (default 0.01 fC) ran the typical record in 548 s instead of
-* about 790 s, with the amplitudes within 0.005 dB and the quadrature error within 0.011 degree.
+* A charge tolerance of 0.1 fC (default 0.01 fC) took 36820 time points for the typical
+* record where the default took 45004, and read the amplitudes within 0.005 dB and the
+* quadrature error within 0.011 degree of it.
 option chgtol=1e-13
 run
 set wr_singlescale
