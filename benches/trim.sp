@@ -24,10 +24,8 @@ option reltol=1e-6 abstol=1e-15 vntol=1e-9
 * Accumulators are made before the first op so that they live in the constant plot,
 * which survives the destroy that keeps a failed op from reusing old currents.
 let idx = vector(32)
-let gi_corner = 0*idx
-let gq_corner = 0*idx
-let di_corner = 0*idx
-let dq_corner = 0*idx
+let corner_mismatch = vector(2)
+let corner_dac = vector(2)
 let gi_room = 0*idx
 let gq_room = 0*idx
 let di_room = 0*idx
@@ -37,21 +35,33 @@ let is = 0
 let qs = 0
 let ic = 0
 let qc = 0
-let v = @vsup[dc]
+let v = 1.8
+let code = 0
+let chosen = 16
+let codes = vector(32)
+let count = 32
 let pass = 0
 
 * CODE SWEEPS
-* Pass 0 runs at the corner's own temperature and supply, pass 1 at 27 C and 1.8 V.
+* Pass 0 reads all 32 codes at 27 C and 1.8 V and picks the code. A reset then gives back
+* the corner's own temperature and supply, at which pass 1 reads the chosen code and 16.
 while pass < 2
-  if pass = 1
+  if pass = 0
     option temp=27
-    let v = 1.8
     alter vsup dc = $&v
     alter vouti dc = $&v
     alter voutq dc = $&v
+  else
+    reset
+    option reltol=1e-6 abstol=1e-15 vntol=1e-9
+    let v = @vsup[dc]
+    let codes[0] = chosen
+    let codes[1] = 16
+    let count = 2
   end
-  let code = 0
-  while code < 32
+  let entry = 0
+  while entry < count
+    let code = codes[entry]
     let b0 = v*(floor(code/1) - 2*floor(code/2))
     let b1 = v*(floor(code/2) - 2*floor(code/4))
     let b2 = v*(floor(code/4) - 2*floor(code/8))
@@ -62,7 +72,6 @@ while pass < 2
     alter vtrim2 dc = $&b2
     alter vtrim3 dc = $&b3
     alter vtrim4 dc = $&b4
-
     alter vlo1 dc = $&v
     alter vlo2 dc = $&v
     alter vlo3 dc = 0
@@ -84,28 +93,30 @@ while pass < 2
     let qc = i(vgqp) - i(vgqn)
 
     let at = (idx eq code)
-    let gi_corner = gi_corner + at*(pass eq 0)*(is - ic)/2
-    let gq_corner = gq_corner + at*(pass eq 0)*(qs - qc)/2
-    let di_corner = di_corner + at*(pass eq 0)*(is + ic)/2
-    let dq_corner = dq_corner + at*(pass eq 0)*(qs + qc)/2
-    let gi_room = gi_room + at*(pass eq 1)*(is - ic)/2
-    let gq_room = gq_room + at*(pass eq 1)*(qs - qc)/2
-    let di_room = di_room + at*(pass eq 1)*(is + ic)/2
-    let dq_room = dq_room + at*(pass eq 1)*(qs + qc)/2
-    let code = code + 1
+    let gi_room = gi_room + at*(pass eq 0)*(is - ic)/2
+    let gq_room = gq_room + at*(pass eq 0)*(qs - qc)/2
+    let di_room = di_room + at*(pass eq 0)*(is + ic)/2
+    let dq_room = dq_room + at*(pass eq 0)*(qs + qc)/2
+    if pass = 1
+      let corner_mismatch[entry] = 100*(((qs - qc)/(qs + qc))/((is - ic)/(is + ic)) - 1)
+      let corner_dac[entry] = 100*((qs + qc)/(is + ic) - 1)
+    end
+    let entry = entry + 1
+  end
+  if pass = 0
+    let mismatch_room = 100*((gq_room/dq_room)/(gi_room/di_room) - 1)
+    let best = vecmin(abs(mismatch_room))
+    let chosen = vecmax((abs(mismatch_room) eq best)*idx)
   end
   let pass = pass + 1
 end
 
 * FIGURES
-if runs = 128
-  let mismatch_room = 100*((gq_room/dq_room)/(gi_room/di_room) - 1)
-  let mismatch_corner = 100*((gq_corner/dq_corner)/(gi_corner/di_corner) - 1)
-  let best = vecmin(abs(mismatch_room))
-  let code = vecmax((abs(mismatch_room) eq best)*idx)
-  let mismatch_pct = abs(32*mean((idx eq code)*mismatch_corner))
-  let untrimmed_pct = abs(32*mean((idx eq 16)*mismatch_corner))
-  let dac_mismatch_pct = abs(100*(32*mean((idx eq code)*dq_corner)/(32*mean((idx eq code)*di_corner)) - 1))
+if runs = 68
+  let code = chosen
+  let mismatch_pct = abs(corner_mismatch[0])
+  let untrimmed_pct = abs(corner_mismatch[1])
+  let dac_mismatch_pct = abs(corner_dac[0])
   let step = 100*(gq_room[0,30] - gq_room[1,31])/gq_room[0,30]
   let code_step_pct = vecmax(step)
   let code_step_min_pct = vecmin(step)
@@ -116,7 +127,7 @@ if runs = 128
   print code_step_min_pct
   print dac_mismatch_pct
 else
-  echo "ERROR: only $&runs of 128 operating points converged"
+  echo "ERROR: only $&runs of 68 operating points converged"
 end
 .endc
 .end

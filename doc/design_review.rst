@@ -125,7 +125,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The kit draws mismatch per device in netlist order, so a front-end deck with another instance order trims another die.
      - serious
      - The code search and the transients run in one ngspice run on one circuit.
-     - model bench: the code search and the front end are two runs of one circuit text, which hold the same die (typical seed 2 reads 0.039882% of static mismatch at code 16 in both), so the front end is read at the code that the production trim picked on the model in between; the pair bench runs its own search and front end for its model parameters
+     - model bench: the code search runs on the front end's network, LO drivers and DACs, which come first in the same order in both circuits and so draw the same mismatch (slow seed 1: the search's I/Q ratio agrees with the whole circuit's within 1e-5), and the front end is read at the code that the production trim picked on the model in between; the pair bench runs its own search and front end for its model parameters
    * - R19
      - An allowance of 0.1% and 0.05 degree for the front end on top of the measured trim residual gives 53.0 dB of image rejection.
      - serious
@@ -154,7 +154,7 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D5
      - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
      - serious
-     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. A trim that keeps the RC product of the path, or a phase trim beside the gain trim, is needed. The model must take each seed's measured phase.
+     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. Moving the ladder to the same resistance on either side of a node gives the same phase, because the phase goes with the product of the resistances ahead of and behind each node. The proposed fix trims Rdac instead of Rin: the gain is Rdac/Rin all the same, but the DAC current is at baseband, where the ladder's RC gives about 64 times less phase, and the input path then holds no switch that moves with the code. It needs the ladders at Rdac's virtual-ground end, where their switches see about 0.6 V, and a new floorplan. The model takes each seed's measured phase meanwhile.
      - network bench ``input_phase_code`` and model bench ``phase_deg`` (both pending with their figures)
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.

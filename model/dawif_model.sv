@@ -16,7 +16,11 @@ module dawif_model (
   localparam logic [1:0] LO_STRAIGHT = 2'd1;  // lo1 and lo2 held high
   localparam logic [1:0] LO_CROSSED  = 2'd2;  // lo3 and lo4 held high
 
-  localparam int  STEPS = 64;                  // integration steps per clock
+  // Currents are integrated exactly within a step and every LO and DAC edge is cut where it
+  // falls, so the steps only carry the leaks and the gm-C. Against 64 steps, 32 read the ideal
+  // loop's in-band noise within 0.05 dB, and one die's image rejection within 0.3 dB and SNDR
+  // within its spread over tone phases (60.5 to 62.0 dB, slow, seed 1), in half the time.
+  localparam int  STEPS = 32;                  // integration steps per clock
   localparam real PI = 3.14159265358979323846;
   localparam real FULL_SCALE_V = 0.5;          // differential IF amplitude of 0 dBFS
   localparam real QUARTER_GAIN = 0.45015815807855303;  // sqrt(2)/pi, quarter-duty commutation

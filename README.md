@@ -83,12 +83,12 @@ make trim    # the cocotb production trim on the model's nominal parameters
 
 `make layout` comes first, because every bench that holds the network simulates its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 240 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive) and `make plots` (the PNGs in doc/).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 240 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
 `make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
-CI (`.ci/run`) installs its Debian and Python packages, builds the layout, runs `make test`, then `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if any ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
+CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
 A whole CI run took 55 minutes of wall time on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0), against an aim of 30 minutes, which it misses. The model bench's 44 runs take 5 to 9 minutes each on the loaded machine and fill about 30 minutes, and the four pair runs (15 to 18 minutes each, their model blocks beside their transients) start only after them, in the order of the specification's rows.
 
 ## Ports

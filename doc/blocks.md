@@ -144,12 +144,15 @@ These figures are from the extracted network in the CI run. The first cut's sche
 
 ## Front end with the LO running
 
-The model bench (benches/model.tcl with benches/front_end_deck.tcl) holds, in one circuit, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias, and runs it twice.
-The first run reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high, and the virtual grounds and integrator outputs held through 1 ohm.
-The production trim then picks its code on the model from that table, and the second run reads the same die's static mismatch at the corner at that code and then the front end with the LO running.
-The kit draws mismatch per device in netlist order from the seed, so the two runs, whose circuits are the same text, hold the same die: at typical seed 2 both read 0.039882% of static mismatch at code 16.
+The model bench (benches/model.tcl with benches/front_end_deck.tcl) holds, in one circuit, the extracted network, the four LO drivers, both DAC cells, both first integrators loaded by their gm-C, and the bias.
+A first run reads all 32 codes at 27 C and 1.8 V as operating points, with the LO static, the DAC high and the virtual grounds held through 1 ohm, on the network, LO drivers and DACs alone.
+The production trim then picks its code on the model from that table, and a second run, on the whole circuit, reads the same die's static mismatch at the corner at that code and then the front end with the LO running.
+The kit draws mismatch per device in netlist order from the seed, and the search's blocks come first in both circuits in the same order, so both runs hold the same die.
+Without the integrators the references carry no gm-C load, and both paths' DAC currents read 0.05% higher together (slow, seed 1), while the I/Q ratio that picks the code moved by less than 1e-5.
+Leaving them out took the search from about 40 s to 2 s, because every operating point of the whole circuit needs gmin stepping.
 The second run has eight transients with the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees, and at rest with the DAC patterns 1100 and 0011 (with hold steps of plus and minus an eighth of the DAC current) and 1010 and 0101.
 Each path's complex gain comes from its v1 ramp over 8 clocks after 4 of settling, as half the difference of opposite phases, over the ramp of the hold steps.
+The transients run with a charge tolerance of 0.1 fC and a truncation-error factor of 14 (the defaults are 0.01 fC and 7), which save a third of the time steps and moved one die's figures by 0.01% of gain and 0.008 degree (slow, seed 1).
 All four phases run the DAC pattern 1100, which has nothing at fs/2 for the tone to mix with, and the rests give the DAC's coupling into each path and its inter-symbol interference.
 The tone is switched on by a gate in the middle of the first Q window, because a delayed sin source holds its starting value before its delay.
 The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-clock windows placed along one run, one die gave 0.002 to 0.43% with the window's place (D6).
@@ -172,7 +175,7 @@ The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree
 ## Pair model
 
 The model (model/dawif_model.sv) is a real-number description of the pair for Verilator.
-Each rising edge of its clock advances both paths by one clock in 64 steps, and each step's input charge is the IF integrated exactly over the pieces of the step that its LO windows cover, so a window edge is never rounded to a step.
+Each rising edge of its clock advances both paths by one clock in 32 steps, and each step's input charge is the IF integrated exactly over the pieces of the step that its LO windows cover, so a window edge is never rounded to a step.
 Per path it holds:
 - the input current, the IF times the path's conversion gain over the ideal (from the front end), advanced by the path's IF phase error, times the commutation (+1 straight, -1 crossed, 0 otherwise), with Q's windows moved by the LO error;
 - C1 with the OTA's finite gain, as a leak time constant;
