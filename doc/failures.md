@@ -63,6 +63,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Comparator delays from 0.1 and 1 mV in a seeded run.** The comparator bench's smallest overdrives can fall below a seeded comparator's offset, which then never decides the other way. Fix: the model's comparator deck reads 10, 30 and 100 mV, and tau comes from 10 and 100 mV.
 - **"timestep too small" in the comparator deck.** Written with .param times, the clock's falling edges and the input's steps fell about 1e-20 s apart. Fix: all source times on the 2^-44 s grid, as in the pair bench.
 - **Image rejection known answers off by up to 0.5 dB.** The ideal pair leaks the image into +165 kHz at about -88 dB by itself (the image's sum products near fs, folded by the sampled loop), and that vector adds to an LO error's leak. The direct reading of 0.1 degree of LO error is 61.7 dB one way and 60.8 dB the other, against 61.2 dB. Not a fault of the model. The known-answer tests take the ideal pair's leak out coherently, and the direct reading stays in as a listed miss (``test_lo_error_direct_reading``, expected to fail).
+- **16 steps a clock too coarse for the ideal loop.** To halve the model's run time the steps per clock went from 64 to 16. The ideal pair's in-band noise then read 2.07 dB above the numpy reference modulator, against an allowance of 2 dB (64 steps: 1.83 dB). The likely cause, not checked further, is the gm-C's trapezoidal step across v1's kinks at the LO window edges. Fix: 32 steps, which read within 0.05 dB of 64.
 
 ## Planted faults
 
