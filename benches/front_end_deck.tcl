@@ -209,8 +209,8 @@ cw_v2qn v2qn 0 5f"
 }
 
 # SEARCH STATE
-# Both runs hold the virtual grounds and the integrator outputs with the servos off, and
-# make every vector that they fill before their first analysis.
+# Both runs hold the virtual grounds for their static readings, and make every vector that
+# they fill before their first analysis.
 set search_state "option reltol=1e-6 abstol=1e-15 vntol=1e-9
 let chosen = 16
 let readings = 0

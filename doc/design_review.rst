@@ -40,7 +40,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The quantization term was 3.5 dB optimistic, because the loop delay exceeds 0.1 Ts and only k2/k1 derates a 1-bit loop.
      - minor
      - Budget redone, k2 chosen by a model sweep at the worst delay.
-     - model sndr row (61.9 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 2.0 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 60.7 dB over the range)
+     - model sndr row (61.2 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 2.0 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 60.7 dB over the range)
    * - R6
      - Decision delay grows as tau ln(V0/abs(v)), which with an NRZ DAC acts as jitter. Standard devices regenerate in weak inversion at slow_cold.
      - serious
@@ -75,7 +75,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - CI missed its 30-minute aim on the plan's own figures.
      - minor
      - Trim search as operating points, times measured and recorded.
-     - CI log; the README states the measured time. With the model bench and the pair's model blocks, a whole CI run takes 55 minutes on 8 cores, and the 30-minute aim is missed
+     - CI log; the README states the measured time. With the model bench and the pair's model blocks a whole CI run took 55 minutes on 8 cores. The code search on the input blocks alone, looser charge tolerances in the front-end and pair transients, a 32-step model, a trim bench that reads the corner at two codes and the tests beside sign-off brought it to 41 and 43 minutes. The run uses 236 to 252 CPU minutes, more than 8 cores give in 30 minutes, so the aim is missed
    * - D1
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious
@@ -140,7 +140,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious
      - k2 is to be chosen by the model's sweep over that range, and benches print the ratio with the measured Δv1.
-     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.807 at typical, 2.383 at slow (1.32 times typical), 1.274 at slow_cold (0.71) and 1.300 at fast (0.72), the Rdac·C1 spread; ``make sweep-k2`` chose k2 over that range, and Rx went from six units to five to put the ratio near it
+     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.805 at typical, 2.388 at slow (1.32 times typical), 1.278 at slow_cold (0.71) and 1.316 at fast (0.73), the Rdac·C1 spread; ``make sweep-k2`` chose k2 over that range, and Rx went from six units to five to put the ratio near it
    * - R22
      - ``make pair`` printed the pair's figures and exited 2, because the locked row model_agreement has no figure yet.
      - minor

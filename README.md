@@ -19,21 +19,21 @@ The two bitstreams carry the wanted channel at +165 kHz of I+jQ, and a 5-bit lad
 
 Every analog block is simulated as transistors. The input network is drawn (layout/network.tcl), and every bench that holds it (pair, trim, ota_loop, model) simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
 A real-number model of the pair (model/) runs in Verilator on parameters that the model bench simulates at each corner and seed, with the cocotb production trim (trim/) choosing each die's code on it. The sinc3 decimator (rtl/) has a self-checking bench, an Icarus reset test and a stock OpenROAD flow (flow/).
-The figures below come from `signoff run signoff/dawif.toml` on this code, run in the project, with 20 seeds for the trim and 10 for the model bench at each corner, and from `signoff run signoff/network.toml`.
+The figures below come from `signoff run signoff/dawif.toml` on this code, run by `.ci/run` in a fresh clone, with 20 seeds for the trim and 10 for the model bench at each corner, and from `signoff run signoff/network.toml`.
 Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_cold (ss, 1.7 V, -40 C, low R and C), fast (ff, 1.9 V, -40 C, low R and C).
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | gain_mismatch, 20 seeds | at most 0.2 % | 0.119 % | slow_cold | extracted network | trim |
 | untrimmed_mismatch, 20 seeds | printed | 0.31 % | | extracted network | trim |
-| image_rejection, 10 seeds | at least 54 dB | 45.6 dB, unmet | slow | model | model |
-| sndr | at least 56 dB | 61.9 dB | slow | model | model |
-| im3 (stretch) | at least 70 dBc | 67.1 dBc, missed | slow_cold | model | model |
-| model_agreement | at most 0.5 dB | 0.026 dB | slow_cold | model against extracted network | pair |
-| quadrature_typical | at most 2 deg | 0.013 deg | typical | extracted network | pair |
-| amplitude_typical | at most 1 dB | 0.004 dB | typical | extracted network | pair |
-| quadrature | at most 3 deg | 0.051 deg | fast | extracted network | pair |
-| amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair |
+| image_rejection, 10 seeds | at least 54 dB | 48.2 dB, unmet | slow | model | model |
+| sndr | at least 56 dB | 61.2 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 65.9 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.036 dB | slow | model against extracted network | pair |
+| quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.005 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.024 deg | fast | extracted network | pair |
+| amplitude | at most 1.5 dB | 0.36 dB | slow_cold | extracted network | pair |
 | pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
@@ -46,27 +46,27 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | | routed decimator | flow |
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.64 %, unmet | slow | extracted network | model |
-| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.36 deg, unmet | slow | extracted network | model |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.55 %, unmet | slow | extracted network | model |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.35 deg, unmet | slow | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
 | input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
 
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 69650 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
-Image rejection is the weak point: the dice trimmed to code 15 carry the Q ladder's code-dependent phase (0.18 to 0.36 degree, D5) and read 45.6 to 52.0 dB, and four dice at code 16 carry 0.32 to 0.41% of I/Q gain mismatch with the LO running, which the static trim cannot see (52.2 to 53.4 dB). The other 29 of the 40 seeded dice read 54.2 to 60.8 dB. Both causes are described in doc/design_review.rst (D5, D6) and doc/blocks.md.
+Image rejection is the weak point: the six dice trimmed to code 15 carry the Q ladder's code-dependent phase (0.18 to 0.35 degree, D5) and read 48.2 to 52.1 dB, and seven dice at codes 16 and 18 carry 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see (50.4 to 53.7 dB). The other 27 of the 40 seeded dice read 54.3 to 60.7 dB, and the dice without mismatch 55.3 to 58.4 dB. Both causes are described in doc/design_review.rst (D5, D6) and doc/blocks.md, with a trim of Rdac in place of Rin proposed for the first.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
 The pair bench gives these tones at each corner (amplitude over DAC full scale, phase of A cos(2 pi 165 kHz t + phase) with t = 0 at the start of the IF tone):
 
 | Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential | Model I, Q amplitude |
 |---|---|---|---|---|---|---|---|---|
-| typical | -6.004 dBFS | -6.001 dBFS | 111.88 deg | 21.89 deg | 1.15 mW | 1.807 | 284 mV | -6.003, -5.993 dBFS |
-| slow | -6.085 dBFS | -6.069 dBFS | 108.19 deg | 18.16 deg | 1.03 mW | 2.383 | 207 mV | -6.062, -6.045 dBFS |
-| slow_cold | -6.354 dBFS | -6.353 dBFS | 114.66 deg | 24.65 deg | 1.15 mW | 1.274 | 610 mV | -6.334, -6.327 dBFS |
-| fast | -5.958 dBFS | -5.965 dBFS | 114.91 deg | 24.96 deg | 1.24 mW | 1.300 | 567 mV | -5.962, -5.951 dBFS |
+| typical | -6.005 dBFS | -5.996 dBFS | 111.91 deg | 21.91 deg | 1.15 mW | 1.805 | 285 mV | -5.999, -5.989 dBFS |
+| slow | -6.087 dBFS | -6.075 dBFS | 108.22 deg | 18.24 deg | 1.03 mW | 2.388 | 204 mV | -6.058, -6.039 dBFS |
+| slow_cold | -6.363 dBFS | -6.334 dBFS | 114.68 deg | 24.69 deg | 1.15 mW | 1.278 | 572 mV | -6.330, -6.324 dBFS |
+| fast | -5.965 dBFS | -5.967 dBFS | 114.98 deg | 25.00 deg | 1.24 mW | 1.316 | 501 mV | -5.964, -5.962 dBFS |
 
-The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.35 dB of its design value at every corner.
+The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.36 dB of its design value at every corner.
 The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners. DAC2's reference resistor went from six units of the degeneration to five, so that the ratio sits near 1.8 at typical, inside the range that the model's k2 sweep found best (doc/datasheet.md).
 
 ## Set-up and commands
@@ -77,7 +77,7 @@ The machine must have ngspice 45, the sky130A PDK under `PDK_ROOT`, the OpenROAD
 make layout  # draws the input network into build/layout/network.gds (a few seconds)
 make model   # builds the pair model and its cocotb simulator into build/model (about 1 minute)
 make test    # the known-answer tests of the measurement code, the model, the trim and the decimator
-make pair    # the whole pair at the typical corner, with the model on the same stimulus (about 17 CPU minutes)
+make pair    # the whole pair at the typical corner, with the model on the same stimulus (11 to 14 CPU minutes in the CI runs)
 make trim    # the cocotb production trim on the model's nominal parameters
 ```
 
@@ -89,7 +89,9 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 55 minutes of wall time on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0), against an aim of 30 minutes, which it misses. The model bench's 44 runs take 5 to 9 minutes each on the loaded machine and fill about 30 minutes, and the four pair runs (15 to 18 minutes each, their model blocks beside their transients) start only after them, in the order of the specification's rows.
+A whole CI run took 41 and 43 minutes of wall time in two runs on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), with one long pair run of `make long` beside it, against an aim of 30 minutes, which it misses.
+The sign-off of the pair takes 37 to 39 minutes of that. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 3.3 to 6 minutes on the loaded machine (2.3 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 18 minutes each, with their model blocks beside their transients) start only after about 21 minutes.
+The whole run used 236 and 252 CPU minutes, so it would need 30 to 32 minutes with all eight cores busy throughout. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
 
 ## Ports
 

@@ -46,7 +46,7 @@ A 5-bit ladder on the Q input resistor trims the I/Q gain in production, and a s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dawif.toml` (the CI configuration), run in the project on the code of this datasheet, and from `signoff run signoff/network.toml` for the layout rows.
+Every figure below comes from `signoff run signoff/dawif.toml` (the CI configuration), run by `.ci/run` in a fresh clone of the code of this datasheet, and from `signoff run signoff/network.toml` in the same run for the layout rows.
 Seeded rows take the worst of their seeds (20 for the trim, 10 for the model bench) at each of the four corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_cold (ss, 1.7 V, -40 C, low R and C) and fast (ff, 1.9 V, -40 C, low R and C).
 The input network is simulated as its C-only extraction wherever a bench holds it, and the other blocks are schematics with estimated wire loads. The model's figures come from parameters that the model bench simulated at the same corner and seed.
 
@@ -54,17 +54,17 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 |---|---|---|---|---|---|---|
 | gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.119 % | slow_cold, seed 12 | extracted network | trim | met |
 | untrimmed_mismatch | printed | 0.307 % | | extracted network | trim | stretch |
-| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 45.6 dB | slow, seed 8 | model | model | unmet, pending |
-| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.9 dB | slow | model | model | met |
-| im3, two -12 dBFS tones | at least 70 dBc | 67.1 dBc (72.8 at typical) | slow_cold | model | model | stretch, missed |
+| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 48.2 dB | slow, seed 9 | model | model | unmet, pending |
+| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.2 dB | slow | model | model | met |
+| im3, two -12 dBFS tones | at least 70 dBc | 65.9 dBc (69.3 at typical) | slow_cold | model | model | stretch, missed |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | comparator_delay at 10 mV | at most 4 ns | 0.62 ns | slow | schematic | comparator | met |
 | pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair | met |
-| quadrature_typical | at most 2 deg | 0.013 deg | typical | extracted network | pair | met |
-| amplitude_typical | at most 1 dB | 0.004 dB | typical | extracted network | pair | met |
-| quadrature | at most 3 deg | 0.051 deg | fast | extracted network | pair | met |
-| amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair | met |
-| model_agreement | at most 0.5 dB | 0.026 dB | slow_cold | model against extracted network | pair | met |
+| quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair | met |
+| amplitude_typical | at most 1 dB | 0.005 dB | typical | extracted network | pair | met |
+| quadrature | at most 3 deg | 0.024 deg | fast | extracted network | pair | met |
+| amplitude | at most 1.5 dB | 0.36 dB | slow_cold | extracted network | pair | met |
+| model_agreement | at most 0.5 dB | 0.036 dB | slow | model against extracted network | pair | met |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop | met |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb | met |
@@ -77,8 +77,8 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | flow_violations | 0 | 0 | | routed decimator | flow | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.84 ns, 13.81 ns | | routed decimator | flow | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.740 ns, 0.163 ns | | routed decimator | flow | met |
-| front_end_gain (project) | at most 0.2 % | 0.64 % | slow, seed 8 | extracted network | model | unmet, pending |
-| front_end_phase (project) | at most 0.03 deg | 0.36 deg | slow, seed 9 | extracted network | model | unmet, pending |
+| front_end_gain (project) | at most 0.2 % | 0.55 % | slow, seed 8 | extracted network | model | unmet, pending |
+| front_end_phase (project) | at most 0.03 deg | 0.35 deg | slow, seed 9 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml | met |
@@ -88,8 +88,7 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 69650 um2.
 The planted faults are caught: the nulling resistor drawn ten times too long by ota_phase_margin at slow_cold, DAC2's reference resistor drawn at 0.35 um by sndr at slow, a third comb with a differential delay of two words by logic_failures, and a switch-node jog moved by 1 um by switch_node_match.
 
-Image rejection is the part's weak point. Seven of the forty seeded dice are trimmed to code 15, where the Q ladder adds 0.18 to 0.36 degree of phase (D5), and read 45.6 to 52.0 dB. The dice at codes 16 to 18 read 52.2 to 60.8 dB, and the four of them below 54 dB carry 0.32 to 0.41% of I/Q gain mismatch with the LO running, which the static trim cannot see. Without mismatch the model reads 55.3 to 58.8 dB over the corners.
-
+Image rejection is the part's weak point. Six of the forty seeded dice are trimmed to code 15, where the Q ladder adds 0.18 to 0.35 degree of phase (D5), and read 48.2 to 52.1 dB. Seven dice at codes 16 and 18 read 50.4 to 53.7 dB with 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see, and the other 27 read 54.3 to 60.7 dB. Without mismatch the model reads 55.3 to 58.4 dB over the corners, because the front end with the LO running puts Q above I by up to 0.26% even there (D6).
 
 ## Crossed corners
 
