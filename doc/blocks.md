@@ -131,7 +131,7 @@ With the start-up kick removed, the same bench reads about 2e-5 uA, so the row c
 
 The trim bench holds the LO static and the virtual grounds at 0.6 V, applies 0.1 V differential, and reads each path's virtual-ground current with the straight and then the crossed switches closed.
 Half the difference is the input current and half the sum the DAC current, and a path's gain is their ratio, as a ones density reads it.
-All 32 codes are searched at 27 C and 1.8 V, and the chosen code is measured at the run's corner.
+All 32 codes are searched at 27 C and 1.8 V. A reset then gives back the run's corner, where the chosen code and code 16 are read, 68 operating points in all; reading every code at the corner too, as the first cut did, gave the same figures to the digit on two slow seeds in twice the time.
 
 | Corner (20 seeds) | Trimmed, worst | Untrimmed, worst | Codes chosen | Largest step | Smallest step |
 |---|---|---|---|---|---|
@@ -140,7 +140,7 @@ All 32 codes are searched at 27 C and 1.8 V, and the chosen code is measured at 
 | slow_cold | 0.119 % | 0.287 % | 14 to 18 | 0.141 % | 0.048 % |
 | fast | 0.067 % | 0.307 % | 13 to 18 | 0.138 % | 0.049 % |
 
-These figures are from the extracted network in the CI run. The first cut's schematic read 0.052 to 0.119 % trimmed and up to 0.450 % untrimmed; the seeds draw other dice on the extraction, because its devices come in another order.
+These figures are from the extracted network in the CI run in a fresh clone. The first cut's schematic read 0.052 to 0.119 % trimmed and up to 0.450 % untrimmed; the seeds draw other dice on the extraction, because its devices come in another order.
 
 ## Front end with the LO running
 
