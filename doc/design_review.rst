@@ -154,7 +154,7 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D5
      - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
      - serious
-     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. Moving the ladder to the same resistance on either side of a node gives the same phase, because the phase goes with the product of the resistances ahead of and behind each node. The proposed fix trims Rdac instead of Rin: the gain is Rdac/Rin all the same, but the DAC current is at baseband, where the ladder's RC gives about 64 times less phase, and the input path then holds no switch that moves with the code. It needs the ladders at Rdac's virtual-ground end, where their switches see about 0.6 V, and a new floorplan. The model takes each seed's measured phase meanwhile.
+     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. Moving the ladder to the same resistance on either side of a node gives the same phase, because the phase goes with the product of the resistances ahead of and behind each node. The proposed fix trims Rdac instead of Rin: the gain is Rdac/Rin all the same, but the DAC current is at baseband, where the ladder's RC gives about 64 times less phase, and the input path then holds no switch that moves with the code. It needs the ladders at Rdac's virtual-ground end, where their switches see about 0.6 V, and a new floorplan. On the schematic network at typical without mismatch, with the ladders moved there and their weights scaled by Rdac/Rin, the front-end bench read -0.011, -0.009 and -0.010 degree of I/Q phase at codes 15, 16 and 17, where the present network reads +0.207, -0.009 and -0.019 degree, and the static code steps stay monotonic at 0.095 to 0.097%. The path gain rose 14.7%, so Rin and Rdac must be resized with it, and the layout is not drawn yet. The model takes each seed's measured phase meanwhile.
      - network bench ``input_phase_code`` and model bench ``phase_deg`` (both pending with their figures)
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
