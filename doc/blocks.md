@@ -167,7 +167,7 @@ The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-c
 The figures come from the model bench in `signoff run signoff/dawif.toml`, run by `.ci/run` in a fresh clone, at the code that the production trim picked on the model. Without mismatch the bench reads 0.001 to 0.261 % and 0.031 to 0.067 degree over the corners, with Q above I.
 The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
 - The phase error follows the code: the six dice at code 15 read 0.18 to 0.35 degree, the others at most 0.12 degree. This is the ladder's code-dependent phase (network section above, D5).
-- The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.55 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's. Part is the circuit's: without mismatch Q reads above I by 0.11, 0.26, 0.06 and 0.00 % at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34 % and below it by 0.03 % at the same corners (pair bench). Every DAC edge lands in a Q window (R16), which the static trim cannot see.
+- The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.55 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's. Part is the circuit's: without mismatch Q reads above I by 0.11, 0.26, 0.06 and 0.00 % at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34 % and below it by 0.03 % at the same corners (pair bench). The static trim cannot see it. Moving the bench's DAC edges into the I windows left slow at 0.24 %, and on the schematic network the bench reads I above Q by 0.06 % at typical, so the drawn network's capacitances outside the matched switch nodes take part (D6).
 - On seven dice the trim on the model picked another code than the ngspice search, six times 16 for 15 and once 16 for 17. The model's static readings include the integrators' leak, which the search's held virtual grounds do not, and differ from the search's table by up to about 0.06 %. The front end is read at the model's code.
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
 - A model bench run takes 2.3 to 3.5 CPU minutes of ngspice and 3.3 to 6 minutes of wall time on the loaded CI machine, with 16 to 28 s of trim and about 10 s of model runs.
