@@ -159,6 +159,6 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious
-     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit. Part of what it reads is the circuit's own: on dice without mismatch it reads Q above I by 0.11, 0.26, 0.06 and 0.00% at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34% and below it by 0.03% there. Every DAC edge lands in a Q window (R16), but moving the bench's DAC edges by half a clock, into the I windows, left slow at 0.24%, so that is not the cause. On the schematic network the same bench reads I above Q by 0.06% at typical, where the drawn network reads Q above I by 0.11%, so the drawn network's capacitances outside the matched switch nodes take part; the nets are not located yet.
+     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit. Part of what it reads is the circuit's own: on dice without mismatch it reads Q above I by 0.11, 0.26, 0.06 and 0.00% at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34% and below it by 0.03% there. Every DAC edge lands in a Q window (R16), but moving the bench's DAC edges by half a clock, into the I windows, left slow at 0.24%, so that is not the cause. On the schematic network the same bench reads I above Q by 0.06% at typical, where the drawn network reads Q above I by 0.11%, so the drawn network's capacitances outside the matched switch nodes take part. Its C-only extraction holds 106.1 fF on vgin against 95.9 fF on vgqn, while vgip and vgqp match within 0.2 fF, and the DAC nodes differ by 15 to 19 fF between the paths, with 34 fF from dain to each of Q's DAC nodes. These are the first nets to match; no row holds them yet.
      - model bench (``gain_pct``, ``phase_deg``); ``test_even_order_bend_cancels``; the rows front_end_gain and front_end_phase and the image_rejection row, pending with their figures
 
