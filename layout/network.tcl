@@ -153,8 +153,8 @@ set ysnode $chany(S,sip)
 set ya [expr {$ysnode - 1.2 - 2.285}]
 chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss {gi2 gq1} {gi4 gq3} {vgip vgqp} {vgin vgqn}}
 set yb [expr {$chany(Q1,vgqn) - 1.2 - 2.285}]
-chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 vgip vgqp vgin vgqn}
-set yshield [expr {$chany(Q2,vgqn) - 2.0}]
+chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 guardq vgip vgqp vgin vgqn guardv}
+set yshield [expr {$chany(Q2,guardv) - 2.0}]
 chan X $yshield 1 {vss} 2.0
 chan D [expr {$yshield - 2.4}] -1 {daip daqp dain daqn dip_r2 dqp_r2 din_r2 dqn_r2
     dip_r4 dqp_r4 din_r4 dqn_r4 dip_r6 dqp_r6 din_r6 dqn_r6}
@@ -428,6 +428,19 @@ foreach side {-1 1} {
 }
 foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179 vgqp 176 vgqn 177 gq1 178 gq3 179} {
     spine $net $x {Q1 Q2}
+}
+
+# VIRTUAL-GROUND GUARDS
+# Q2 holds the virtual grounds in the order vgip vgqp vgin vgqn, which gives I and Q
+# mirror-image neighbours once both ends have a grounded track at the same pitch. With an
+# LO track at one end and the shield 2 um away at the other, vgin held 106.1 fF and vgqn
+# 95.9 fF in the C-only extraction.
+foreach net {guardq guardv} {
+    foreach x {-174 174} {
+        via3 $x $chany(Q2,$net)
+    }
+    reach Q2 $net $xleft
+    reach Q2 $net $xright
 }
 
 set ports {

@@ -52,7 +52,7 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
 
-The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 69650 um2.
+The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 70233 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
 Image rejection is the weak point: the six dice trimmed to code 15 carry the Q ladder's code-dependent phase (0.18 to 0.35 degree, D5) and read 48.2 to 52.1 dB, and seven dice at codes 16 and 18 carry 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see (50.4 to 53.7 dB). The other 27 of the 40 seeded dice read 54.3 to 60.7 dB, and the dice without mismatch 55.3 to 58.4 dB. Both causes are described in doc/design_review.rst (D5, D6) and doc/blocks.md, with a trim of Rdac in place of Rin proposed for the first.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.

@@ -35,7 +35,7 @@ The input paths are drawn as mirror images: every internal net of I has a twin i
 
 | Figure | Value |
 |---|---|
-| Area | 69650 um2 |
+| Area | 70233 um2 |
 | Wiring capacitance | 1771.1 fF |
 | Switch nodes sip, sqp | 5.0194 fF each |
 | Switch nodes sin, sqn | 6.5555 fF each |

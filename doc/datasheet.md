@@ -85,7 +85,7 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml | met |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg | slow | layout | network.toml | unmet, pending |
 
-The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 69650 um2.
+The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 70233 um2.
 The planted faults are caught: the nulling resistor drawn ten times too long by ota_phase_margin at slow_cold, DAC2's reference resistor drawn at 0.35 um by sndr at slow, a third comb with a differential delay of two words by logic_failures, and a switch-node jog moved by 1 um by switch_node_match.
 
 Image rejection is the part's weak point. Six of the forty seeded dice are trimmed to code 15, where the Q ladder adds 0.18 to 0.35 degree of phase (D5), and read 48.2 to 52.1 dB. Seven dice at codes 16 and 18 read 50.4 to 53.7 dB with 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see, and the other 27 read 54.3 to 60.7 dB. Without mismatch the model reads 55.3 to 58.4 dB over the corners, because the front end with the LO running puts Q above I by up to 0.26% even there (D6).
