@@ -30,19 +30,23 @@ The input paths are drawn as mirror images: every internal net of I has a twin i
 - The ladders sit in the same row, IP then QN outwards on the left and QP then IN on the right, each stage's head beside its 8/0.15 um select switch, with a tied dummy head at each end. The trim inverters sit at the left end.
 - The eight mixer switches form two rows of two pairs, each pair sharing its switch node. Every LO phase and both paths are centred on the axis.
 - Rdac is a second array of 34 units in the same pattern, below the shield and the virtual-ground tracks, so that no DAC-side net runs beside a switch node or Rin.
+- The virtual-ground tracks run the full width in the order vgip, vgqp, vgin, vgqn, between two grounded guard tracks at the same pitch, so that I and Q have mirror-image neighbours. Before the guards, with an LO track at one end and the shield at the other, vgin held 106.1 fF and vgqn 95.9 fF, and the front end with the LO running read Q above I by 0.26% at slow without mismatch.
 
 `signoff run signoff/network.toml` (kind analog) finds zero DRC errors (KLayout deck and Magic's full rules), an LVS match, and these extracted figures:
 
 | Figure | Value |
 |---|---|
 | Area | 70233 um2 |
-| Wiring capacitance | 1771.1 fF |
+| Wiring capacitance | 1816.6 fF |
 | Switch nodes sip, sqp | 5.0194 fF each |
 | Switch nodes sin, sqn | 6.5555 fF each |
 | Largest I/Q switch-node difference (row switch_node_match, at most 0.1 fF) | 0.0000 fF |
 | Ladder stage nets | 9.6 to 19.9 fF |
 | Rin inner nets | 1.5 to 4.9 fF |
 | Largest difference between an I net and its Q twin | 0.0026 fF |
+| Virtual grounds vgip, vgqp | 115.62, 115.76 fF |
+| Virtual grounds vgin, vgqn | 106.52, 106.66 fF |
+| DAC nodes daip, daqp, dain, daqn (not matched) | 59.5, 74.5, 74.4, 54.9 fF |
 | Switch node to any DAC-side net | 0.000 fF (no extracted capacitor) |
 
 These are wiring capacitances alone. The devices' own junction and body capacitances are in their models, and they are equal by construction.

@@ -46,6 +46,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **LO spines missing after the mirroring.** LVS found gq1 and gq3 each one gate short, and the phase bench's operating point converged only through ngspice's transient fallback. The right-side spines were drawn by passing the left side's LO names through the I/Q mirror procedure, which maps path, virtual-ground and DAC names but not gi2 to gq1 or gi4 to gq3. Fix: the eight LO and virtual-ground spines are drawn from one explicit list.
 - **Negative switch nodes 0.031 fF apart after mirroring.** In the channel below the quad each LO and virtual-ground net had its own height and ran only on its own side, so sqn's drop crossed the I tracks and sin's the Q tracks at different places. Fix: each mirror pair (gi2 and gq1, gi4 and gq3, vgip and vgqp, vgin and vgqn) shares one height. The difference is now below 0.0001 fF.
 - **Smaller select switches broke the trim's monotonic steps.** With 4/0.15 um switches and Rin shortened to keep 50 kohm, the trim bench at slow_cold read a negative smallest code step (-0.014%) and 0.182% of worst mismatch, because on-resistance mismatch grows as the switch narrows and the 15-to-16 step swaps ten switches. Fix: the 8/0.15 um switches stay, and the ladder's code-dependent phase stays unmet.
+- **Virtual-ground tracks with unequal neighbours.** The front end with the LO running read Q above I by 0.11, 0.26 and 0.06% at typical, slow and slow_cold on dice without mismatch, where the schematic network read I above Q by 0.06% at typical. Moving the bench's DAC edges into the I windows left slow at 0.24%. The extraction held 106.1 fF on vgin and 95.9 fF on vgqn, because the mixer channel's last track, vgqn, had the shield 2 um away where vgin had two tracks at the 0.8 um pitch. Fix: a grounded guard track at each end of the four virtual-ground tracks, which read 106.5 and 106.7 fF, and 0.084% and 0.028% at slow and typical.
 
 ## Front-end bench
 
