@@ -40,7 +40,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The quantization term was 3.5 dB optimistic, because the loop delay exceeds 0.1 Ts and only k2/k1 derates a 1-bit loop.
      - minor
      - Budget redone, k2 chosen by a model sweep at the worst delay.
-     - model sndr row (61.2 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 1.9 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 61.4 dB over the range)
+     - model sndr row (61.8 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 1.9 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 61.4 dB over the range)
    * - R6
      - Decision delay grows as tau ln(V0/abs(v)), which with an NRZ DAC acts as jitter. Standard devices regenerate in weak inversion at slow_cold.
      - serious
@@ -140,7 +140,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The loop's ratio I2/(Gm·Δv1) still moves with Rdac·C1 (0.73 to 1.32 times typical) once I2/Gm holds.
      - serious
      - k2 is to be chosen by the model's sweep over that range, and benches print the ratio with the measured Δv1.
-     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.805 at typical, 2.388 at slow (1.32 times typical), 1.278 at slow_cold (0.71) and 1.316 at fast (0.73), the Rdac·C1 spread; ``make sweep-k2`` chose k2 over that range, and Rx went from six units to five to put the ratio near it
+     - pair bench (``loop_ratio``, ``v1_step_mv``) at every corner: the ratio reads 1.807 at typical, 2.392 at slow (1.32 times typical), 1.280 at slow_cold (0.71) and 1.308 at fast (0.72), the Rdac·C1 spread; ``make sweep-k2`` chose k2 over that range, and Rx went from six units to five to put the ratio near it
    * - R22
      - ``make pair`` printed the pair's figures and exited 2, because the locked row model_agreement has no figure yet.
      - minor
@@ -159,6 +159,6 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious
-     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit. Part of what it reads is the circuit's own: on dice without mismatch it reads Q above I by 0.11, 0.26, 0.06 and 0.00% at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34% and below it by 0.03% there. Every DAC edge lands in a Q window (R16), but moving the bench's DAC edges by half a clock, into the I windows, left slow at 0.24%, so that is not the cause. On the schematic network the same bench reads I above Q by 0.06% at typical, where the drawn network reads Q above I by 0.11%, so the drawn network's capacitances outside the matched switch nodes take part. Its C-only extraction holds 106.1 fF on vgin against 95.9 fF on vgqn, while vgip and vgqp match within 0.2 fF, and the DAC nodes differ by 15 to 19 fF between the paths, with 34 fF from dain to each of Q's DAC nodes. These are the first nets to match; no row holds them yet.
+     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit. Part of what it read was the circuit's own: on dice without mismatch it read Q above I by 0.11, 0.26, 0.06 and 0.00% at typical, slow, slow_cold and fast. Moving the bench's DAC edges by half a clock, into the I windows, left slow at 0.24%, and on the schematic network the same bench read I above Q by 0.06% at typical, so the drawn network took part. Its C-only extraction held 106.1 fF on vgin against 95.9 fF on vgqn, because the mixer channel's last track had the shield 2 um away where the others had tracks at the 0.8 um pitch. Grounded guard tracks at both ends of the four virtual-ground tracks now give 106.5 and 106.7 fF, and the dice without mismatch read 0.028, 0.084, 0.033 and 0.049%. The DAC nodes still differ by 15 to 19 fF between the paths, with 34 fF from dain to each of Q's DAC nodes.
      - model bench (``gain_pct``, ``phase_deg``); ``test_even_order_bend_cancels``; the rows front_end_gain and front_end_phase and the image_rejection row, pending with their figures
 

@@ -24,16 +24,16 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| gain_mismatch, 20 seeds | at most 0.2 % | 0.119 % | slow_cold | extracted network | trim |
-| untrimmed_mismatch, 20 seeds | printed | 0.31 % | | extracted network | trim |
-| image_rejection, 10 seeds | at least 54 dB | 48.2 dB, unmet | slow | model | model |
-| sndr | at least 56 dB | 61.2 dB | slow | model | model |
-| im3 (stretch) | at least 70 dBc | 65.9 dBc, missed | slow_cold | model | model |
-| model_agreement | at most 0.5 dB | 0.036 dB | slow | model against extracted network | pair |
+| gain_mismatch, 20 seeds | at most 0.2 % | 0.133 % | slow_cold | extracted network | trim |
+| untrimmed_mismatch, 20 seeds | printed | 0.44 % | | extracted network | trim |
+| image_rejection, 10 seeds | at least 54 dB | 46.8 dB, unmet | slow | model | model |
+| sndr | at least 56 dB | 61.8 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 66.7 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.040 dB | slow_cold | model against extracted network | pair |
 | quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair |
-| amplitude_typical | at most 1 dB | 0.005 dB | typical | extracted network | pair |
-| quadrature | at most 3 deg | 0.024 deg | fast | extracted network | pair |
-| amplitude | at most 1.5 dB | 0.36 dB | slow_cold | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.007 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.10 deg | fast | extracted network | pair |
+| amplitude | at most 1.5 dB | 0.37 dB | slow_cold | extracted network | pair |
 | pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
@@ -46,27 +46,28 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | | routed decimator | flow |
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.55 %, unmet | slow | extracted network | model |
-| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.35 deg, unmet | slow | extracted network | model |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.40 %, unmet | slow | extracted network | model |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.42 deg, unmet | slow | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
-| input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml |
+| input_phase_match (project) | at most 0.01 deg | 5.6e-6 deg | slow | layout | network.toml |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
 
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 70233 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
-Image rejection is the weak point: the six dice trimmed to code 15 carry the Q ladder's code-dependent phase (0.18 to 0.35 degree, D5) and read 48.2 to 52.1 dB, and seven dice at codes 16 and 18 carry 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see (50.4 to 53.7 dB). The other 27 of the 40 seeded dice read 54.3 to 60.7 dB, and the dice without mismatch 55.3 to 58.4 dB. Both causes are described in doc/design_review.rst (D5, D6) and doc/blocks.md, with a trim of Rdac in place of Rin proposed for the first.
+Image rejection is the weak point, and the Q ladder's code-dependent phase (D5) is its cause. The twenty seeded dice that the trim puts two or more codes from 16 (codes 13, 14, 18, 19 and 20) carry 0.08 to 0.42 degree of it, and fifteen of them read 46.8 to 53.9 dB. The twenty dice within one code of 16 read 53.8 to 58.8 dB, the lowest of them with 0.34% of I/Q gain mismatch with the LO running, and the dice without mismatch 56.2 to 58.4 dB. A trim of Rdac in place of Rin held the phase within 0.002 degree over codes 15 to 17 on the schematic, and its layout is the next step (doc/design_review.rst, D5).
+The grounded guard tracks drawn beside the virtual grounds in this revision changed the extraction's device order, so every seed draws another die than before (R18), and the worst figure moved from 48.2 to 46.8 dB with the dice.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
 The pair bench gives these tones at each corner (amplitude over DAC full scale, phase of A cos(2 pi 165 kHz t + phase) with t = 0 at the start of the IF tone):
 
 | Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential | Model I, Q amplitude |
 |---|---|---|---|---|---|---|---|---|
-| typical | -6.005 dBFS | -5.996 dBFS | 111.91 deg | 21.91 deg | 1.15 mW | 1.805 | 285 mV | -5.999, -5.989 dBFS |
-| slow | -6.087 dBFS | -6.075 dBFS | 108.22 deg | 18.24 deg | 1.03 mW | 2.388 | 204 mV | -6.058, -6.039 dBFS |
-| slow_cold | -6.363 dBFS | -6.334 dBFS | 114.68 deg | 24.69 deg | 1.15 mW | 1.278 | 572 mV | -6.330, -6.324 dBFS |
-| fast | -5.965 dBFS | -5.967 dBFS | 114.98 deg | 25.00 deg | 1.24 mW | 1.316 | 501 mV | -5.964, -5.962 dBFS |
+| typical | -6.004 dBFS | -5.993 dBFS | 111.91 deg | 21.90 deg | 1.15 mW | 1.807 | 316 mV | -5.994, -5.991 dBFS |
+| slow | -6.085 dBFS | -6.068 dBFS | 108.25 deg | 18.22 deg | 1.03 mW | 2.392 | 208 mV | -6.057, -6.046 dBFS |
+| slow_cold | -6.368 dBFS | -6.336 dBFS | 114.71 deg | 24.68 deg | 1.15 mW | 1.280 | 621 mV | -6.328, -6.324 dBFS |
+| fast | -5.969 dBFS | -5.959 dBFS | 114.89 deg | 25.00 deg | 1.24 mW | 1.308 | 539 mV | -5.955, -5.957 dBFS |
 
-The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.36 dB of its design value at every corner.
+The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.37 dB of its design value at every corner.
 The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners. DAC2's reference resistor went from six units of the degeneration to five, so that the ratio sits near 1.8 at typical, inside the range that the model's k2 sweep found best (doc/datasheet.md).
 
 ## Set-up and commands
@@ -89,9 +90,9 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 41 and 43 minutes of wall time in two runs on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), with one long pair run of `make long` beside it, against an aim of 30 minutes, which it misses.
-The sign-off of the pair takes 37 to 39 minutes of that. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 3.3 to 6 minutes on the loaded machine (2.3 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 18 minutes each, with their model blocks beside their transients) start only after about 21 minutes.
-The whole run used 236 and 252 CPU minutes, so it would need 30 to 32 minutes with all eight cores busy throughout. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
+A whole CI run took 41, 43 and 41 minutes of wall time in three runs on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), with one long pair run of `make long` beside it, against an aim of 30 minutes, which it misses.
+The sign-off of the pair takes 37 to 39 minutes of that. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.5 to 6 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (14 to 19 minutes each, with their model blocks beside their transients) start only after about 20 minutes.
+The whole run used 236 to 252 CPU minutes, so it would need 30 to 32 minutes with all eight cores busy throughout. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
 
 ## Ports
 

@@ -139,12 +139,12 @@ All 32 codes are searched at 27 C and 1.8 V. A reset then gives back the run's c
 
 | Corner (20 seeds) | Trimmed, worst | Untrimmed, worst | Codes chosen | Largest step | Smallest step |
 |---|---|---|---|---|---|
-| typical | 0.053 % | 0.266 % | 14 to 18 | 0.138 % | 0.050 % |
-| slow | 0.055 % | 0.218 % | 14 to 18 | 0.139 % | 0.051 % |
-| slow_cold | 0.119 % | 0.287 % | 14 to 18 | 0.141 % | 0.048 % |
-| fast | 0.067 % | 0.307 % | 13 to 18 | 0.138 % | 0.049 % |
+| typical | 0.056 % | 0.425 % | 13 to 20 | 0.153 % | 0.056 % |
+| slow | 0.080 % | 0.411 % | 13 to 20 | 0.152 % | 0.054 % |
+| slow_cold | 0.133 % | 0.418 % | 13 to 20 | 0.154 % | 0.048 % |
+| fast | 0.046 % | 0.435 % | 13 to 20 | 0.154 % | 0.058 % |
 
-These figures are from the extracted network in the CI run in a fresh clone. The first cut's schematic read 0.052 to 0.119 % trimmed and up to 0.450 % untrimmed; the seeds draw other dice on the extraction, because its devices come in another order.
+These figures are from the extracted network in the CI run in a fresh clone. The guard tracks of the virtual grounds changed the extraction's device order, so the seeds draw other dice than the revision before, whose worst figures were 0.119 % trimmed and 0.307 % untrimmed over codes 13 to 18. The first cut's schematic read 0.052 to 0.119 % trimmed and up to 0.450 % untrimmed; the seeds draw other dice on the extraction, because its devices come in another order.
 
 ## Front end with the LO running
 
@@ -163,18 +163,19 @@ The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-c
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
 |---|---|---|---|---|---|---|
-| typical | 0.007 to 0.210 % | 0.007 to 0.266 deg | 0.008 to 0.059 % | 15 to 18 | 0.033 to 0.040 % | 70 to 88 dB, 73 to 94 dB |
-| slow | 0.011 to 0.547 % | 0.007 to 0.347 deg | 0.001 to 0.064 % | 15 to 18 | 0.023 to 0.037 % | 64 to 72 dB, 64 to 80 dB |
-| slow_cold | 0.005 to 0.307 % | 0.018 to 0.186 deg | 0.001 to 0.107 % | 15 to 18 | 0.013 to 0.047 % | 71 to 86 dB, 68 to 74 dB |
-| fast | 0.022 to 0.369 % | 0.009 to 0.179 deg | 0.001 to 0.066 % | 15 to 18 | 0.014 to 0.028 % | 75 to 85 dB, 77 to 91 dB |
+| typical | 0.000 to 0.152 % | 0.017 to 0.332 deg | 0.001 to 0.075 % | 13 to 19 | 0.033 to 0.040 % | 69 to 77 dB, 73 to 89 dB |
+| slow | 0.024 to 0.400 % | 0.016 to 0.421 deg | 0.005 to 0.068 % | 13 to 19 | 0.023 to 0.033 % | 65 to 77 dB, 64 to 79 dB |
+| slow_cold | 0.005 to 0.358 % | 0.029 to 0.217 deg | 0.002 to 0.062 % | 13 to 20 | 0.014 to 0.047 % | 73 to 81 dB, 68 to 74 dB |
+| fast | 0.034 to 0.343 % | 0.007 to 0.237 deg | 0.002 to 0.055 % | 13 to 19 | 0.017 to 0.031 % | 72 to 77 dB, 78 to 94 dB |
 
-The figures come from the model bench in `signoff run signoff/dawif.toml`, run by `.ci/run` in a fresh clone, at the code that the production trim picked on the model. Without mismatch the bench reads 0.001 to 0.261 % and 0.031 to 0.067 degree over the corners, with Q above I.
+The figures come from the model bench in `signoff run signoff/dawif.toml`, run by `.ci/run` in a fresh clone, at the code that the production trim picked on the model. Without mismatch the bench reads 0.028 to 0.084 % and 0.031 to 0.076 degree over the corners.
 The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
-- The phase error follows the code: the six dice at code 15 read 0.18 to 0.35 degree, the others at most 0.12 degree. This is the ladder's code-dependent phase (network section above, D5).
-- The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.55 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's. Part is the circuit's: without mismatch Q reads above I by 0.11, 0.26, 0.06 and 0.00 % at typical, slow, slow_cold and fast, and the whole pair's tones read Q above I by 0.10, 0.14 and 0.34 % and below it by 0.03 % at the same corners (pair bench). The static trim cannot see it. Moving the bench's DAC edges into the I windows left slow at 0.24 %, and on the schematic network the bench reads I above Q by 0.06 % at typical, so the drawn network's capacitances outside the matched switch nodes take part (D6).
-- On seven dice the trim on the model picked another code than the ngspice search, six times 16 for 15 and once 16 for 17. The model's static readings include the integrators' leak, which the search's held virtual grounds do not, and differ from the search's table by up to about 0.06 %. The front end is read at the model's code.
+- The phase error follows the code: the twenty dice two or more codes from 16 read 0.08 to 0.42 degree, the twenty within one code at most 0.088 degree. This is the ladder's code-dependent phase (network section above, D5).
+- The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.40 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's.
+- Without mismatch the bench read Q above I by 0.11, 0.26 and 0.06 % at typical, slow and slow_cold before the virtual-ground tracks had their guards, and 0.028, 0.084 and 0.033 % after. Moving the bench's DAC edges into the I windows had left slow at 0.24 %, and the schematic network read I above Q by 0.06 % at typical, which pointed at the drawn network (D6).
+- On four dice the trim on the model picked a code next to the ngspice search's (13 for 14 three times, 14 for 13 once). The model's static readings include the integrators' leak, which the search's held virtual grounds do not, and differ from the search's table by up to about 0.06 %. The front end is read at the model's code.
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
-- A model bench run takes 2.3 to 3.5 CPU minutes of ngspice and 3.3 to 6 minutes of wall time on the loaded CI machine, with 16 to 28 s of trim and about 10 s of model runs.
+- A model bench run takes 1.9 to 3.5 CPU minutes of ngspice and 2.5 to 6 minutes of wall time on the loaded CI machine, with 11 to 28 s of trim and about 10 s of model runs.
 
 ## Pair model
 
@@ -195,14 +196,14 @@ The cocotb trim then picks the code on the model, the code is held, and the mode
 
 | Corner | SNDR, -6 dBFS, no mismatch | Image rejection, no mismatch | Image rejection, 10 seeds | IM3, no mismatch |
 |---|---|---|---|---|
-| typical | 62.3 dB | 57.7 dB | 49.8 to 60.3 dB | 69.3 dBc |
-| slow | 61.2 dB | 55.3 dB | 48.2 to 60.7 dB | 69.7 dBc |
-| slow_cold | 60.6 dB | 56.4 dB | 51.6 to 60.6 dB | 65.9 dBc |
-| fast | 60.9 dB | 58.4 dB | 52.1 to 58.5 dB | 75.3 dBc |
+| typical | 62.8 dB | 58.3 dB | 48.3 to 58.8 dB | 69.5 dBc |
+| slow | 61.8 dB | 57.8 dB | 46.8 to 58.1 dB | 70.9 dBc |
+| slow_cold | 60.8 dB | 56.2 dB | 50.6 to 57.3 dB | 66.7 dBc |
+| fast | 61.1 dB | 58.4 dB | 50.0 to 57.6 dB | 74.8 dBc |
 
-The figures come from `.ci/run` in a fresh clone. The sndr row is judged at slow (61.2 dB against 56 dB), and the im3 stretch row at each corner without mismatch.
+The figures come from `.ci/run` in a fresh clone. The sndr row is judged at slow (61.8 dB against 56 dB), and the im3 stretch row at each corner without mismatch.
 The IM3 products near -70 dBc sit close to the noise in a 2^16-clock record: the same parameters read 68.7, 68.3 and 72.8 dBc at typical, slow_cold and fast with 64 steps a clock, against 69.3, 65.9 and 75.3 dBc with 32.
-The pair bench's model runs agree with the transistors' filtered tone amplitudes within 0.036 dB at every corner (model_agreement).
+The pair bench's model runs agree with the transistors' filtered tone amplitudes within 0.040 dB at every corner (model_agreement).
 
 The model's known answers (tests/test_model.py) are run by `make test`: an ideal pair with 0.1 degree of LO error, with 0.2% of gain mismatch, and with 0.05 degree of path phase plus the LO error both ways reads 61.2, 60.0, 57.7 and 67.2 dB, within 0.3 dB; a swapped LO order puts the wanted tone at -165 kHz; and the ideal loop's in-band noise is within 2 dB of a clocked difference-equation reference on the same stimulus.
 The ideal pair leaks the image into +165 kHz at about -88 dB by itself, through the image's sum products near fs that the sampled loop folds back, so those known answers take that leak out coherently, and the direct reading (61.7 and 60.8 dB) stays in as a listed miss.
@@ -242,16 +243,16 @@ The network is its C-only extraction.
 
 | Corner | Amplitude error | Quadrature error | Power | v1 step | Loop ratio | Peak v2, differential (single-ended) | Model agreement | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.005 dB | 0.003 deg | 1.145 mW | 84.3 mV | 1.805 | 285 mV (0.74 to 1.04 V) | 0.007 dB | 13.7 min |
-| slow | 0.087 dB | 0.017 deg | 1.034 mW | 64.6 mV | 2.388 | 204 mV (0.75 to 0.97 V) | 0.036 dB | 13.7 min |
-| slow_cold | 0.363 dB | 0.010 deg | 1.153 mW | 116.5 mV | 1.278 | 572 mV (0.49 to 1.09 V) | 0.033 dB | 14.4 min |
-| fast | 0.035 dB | 0.024 deg | 1.241 mW | 113.8 mV | 1.316 | 501 mV (0.60 to 1.13 V) | 0.005 dB | 18.7 min |
+| typical | 0.007 dB | 0.003 deg | 1.145 mW | 84.3 mV | 1.807 | 316 mV (0.73 to 1.05 V) | 0.010 dB | 14.0 min |
+| slow | 0.085 dB | 0.032 deg | 1.033 mW | 64.6 mV | 2.392 | 208 mV (0.75 to 0.97 V) | 0.028 dB | 14.4 min |
+| slow_cold | 0.368 dB | 0.022 deg | 1.153 mW | 116.5 mV | 1.280 | 621 mV (0.46 to 1.10 V) | 0.040 dB | 15.3 min |
+| fast | 0.041 dB | 0.102 deg | 1.240 mW | 114.0 mV | 1.308 | 539 mV (0.56 to 1.15 V) | 0.014 dB | 19.5 min |
 
 The figures come from `signoff run signoff/dawif.toml`, run by `.ci/run` in a fresh clone, with the network's extraction and the gm-C's five-unit Rx.
 The CPU time holds the pair's transient and its own model blocks, which run beside it.
 The loop ratio spreads from 0.71 (slow_cold) to 1.32 (slow) times typical, the Rdac x C1 spread. The model's k2 sweep put the best k2 at typical Rdac x C1 near 1.9, so DAC2's reference resistor Rx went from six units of the degeneration to five, which moved the ratio at typical from 1.55 to 1.81.
 The peak v2 stays inside the gm-C's output range at every corner, and it fell at slow_cold and fast (from 653 and 641 mV) with the larger k2.
-The slow_cold amplitude error of 0.36 dB is in the transistors and the model alike (the model reads -6.33 and -6.32 dBFS there), so it comes from the loop's own gain at that corner and not from fit noise.
+The slow_cold amplitude error of 0.37 dB is in the transistors and the model alike (the model reads -6.33 and -6.32 dBFS there), so it comes from the loop's own gain at that corner and not from fit noise.
 
 ### Overload
 

@@ -52,19 +52,19 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 
 | Row | Limit | Figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.119 % | slow_cold, seed 12 | extracted network | trim | met |
-| untrimmed_mismatch | printed | 0.307 % | | extracted network | trim | stretch |
-| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 48.2 dB | slow, seed 9 | model | model | unmet, pending |
-| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.2 dB | slow | model | model | met |
-| im3, two -12 dBFS tones | at least 70 dBc | 65.9 dBc (69.3 at typical) | slow_cold | model | model | stretch, missed |
+| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.133 % | slow_cold, seed 13 | extracted network | trim | met |
+| untrimmed_mismatch | printed | 0.435 % | | extracted network | trim | stretch |
+| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 46.8 dB | slow, seed 4 | model | model | unmet, pending |
+| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.8 dB | slow | model | model | met |
+| im3, two -12 dBFS tones | at least 70 dBc | 66.7 dBc (69.5 at typical) | slow_cold | model | model | stretch, missed |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | comparator_delay at 10 mV | at most 4 ns | 0.62 ns | slow | schematic | comparator | met |
 | pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair | met |
 | quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair | met |
-| amplitude_typical | at most 1 dB | 0.005 dB | typical | extracted network | pair | met |
-| quadrature | at most 3 deg | 0.024 deg | fast | extracted network | pair | met |
-| amplitude | at most 1.5 dB | 0.36 dB | slow_cold | extracted network | pair | met |
-| model_agreement | at most 0.5 dB | 0.036 dB | slow | model against extracted network | pair | met |
+| amplitude_typical | at most 1 dB | 0.007 dB | typical | extracted network | pair | met |
+| quadrature | at most 3 deg | 0.10 deg | fast | extracted network | pair | met |
+| amplitude | at most 1.5 dB | 0.37 dB | slow_cold | extracted network | pair | met |
+| model_agreement | at most 0.5 dB | 0.040 dB | slow_cold | model against extracted network | pair | met |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop | met |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb | met |
@@ -77,18 +77,19 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | flow_violations | 0 | 0 | | routed decimator | flow | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.84 ns, 13.81 ns | | routed decimator | flow | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.740 ns, 0.163 ns | | routed decimator | flow | met |
-| front_end_gain (project) | at most 0.2 % | 0.55 % | slow, seed 8 | extracted network | model | unmet, pending |
-| front_end_phase (project) | at most 0.03 deg | 0.35 deg | slow, seed 9 | extracted network | model | unmet, pending |
+| front_end_gain (project) | at most 0.2 % | 0.40 % | slow, seed 8 | extracted network | model | unmet, pending |
+| front_end_phase (project) | at most 0.03 deg | 0.42 deg | slow, seed 4 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml | met |
-| input_phase_match (project) | at most 0.01 deg | 5.2e-6 deg | slow | layout | network.toml | met |
+| input_phase_match (project) | at most 0.01 deg | 5.6e-6 deg | slow | layout | network.toml | met |
 | input_phase_code (project) | at most 0.02 deg | 0.41 deg | slow | layout | network.toml | unmet, pending |
 
 The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 70233 um2.
 The planted faults are caught: the nulling resistor drawn ten times too long by ota_phase_margin at slow_cold, DAC2's reference resistor drawn at 0.35 um by sndr at slow, a third comb with a differential delay of two words by logic_failures, and a switch-node jog moved by 1 um by switch_node_match.
 
-Image rejection is the part's weak point. Six of the forty seeded dice are trimmed to code 15, where the Q ladder adds 0.18 to 0.35 degree of phase (D5), and read 48.2 to 52.1 dB. Seven dice at codes 16 and 18 read 50.4 to 53.7 dB with 0.13 to 0.55% of I/Q gain mismatch with the LO running, which the static trim cannot see, and the other 27 read 54.3 to 60.7 dB. Without mismatch the model reads 55.3 to 58.4 dB over the corners, because the front end with the LO running puts Q above I by up to 0.26% even there (D6).
+Image rejection is the part's weak point, and the Q ladder's code-dependent phase (D5) is its cause. The twenty seeded dice that the trim puts two or more codes from 16 carry 0.08 to 0.42 degree of it, and fifteen of them read 46.8 to 53.9 dB. The twenty dice within one code of 16 read 53.8 to 58.8 dB, and without mismatch the model reads 56.2 to 58.4 dB over the corners.
+The guard tracks beside the virtual grounds, drawn for this revision, changed the extraction's device order, so each seed now draws another die than in the revision before (R18): the trimmed codes spread over 13 to 20 where they spread over 13 to 18, and the worst image rejection moved from 48.2 dB to 46.8 dB with them, while the dice without mismatch rose from 55.3 to 58.4 dB to 56.2 to 58.4 dB.
 
 ## Crossed corners
 
