@@ -202,7 +202,7 @@ The cocotb trim then picks the code on the model, the code is held, and the mode
 | fast | 61.1 dB | 58.4 dB | 50.0 to 57.6 dB | 74.8 dBc |
 
 The figures come from `.ci/run` in a fresh clone. The sndr row is judged at slow (61.8 dB against 56 dB), and the im3 stretch row at each corner without mismatch.
-The IM3 products near -70 dBc sit close to the noise in a 2^16-clock record: the same parameters read 68.7, 68.3 and 72.8 dBc at typical, slow_cold and fast with 64 steps a clock, against 69.3, 65.9 and 75.3 dBc with 32.
+The IM3 products near -70 dBc sit close to the noise in a 2^16-clock record: on the revision before the guard tracks, one set of parameters read 68.7, 68.3 and 72.8 dBc at typical, slow_cold and fast with 64 steps a clock, against 69.3, 65.9 and 75.3 dBc with 32.
 The pair bench's model runs agree with the transistors' filtered tone amplitudes within 0.040 dB at every corner (model_agreement).
 
 The model's known answers (tests/test_model.py) are run by `make test`: an ideal pair with 0.1 degree of LO error, with 0.2% of gain mismatch, and with 0.05 degree of path phase plus the LO error both ways reads 61.2, 60.0, 57.7 and 67.2 dB, within 0.3 dB; a swapped LO order puts the wanted tone at -165 kHz; and the ideal loop's in-band noise is within 2 dB of a clocked difference-equation reference on the same stimulus.

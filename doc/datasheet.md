@@ -99,14 +99,14 @@ The model bench ran without mismatch there, and the trim bench with four seeds.
 
 | Crossing | Process, supply, temperature, R and C | OTA margin, GBW | OTA and gm-C CMFB margins | gm-C I2/Gm, output range | Comparator delay at 10 mV | Start-up, bias (1 us ramp) | SNDR | Image rejection | IM3 | Trimmed static mismatch | Input phase over codes 12 to 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_rc_high | ss, 1.7 V, -40 C, high | 72.5 deg, 139 MHz | 95.9, 82.5 deg | 149 mV, 760 mV | 0.67 ns | 1.17 us, 6.8 uA | 62.7 dB | 56.7 dB | 69.9 dBc | 0.033 % | 0.385 deg |
-| slow_hot_rc_low | ss, 1.7 V, 85 C, low | 70.4 deg, 179 MHz | 91.3, 73.3 deg | 158 mV, 620 mV | 0.62 ns | 1.01 us, 15.5 uA | 60.4 dB | 56.5 dB | 67.3 dBc | 0.042 % | 0.296 deg |
-| fast_hot_low_supply | ff, 1.7 V, 85 C, low | 75.7 deg, 160 MHz | 85.9, 74.1 deg | 152 mV, 540 mV | 0.43 ns | 1.12 us, 14.4 uA | 61.2 dB | 58.1 dB | 70.6 dBc | 0.021 % | 0.276 deg |
-| fast_hot_rc_high | ff, 1.7 V, 85 C, high | 76.8 deg, 118 MHz | 88.3, 79.5 deg | 148 mV, 520 mV | 0.43 ns | 0.09 us, 9.0 uA | 61.2 dB | 57.5 dB | 72.0 dBc | 0.069 % | 0.385 deg |
-| fast_cold_rc_high | ff, 1.9 V, -40 C, high | 75.7 deg, 131 MHz | 94.1, 83.9 deg | 152 mV, 880 mV | 0.37 ns | 1.19 us, 6.6 uA | 61.5 dB | 58.9 dB | 72.3 dBc | 0.045 % | 0.363 deg |
+| slow_cold_rc_high | ss, 1.7 V, -40 C, high | 72.5 deg, 139 MHz | 95.9, 82.5 deg | 149 mV, 760 mV | 0.67 ns | 1.17 us, 6.8 uA | 63.5 dB | 56.6 dB | 68.7 dBc | 0.091 % | 0.385 deg |
+| slow_hot_rc_low | ss, 1.7 V, 85 C, low | 70.4 deg, 179 MHz | 91.3, 73.3 deg | 158 mV, 620 mV | 0.62 ns | 1.01 us, 15.5 uA | 61.0 dB | 56.9 dB | 66.7 dBc | 0.088 % | 0.296 deg |
+| fast_hot_low_supply | ff, 1.7 V, 85 C, low | 75.7 deg, 160 MHz | 85.9, 74.1 deg | 152 mV, 540 mV | 0.43 ns | 1.12 us, 14.4 uA | 60.7 dB | 58.0 dB | 70.1 dBc | 0.052 % | 0.276 deg |
+| fast_hot_rc_high | ff, 1.7 V, 85 C, high | 76.8 deg, 118 MHz | 88.3, 79.5 deg | 148 mV, 520 mV | 0.43 ns | 0.09 us, 9.0 uA | 60.9 dB | 59.2 dB | 72.9 dBc | 0.044 % | 0.385 deg |
+| fast_cold_rc_high | ff, 1.9 V, -40 C, high | 75.7 deg, 131 MHz | 94.1, 83.9 deg | 152 mV, 880 mV | 0.37 ns | 1.19 us, 6.6 uA | 61.6 dB | 58.9 dB | 72.4 dBc | 0.028 % | 0.363 deg |
 
 Every block works at every crossing, and every row that is met at the locked corners is met there too. The longest start-up is 5.39 us, with the 1 ms supply ramp at fast_cold_rc_high.
-What misses there misses at the locked corners too: input_phase_code (D5), and front_end_phase, which reads 0.045, 0.060 and 0.042 degree without mismatch at slow_cold_rc_high, slow_hot_rc_low and fast_hot_low_supply. The stretch row im3 reads 67.3 dBc at slow_hot_rc_low.
+What misses there misses at the locked corners too: input_phase_code (D5), and front_end_phase, which reads 0.056, 0.061 and 0.040 degree without mismatch at slow_cold_rc_high, slow_hot_rc_low and fast_hot_low_supply. The stretch row im3 reads 66.7 dBc at slow_hot_rc_low.
 `make crossed` exits with status 2 for the input_phase_code miss, which signoff/pending lists.
 
 ## Curves
