@@ -40,7 +40,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The quantization term was 3.5 dB optimistic, because the loop delay exceeds 0.1 Ts and only k2/k1 derates a 1-bit loop.
      - minor
      - Budget redone, k2 chosen by a model sweep at the worst delay.
-     - model sndr row (61.8 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 1.9 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 61.4 dB over the range)
+     - model sndr row (61.8 dB at slow), and ``make sweep-k2`` (doc/results/k2_sweep.csv): at the slow corner's loop delays and over Rdac·C1 from 0.73 to 1.32 times typical, k2 from 1.5 to 2.4 at typical Rdac·C1 keeps SNDR at least 3 dB above the row, 1.9 being best. A first sweep on the six-unit Rx's parameters put that range at 1.7 to 2.3, above the 1.57 of that revision, so Rx went to five units, and k2 is now 1.84 (worst 60.4 dB over the range at the swept 1.8)
    * - R6
      - Decision delay grows as tau ln(V0/abs(v)), which with an NRZ DAC acts as jitter. Standard devices regenerate in weak inversion at slow_cold.
      - serious

@@ -120,15 +120,15 @@ The wanted tone sits at +165 kHz and the image position at -165 kHz. The noise f
 
 ![SNDR against input level](sndr_level.png)
 
-SNDR of I+jQ from 65 to 265 kHz against the input level, from the model at each corner's parameters without mismatch, 2^15 clocks after 1024 (`make sweep-level`). At -6 dBFS it reads 62.3 dB at typical, 61.2 dB at slow, 60.6 dB at slow_cold and 60.9 dB at fast, and it peaks at 65.3, 65.1, 61.9 and 62.7 dB.
-The model's loop stays stable up to -2 dBFS at typical and fast, -1 dBFS at slow and -3 dBFS at slow_cold, taking the maximum stable amplitude as the highest level up to which SNDR stays within 6 dB of the line of slope 1 through -20 dBFS.
-The model does not hold the gm-C's output range, and the transistors do: v2 stays inside it up to -2 dBFS at typical, -1 dBFS at slow, -5 dBFS at slow_cold and -4 dBFS at fast, so those levels bound the input range on silicon.
+SNDR of I+jQ from 65 to 265 kHz against the input level, from the model at each corner's parameters without mismatch, 2^15 clocks after 1024 (`make sweep-level`). At -6 dBFS it reads 62.8 dB at typical, 61.8 dB at slow, 60.8 dB at slow_cold and 61.1 dB at fast, and it peaks at 64.9, 64.4, 61.5 and 63.1 dB.
+The maximum stable amplitude is taken as the highest level up to which SNDR stays within 6 dB of the line of slope 1 through -20 dBFS. It is -1 dBFS at typical and slow and -2 dBFS at fast. At slow_cold the rule finds none, because the noise-limited point at -60 dBFS (2.4 dB) falls 0.5 dB below the band; from -57 dBFS up the loop stays inside it to -2 dBFS.
+The model does not hold the gm-C's output range, and the transistors do: v2 stays inside it up to -2 dBFS at typical, -1 dBFS at slow, -6 dBFS at slow_cold and -4 dBFS at fast, so those levels bound the input range on silicon.
 
 ![SNDR against k2](k2_sweep.png)
 
 SNDR at -6 dBFS against k2 = I2/(Gm x v1 step) at typical Rdac x C1, at the slow corner's loop delays (the longest, 6.0 ns from clock edge to DAC1 current) and over Rdac x C1 from 0.73 to 1.32 times typical (`make sweep-k2`).
-k2 from 1.5 to 2.4 keeps the worst SNDR over that range at or above 59 dB, 3 dB above the row, and 1.9 is the best (61.5 dB).
-The gm-C's Rx went from six units to five, which puts k2 at 1.84 at typical (worst 61.4 dB over the range), where the first revision's 1.57 sat at the range's lower edge.
+k2 from 1.5 to 2.4 keeps the worst SNDR over that range at or above 59 dB, 3 dB above the row, and 1.9 is the best (61.4 dB).
+The gm-C's Rx went from six units to five, which puts k2 at 1.84 at typical (worst 60.4 dB over the range, between the swept 1.8 and 1.9), where the first revision's 1.57 sat at the range's lower edge.
 
 ![I/Q gain mismatch against trim code](trim_codes.png)
 
