@@ -35,7 +35,7 @@ bench: deps
 pair: deps model
 	SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/pair
 
-# not in CI: 8192 measured clocks, about 100 CPU minutes
+# not in CI: 8192 measured clocks, about 160 CPU minutes
 long: deps model
 	PAIR_CLOCKS=8192 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/long benches/pair_long.toml pair_long
 

@@ -262,6 +262,7 @@ The loop stays stable, and after the step the tones read -6.35 and -6.34 dBFS (0
 
 ### Long records
 
-`make long` runs the pair at typical with 8192 measured clocks through benches/pair_long.toml, whose bench limit is 360 minutes. With the extracted network it needs about 240 CPU minutes, and no whole run has completed yet.
+`make long` runs the pair at typical with 8192 measured clocks through benches/pair_long.toml, whose bench limit is 360 minutes.
+A whole run completed on commit 0833f1a, before the virtual-ground guards and the 32-step model, in 161 CPU minutes and 176 minutes of wall time beside other runs, with the extracted network: the tones read -6.004 and -5.997 dBFS (0.004 dB of amplitude error), 0.002 degree of quadrature error, 1.145 mW, a loop ratio of 1.806 and 315 mV of peak v2, and the model on the same stimulus agreed within 0.007 dB.
 The source fix was shown on a deck of the bench's sources and LO drivers alone, which failed at 174.5 us before it and runs cleanly to 400 us after it.
 `make pair` exits 0 when the pair ran and its own figures (quadrature_error_deg, amplitude_error_db, power_mw) were printed as numbers, and non-zero otherwise.
