@@ -91,7 +91,7 @@ The project needs the `signoff` command, which runs every bench at every corner 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
 A whole CI run took 41, 43 and 41 minutes of wall time in three runs on 8 cores in a fresh clone with an empty HOME (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), with one long pair run of `make long` beside it, against an aim of 30 minutes, which it misses.
-The sign-off of the pair takes 37 to 39 minutes of that. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.5 to 6 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (14 to 19 minutes each, with their model blocks beside their transients) start only after about 20 minutes.
+The sign-off of the pair takes 37 to 39 minutes of that. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.5 to 6 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 19 minutes each, with their model blocks beside their transients) start only after about 20 minutes.
 The whole run used 236 to 252 CPU minutes, so it would need 30 to 32 minutes with all eight cores busy throughout. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
 
 ## Ports
