@@ -91,7 +91,7 @@ The project needs the `signoff` command, which runs every bench at every corner 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
 A whole CI run took 32 minutes of wall time on 8 cores in a fresh clone with an empty HOME, on an otherwise idle machine (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), against an aim of 30 minutes, which it still misses by 2 minutes. Three earlier runs with a long pair run of `make long` beside them took 41 to 43 minutes.
-The sign-off of the pair takes 28 minutes of the 32. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.5 to 4 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 14 minutes each, with their model blocks beside their transients) start only after about 15 minutes, and the planted faults take the last 3 minutes.
+The sign-off of the pair takes 28 minutes of the 32. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.4 to 4.7 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 14 minutes each, with their model blocks beside their transients) start only after about 15 minutes, and the planted faults take the last 3 minutes.
 The whole run used 201 CPU minutes. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
 
 ## Ports
