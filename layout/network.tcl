@@ -55,6 +55,12 @@ foreach length {4 11.025 7.51 5.755 4.88 4.44} {
     make head$length sky130_fd_pr__res_high_po_2p85 w 2.85 l $length nx 1 m 1
 }
 make select sky130_fd_pr__nfet_01v8 w $sw l 0.15 nf 1 m 1
+set capw 3.14
+array set capl {0 1.0 1 2.26 2 3.6 3 3.69 4 2.1}
+array set plateh {0 5.9 1 13.7 2 20.3 3 22.4 4 13.7}
+foreach bit {0 1 2 3 4} {
+    make cap$bit sky130_fd_pr__cap_mim_m3_1 w $capw l $capl($bit) nx 1 ny 1
+}
 make mixer sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 1 m 1
 make invn sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1
 make invp sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 m 1
@@ -144,6 +150,9 @@ set xright 182.0
 
 chan T [expr {$row + 1.4}] 1 {vss {ip_l3 ip_l1 qp_l3 qp_l1} {qn_l3 qn_l1 in_l3 in_l1} inp inn}
 chan TG [expr {$chany(T,inn) + 0.8}] 1 {vss vdd trim3 trimb3 trim1 trimb1}
+chan C [expr {$chany(TG,trimb1) + 0.8}] 1 {guardc {ip_b0a qp_b0a} {ip_b1a qp_b1a} {ip_b2a qp_b2a}
+    {ip_b3a qp_b3a} {ip_b4a qp_b4a} {qn_b0a in_b0a} {qn_b1a in_b1a} {qn_b2a in_b2a}
+    {qn_b3a in_b3a} {qn_b4a in_b4a} vss}
 chan M -1.4 -1 {vss {ip_l4 ip_l2 ip_l0 ip_r2 ip_r6 qp_l4 qp_l2 qp_l0 qp_r2 qp_r6}
     {qn_l4 qn_l2 qn_l0 qn_r4 in_l4 in_l2 in_l0 in_r4}}
 chan MG [expr {$chany(M,qn_l4) - 0.8}] -1 {vss vdd trim4 trimb4 trim2 trimb2 trim0 trimb0}
@@ -196,7 +205,7 @@ set ytop [expr {$ybot + $rinl + 2.0}]
 place rin 0 [expr {($ybot + $ytop) / 2.0}]
 dummies [list $ybot $ytop] 32.455
 foreach {leg units} {ip {1 2 7 8 9 10 15 16} qn {3 4 5 6 11 12 13 14}} {
-    set nets [list ${leg}_l0]
+    set nets [list ${leg}_l4]
     for {set k 1} {$k < 8} {incr k} { lappend nets ${leg}_r$k }
     lappend nets s$leg
     foreach twin {0 1} {
@@ -282,10 +291,10 @@ proc column {xc side leg stage branch length} {
     set hw [expr {$sw / 2.0}]
     set half [expr {($length - 0.16) / 2.0 + 2.725}]
     set pad [expr {($length - 0.16) / 2.0 + 1.08}]
-    if {$stage == 4} {
+    if {$stage == 0} {
         set input [expr {[string match *p $leg] ? "inp" : "inn"}]
     } else {
-        set input ${leg}_l[expr {$stage + 1}]
+        set input ${leg}_l[expr {$stage - 1}]
     }
     set output ${leg}_l$stage
     set gnet [gate $leg $stage $branch]
@@ -333,7 +342,7 @@ proc column {xc side leg stage branch length} {
 foreach side {-1 1} {
     for {set j 0} {$j < 20} {incr j} {
         set xc [expr {$side * (35.445 + 4.98 * $j)}]
-        set stage [expr {($j % 10) / 2}]
+        set stage [expr {4 - ($j % 10) / 2}]
         set leg [expr {$j < 10 ? "ip" : "qn"}]
         set branch [expr {$j % 2 ? "b" : "a"}]
         if {$side > 0} { set leg [string map {ip qp qn in} $leg] }
@@ -348,6 +357,88 @@ foreach side {-1 1} {
     }
     tap [expr {$xc - 0.72}] 0
     pin M vss [expr {$xc - 0.72}] 0
+}
+
+# COMPENSATION CAPACITORS
+# Each short branch's node carries a capacitance that cancels the phase of its long
+# branch, split into two units. Above each stage of a ladder sit one unit of that ladder
+# and one of its neighbour's same stage, swapped above the neighbour, so that both ladders
+# of a side share one centroid per bit. A unit is a MIM capacitor over a metal-2 plate
+# between grounded metal-1 and metal-3 sheets. The ladder's own tracks hold their
+# capacitance over the corners where the MIM moves by 15%, so about half of each unit is
+# plate. A ladder's own unit is reached by a metal-4 riser from the branch node, the far one
+# through its track in channel C.
+
+set ycap [expr {$chany(C,vss) + 0.8}]
+
+proc trackof {net} {
+    global chany
+    return $chany(C,$net)
+}
+
+proc drop {net x} {
+    via3 $x [trackof $net]
+    reach C $net $x
+}
+
+proc unit {xc side net bit own} {
+    global capl plateh ycap
+    set d [expr {-$side}]
+    set height [expr {$capl($bit) + 0.4}]
+    place cap$bit $xc [expr {$ycap + $height / 2.0}]
+    if {$side > 0} { sideways }
+    set ytop [expr {$ycap + 0.7}]
+    if {$own ne ""} {
+        lassign $own xd ynode
+        via2 $xd $ynode
+        rect m3 [expr {$xd - 0.2}] [expr {$ynode - 0.35}] [expr {$xd + 0.2}] [expr {$ynode + 0.35}]
+        via3 $xd $ynode
+        rect m4 [expr {$xd - 0.2}] $ynode [expr {$xd + 0.2}] $ytop
+        drop $net $xd
+    } else {
+        set xf [expr {$xc - 0.8 * $d}]
+        rect m4 [expr {$xf - 0.2}] [expr {[trackof $net] - 0.2}] [expr {$xf + 0.2}] $ytop
+        drop $net $xf
+    }
+    set xp [expr {$xc + 1.2 * $d}]
+    rect m2 [expr {$xc - 2.2}] [expr {[trackof $net] - 0.2}] [expr {$xc + 2.2}] [expr {$ycap + $plateh($bit)}]
+    via2 $xp [trackof $net]
+    reach C $net $xp
+}
+
+foreach side {-1 1} {
+    set d [expr {-$side}]
+    for {set j 0} {$j < 20} {incr j 2} {
+        set stage [expr {4 - ($j % 10) / 2}]
+        set leg [expr {$j < 10 ? "ip" : "qn"}]
+        set other [expr {$j < 10 ? "qn" : "ip"}]
+        if {$side > 0} {
+            set leg [string map {ip qp qn in} $leg]
+            set other [string map {ip qp qn in} $other]
+        }
+        set xa [expr {$side * (35.445 + 4.98 * $j)}]
+        set xb [expr {$side * (35.445 + 4.98 * ($j + 1))}]
+        set ynode [expr {$stage % 2 == 0 ? 10.2 : 9.26}]
+        unit $xa $side ${leg}_b${stage}a $stage [list [expr {$xa - 0.22 * $d}] $ynode]
+        unit $xb $side ${other}_b${stage}a $stage ""
+    }
+
+    # grounded sheets, joined at both ends
+    set top 0
+    foreach bit {0 1 2 3 4} { set top [expr {max($top, $capl($bit) + 0.4, $plateh($bit))}] }
+    set ysheet [expr {$ycap + $top + 0.4}]
+    set xin [expr {$side * 31.6}]
+    set xout [expr {$side * 133.4}]
+    rect m3 [expr {min($xin, $xout)}] [expr {$chany(C,vss) - 0.2}] [expr {max($xin, $xout)}] $ysheet
+    rect m1 [expr {min($xin, $xout)}] [expr {$ycap - 0.2}] [expr {max($xin, $xout)}] $ysheet
+    foreach x [list [expr {$side * 32.0}] [expr {$side * 133.0}]] {
+        for {set y [expr {$ycap + 0.5}]} {$y < $ysheet - 0.5} {set y [expr {$y + 2.0}]} {
+            via1 $x $y
+            via2 $x $y
+        }
+    }
+    reach C vss $xin
+    reach C vss $xout
 }
 
 # TRIM INVERTERS
@@ -423,7 +514,7 @@ pin Q2 vss 0 [expr {$yb - 2.285}]
 # full width, so that the two halves see the same tracks.
 
 foreach side {-1 1} {
-    spine vss [expr {$side * 174}] {T TG M MG S Q1 Q2 X}
+    spine vss [expr {$side * 174}] {C T TG M MG S Q1 Q2 X}
     spine vdd [expr {$side * 175}] {TG MG}
 }
 foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179 vgqp 176 vgqn 177 gq1 178 gq3 179} {
@@ -442,6 +533,14 @@ foreach net {guardq guardv} {
     reach Q2 $net $xleft
     reach Q2 $net $xright
 }
+
+# The trim tracks below channel C run under one half only, so a grounded track keeps them
+# off the compensation tracks.
+foreach x {-174 174} {
+    via3 $x $chany(C,guardc)
+}
+reach C guardc $xleft
+reach C guardc $xright
 
 set ports {
     inp T L inn T L vgip Q2 L vgin Q2 L vgqp Q2 R vgqn Q2 R

@@ -17,29 +17,39 @@ XMTP4 trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * the same heads and switches.
 
 * I POSITIVE LADDER
-XRLIP4A inp ip_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIP4A ip_b4a vss ip_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP4B inp ip_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
-XMLIP4B ip_b4b vdd ip_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP3A ip_l4 ip_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIP3A ip_b3a vdd ip_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP3B ip_l4 ip_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
-XMLIP3B ip_b3b vss ip_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP2A ip_l3 ip_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIP2A ip_b2a vdd ip_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP2B ip_l3 ip_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
-XMLIP2B ip_b2b vss ip_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP1A ip_l2 ip_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIP1A ip_b1a vdd ip_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP1B ip_l2 ip_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
-XMLIP1B ip_b1b vss ip_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP0A ip_l1 ip_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XRLIP0A inp ip_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
 XMLIP0A ip_b0a vdd ip_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIP0B ip_l1 ip_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
+XCLIP01 ip_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XCLIP02 ip_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XRLIP0B inp ip_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
 XMLIP0B ip_b0b vss ip_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIP1A ip_l0 ip_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIP1A ip_b1a vdd ip_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIP11 ip_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XCLIP12 ip_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XRLIP1B ip_l0 ip_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
+XMLIP1B ip_b1b vss ip_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIP2A ip_l1 ip_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIP2A ip_b2a vdd ip_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIP21 ip_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XCLIP22 ip_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XRLIP2B ip_l1 ip_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
+XMLIP2B ip_b2b vss ip_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIP3A ip_l2 ip_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIP3A ip_b3a vdd ip_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIP31 ip_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XCLIP32 ip_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XRLIP3B ip_l2 ip_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
+XMLIP3B ip_b3b vss ip_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIP4A ip_l3 ip_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIP4A ip_b4a vss ip_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIP41 ip_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XCLIP42 ip_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XRLIP4B ip_l3 ip_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
+XMLIP4B ip_b4b vdd ip_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
 
 * I POSITIVE INPUT RESISTOR
-XRIIP1 ip_l0 ip_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
+XRIIP1 ip_l4 ip_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIP2 ip_r1 ip_r2 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIP3 ip_r2 ip_r3 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIP4 ip_r3 ip_r4 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
@@ -49,29 +59,39 @@ XRIIP7 ip_r6 ip_r7 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.
 XRIIP8 ip_r7 sip vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 
 * I NEGATIVE LADDER
-XRLIN4A inn in_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIN4A in_b4a vss in_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN4B inn in_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
-XMLIN4B in_b4b vdd in_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN3A in_l4 in_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIN3A in_b3a vdd in_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN3B in_l4 in_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
-XMLIN3B in_b3b vss in_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN2A in_l3 in_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIN2A in_b2a vdd in_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN2B in_l3 in_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
-XMLIN2B in_b2b vss in_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN1A in_l2 in_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLIN1A in_b1a vdd in_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN1B in_l2 in_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
-XMLIN1B in_b1b vss in_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN0A in_l1 in_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XRLIN0A inn in_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
 XMLIN0A in_b0a vdd in_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLIN0B in_l1 in_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
+XCLIN01 in_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XCLIN02 in_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XRLIN0B inn in_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
 XMLIN0B in_b0b vss in_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIN1A in_l0 in_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIN1A in_b1a vdd in_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIN11 in_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XCLIN12 in_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XRLIN1B in_l0 in_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
+XMLIN1B in_b1b vss in_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIN2A in_l1 in_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIN2A in_b2a vdd in_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIN21 in_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XCLIN22 in_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XRLIN2B in_l1 in_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
+XMLIN2B in_b2b vss in_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIN3A in_l2 in_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIN3A in_b3a vdd in_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIN31 in_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XCLIN32 in_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XRLIN3B in_l2 in_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
+XMLIN3B in_b3b vss in_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLIN4A in_l3 in_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLIN4A in_b4a vss in_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLIN41 in_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XCLIN42 in_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XRLIN4B in_l3 in_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
+XMLIN4B in_b4b vdd in_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
 
 * I NEGATIVE INPUT RESISTOR
-XRIIN1 in_l0 in_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
+XRIIN1 in_l4 in_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIN2 in_r1 in_r2 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIN3 in_r2 in_r3 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIIN4 in_r3 in_r4 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
@@ -81,29 +101,39 @@ XRIIN7 in_r6 in_r7 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.
 XRIIN8 in_r7 sin vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 
 * Q POSITIVE LADDER
-XRLQP4A inp qp_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQP4A qp_b4a trimb4 qp_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP4B inp qp_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
-XMLQP4B qp_b4b trim4 qp_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP3A qp_l4 qp_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQP3A qp_b3a trimb3 qp_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP3B qp_l4 qp_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
-XMLQP3B qp_b3b trim3 qp_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP2A qp_l3 qp_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQP2A qp_b2a trimb2 qp_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP2B qp_l3 qp_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
-XMLQP2B qp_b2b trim2 qp_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP1A qp_l2 qp_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQP1A qp_b1a trimb1 qp_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP1B qp_l2 qp_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
-XMLQP1B qp_b1b trim1 qp_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP0A qp_l1 qp_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XRLQP0A inp qp_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
 XMLQP0A qp_b0a trimb0 qp_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQP0B qp_l1 qp_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
+XCLQP01 qp_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XCLQP02 qp_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XRLQP0B inp qp_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
 XMLQP0B qp_b0b trim0 qp_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQP1A qp_l0 qp_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQP1A qp_b1a trimb1 qp_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQP11 qp_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XCLQP12 qp_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XRLQP1B qp_l0 qp_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
+XMLQP1B qp_b1b trim1 qp_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQP2A qp_l1 qp_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQP2A qp_b2a trimb2 qp_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQP21 qp_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XCLQP22 qp_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XRLQP2B qp_l1 qp_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
+XMLQP2B qp_b2b trim2 qp_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQP3A qp_l2 qp_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQP3A qp_b3a trimb3 qp_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQP31 qp_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XCLQP32 qp_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XRLQP3B qp_l2 qp_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
+XMLQP3B qp_b3b trim3 qp_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQP4A qp_l3 qp_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQP4A qp_b4a trimb4 qp_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQP41 qp_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XCLQP42 qp_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XRLQP4B qp_l3 qp_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
+XMLQP4B qp_b4b trim4 qp_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
 
 * Q POSITIVE INPUT RESISTOR
-XRIQP1 qp_l0 qp_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
+XRIQP1 qp_l4 qp_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQP2 qp_r1 qp_r2 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQP3 qp_r2 qp_r3 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQP4 qp_r3 qp_r4 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
@@ -113,29 +143,39 @@ XRIQP7 qp_r6 qp_r7 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.
 XRIQP8 qp_r7 sqp vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 
 * Q NEGATIVE LADDER
-XRLQN4A inn qn_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQN4A qn_b4a trimb4 qn_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN4B inn qn_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
-XMLQN4B qn_b4b trim4 qn_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN3A qn_l4 qn_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQN3A qn_b3a trimb3 qn_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN3B qn_l4 qn_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
-XMLQN3B qn_b3b trim3 qn_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN2A qn_l3 qn_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQN2A qn_b2a trimb2 qn_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN2B qn_l3 qn_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
-XMLQN2B qn_b2b trim2 qn_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN1A qn_l2 qn_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
-XMLQN1A qn_b1a trimb1 qn_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN1B qn_l2 qn_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
-XMLQN1B qn_b1b trim1 qn_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN0A qn_l1 qn_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XRLQN0A inn qn_b0a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
 XMLQN0A qn_b0a trimb0 qn_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
-XRLQN0B qn_l1 qn_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
+XCLQN01 qn_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XCLQN02 qn_b0a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=1.0 ; half of the branch compensation
+XRLQN0B inn qn_b0b vss sky130_fd_pr__res_high_po_2p85 l=4.44 ; base plus 1 LSB of 50 ohm
 XMLQN0B qn_b0b trim0 qn_l0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQN1A qn_l0 qn_b1a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQN1A qn_b1a trimb1 qn_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQN11 qn_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XCLQN12 qn_b1a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.26 ; half of the branch compensation
+XRLQN1B qn_l0 qn_b1b vss sky130_fd_pr__res_high_po_2p85 l=4.88 ; base plus 2 LSB of 50 ohm
+XMLQN1B qn_b1b trim1 qn_l1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQN2A qn_l1 qn_b2a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQN2A qn_b2a trimb2 qn_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQN21 qn_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XCLQN22 qn_b2a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.6 ; half of the branch compensation
+XRLQN2B qn_l1 qn_b2b vss sky130_fd_pr__res_high_po_2p85 l=5.755 ; base plus 4 LSB of 50 ohm
+XMLQN2B qn_b2b trim2 qn_l2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQN3A qn_l2 qn_b3a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQN3A qn_b3a trimb3 qn_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQN31 qn_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XCLQN32 qn_b3a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.69 ; half of the branch compensation
+XRLQN3B qn_l2 qn_b3b vss sky130_fd_pr__res_high_po_2p85 l=7.51 ; base plus 8 LSB of 50 ohm
+XMLQN3B qn_b3b trim3 qn_l3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XRLQN4A qn_l3 qn_b4a vss sky130_fd_pr__res_high_po_2p85 l=4 ; 4 um base holds branch mismatch near 0.1 LSB
+XMLQN4A qn_b4a trimb4 qn_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
+XCLQN41 qn_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XCLQN42 qn_b4a vss sky130_fd_pr__cap_mim_m3_1 w=3.14 l=2.1 ; half of the branch compensation
+XRLQN4B qn_l3 qn_b4b vss sky130_fd_pr__res_high_po_2p85 l=11.025 ; base plus 16 LSB of 50 ohm
+XMLQN4B qn_b4b trim4 qn_l4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 kohm, cancels against its partner
 
 * Q NEGATIVE INPUT RESISTOR
-XRIQN1 qn_l0 qn_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
+XRIQN1 qn_l4 qn_r1 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQN2 qn_r1 qn_r2 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQN3 qn_r2 qn_r3 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
 XRIQN4 qn_r3 qn_r4 vss sky130_fd_pr__res_high_po_1p41 l=23 ; 1.41 um wide for 0.13% untrimmed I/Q sigma
