@@ -84,6 +84,19 @@ if runs = 32 & vecmin(current) > 0
   let phase_code_deg = vecmax(near*abs(phase - at16))
   print phase_match_deg
   print phase_code_deg
+
+  * PHASE AT EACH CODE AGAINST CODE 16
+  let code = 0
+  while code < 32
+    if code < 10
+      set name = phase_at_0$&code
+    else
+      set name = phase_at_$&code
+    end
+    let $name = 32*mean((idx eq code)*phase) - at16
+    print $name
+    let code = code + 1
+  end
 else
   echo "ERROR: $&runs of 32 AC runs completed, or a path carries no current"
 end
