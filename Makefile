@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots crossed
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots crossed
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -29,18 +29,18 @@ trim: model
 
 # one bench at one corner, for example: make bench BENCH=ota_loop CORNER=slow_cold
 CORNER ?= typical
-bench: deps
+bench: deps layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pair: deps model
+pair: deps model layout
 	SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/pair
 
 # not in CI: 8192 measured clocks, about 160 CPU minutes
-long: deps model
+long: deps model layout
 	PAIR_CLOCKS=8192 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl typical build/long benches/pair_long.toml pair_long
 
 # not in CI: -2 dBFS for 256 clocks, then -6 dBFS, measured after 64 clocks of settling
-overload: deps model
+overload: deps model layout
 	PAIR_OVERLOAD_DBFS=-2 PAIR_OVERLOAD_CLOCKS=256 PAIR_LEVEL_DBFS=-6 SIGNOFF=$(SIGNOFF) tclsh benches/pair_run.tcl slow_cold build/overload benches/pair_long.toml pair_long
 
 # not in CI: each block's shortest bench once at the crossings of the corners' ranges
@@ -50,7 +50,7 @@ crossed: deps model layout
 	$(SIGNOFF) sim benches/crossed.toml trim --corner $(CROSSINGS) --samples 4 --out build/crossed/trim
 	$(SIGNOFF) sim benches/crossed_network.toml network_phase --corner $(CROSSINGS) --out build/crossed/network
 
-signoff: deps
+signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)
 
 # Magic exits 0 after a script error, so the GDS is removed first and must exist after.
@@ -67,7 +67,7 @@ picture: layout
 SWEEP_CORNERS ?= typical slow slow_cold fast
 SWEEP_PARAMS = $(or $(MODEL_PARAMS),build/sweeps/params)
 
-sweep-level: deps model
+sweep-level: deps model layout
 	SIGNOFF=$(SIGNOFF) SWEEP_CORNERS="$(SWEEP_CORNERS)" tclsh benches/sweep_level.tcl
 
 sweep-k2: deps model
