@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator plots crossed
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -81,6 +81,20 @@ record-comparator: deps
 			>build/sweeps/comparator/$$corner.log 2>&1 || { cat build/sweeps/comparator/$$corner.log; exit 1; }; \
 	done
 	$(PYTHON) doc/plots.py record-comparator build/sweeps/comparator --output doc/results/comparator_delay.csv
+
+# not in CI: the drawn network's input phase at each trim code. signoff exits 1 for the open
+# input_phase_code row, so the figures that plots.py reads decide the status.
+record-phase: deps layout
+	rm -rf build/sweeps/network_phase
+	mkdir -p build/sweeps/network_phase
+	for corner in typical slow slow_cold fast; do \
+		$(SIGNOFF) sim signoff/network.toml network_phase --corner $$corner -j 1 --out build/sweeps/network_phase/$$corner \
+			>build/sweeps/network_phase/$$corner.log 2>&1; \
+	done; \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- || commit="$$commit with local changes"; \
+	$(PYTHON) doc/plots.py record-phase build/sweeps/network_phase --output doc/results/network_phase.csv \
+		--run "commit $$commit" || { cat build/sweeps/network_phase/*.log; exit 1; }
 
 plots: deps model
 	mkdir -p build/sweeps

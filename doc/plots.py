@@ -29,6 +29,7 @@ K2_COLUMNS = ["rc_factor", "k2_typical", "k2", "sndr_db", "v2_peak_v"]
 RATIO_COLUMNS = ["corner", "rc_factor", "k2"]
 TRIM_COLUMNS = ["code", "static_i", "static_q", "mismatch_pct"]
 COMPARATOR_COLUMNS = ["corner", "overdrive_mv", "delay_ns"]
+PHASE_COLUMNS = ["code"] + [f"{corner}_deg" for corner in CORNERS]
 
 
 # TABLES
@@ -283,6 +284,26 @@ def comparator_table(folder, corners):
     return rows
 
 
+def phase_table(folder):
+    """Phase of the Q path's input current against I's at each code, less that at code 16, in degrees.
+
+    Reads the network_phase deck's logs under folder/CORNER at each of the four corners.
+    """
+    names = [f"phase_at_{code:02d}" for code in range(32)]
+    columns = {}
+    for corner in CORNERS:
+        run = Path(folder) / corner
+        if not run.is_dir():
+            raise MeasureError(f"{run}: no network_phase run at {corner}")
+        log = run / "spec" / "network_phase" / corner / "run.log"
+        figures = read_figures(log, names)
+        if figures["phase_at_16"] != 0:
+            raise MeasureError(f"{log}: phase_at_16 is {figures['phase_at_16']:g}, not 0 against itself")
+        columns[corner] = figures
+    return [{"code": code, **{f"{corner}_deg": columns[corner][name] for corner in CORNERS}}
+            for code, name in enumerate(names)]
+
+
 # PLOTS
 
 # matplotlib is imported only to draw, so the sweeps' summaries run without it.
@@ -406,6 +427,22 @@ def draw_comparator_delay(table, output):
     save(fig, output)
 
 
+def draw_network_phase(table, output):
+    rows = read_table(table, PHASE_COLUMNS)
+    codes = [row["code"] for row in rows]
+    fig, axes = figure("Q against I input phase over the trim code (extracted network)")
+    axes.axvspan(12, 20, color="tab:green", alpha=0.12, label="codes 12 to 20, input_phase_code")
+    for corner in CORNERS:
+        axes.plot(codes, [row[f"{corner}_deg"] for row in rows], marker=".", markersize=3, linewidth=0.9,
+                  label=corner)
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("phase against code 16 (deg)")
+    axes.legend(fontsize=7, loc="upper right")
+    note(axes, "Input currents at 10.535 MHz, straight switches held on, C-only extraction.")
+    save(fig, output)
+
+
 # COMMANDS
 
 def main(argv=None):
@@ -431,6 +468,10 @@ def main(argv=None):
     command.add_argument("folder", help="holds CORNER/spec/comparator/CORNER/run.log")
     command.add_argument("--corners", nargs="+", default=list(CORNERS))
     command.add_argument("--output", required=True)
+    command = commands.add_parser("record-phase", help="network phase over the codes of signoff sim runs")
+    command.add_argument("folder", help="holds CORNER/spec/network_phase/CORNER/run.log for the four corners")
+    command.add_argument("--output", required=True)
+    command.add_argument("--run", required=True, help="words for the table's first line")
     command = commands.add_parser("draw", help="the datasheet's PNGs")
     command.add_argument("--bits", required=True, help="2^15-clock record at -6 dBFS, slow corner")
     command.add_argument("--results", default=str(ROOT / "doc" / "results"))
@@ -467,6 +508,10 @@ def main(argv=None):
             rows = comparator_table(arguments.folder, arguments.corners)
             write_table(arguments.output, "doc/plots.py record-comparator, signoff sim comparator at "
                         f"{', '.join(arguments.corners)} on the schematic", COMPARATOR_COLUMNS, rows)
+        elif arguments.command == "record-phase":
+            rows = phase_table(arguments.folder)
+            write_table(arguments.output, f"doc/plots.py record-phase, signoff sim network_phase at "
+                        f"{', '.join(CORNERS)} on the extracted network, {arguments.run}", PHASE_COLUMNS, rows)
         else:
             results, output = Path(arguments.results), Path(arguments.output)
             draw_spectrum(arguments.bits, output / "spectrum.png")
@@ -474,6 +519,7 @@ def main(argv=None):
             draw_k2_sweep(results / "k2_sweep.csv", results / "loop_ratio.csv", output / "k2_sweep.png")
             draw_trim_codes(results / "trim_codes.csv", output / "trim_codes.png")
             draw_comparator_delay(results / "comparator_delay.csv", output / "comparator_delay.png")
+            draw_network_phase(results / "network_phase.csv", output / "network_phase.png")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

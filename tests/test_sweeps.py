@@ -1,5 +1,7 @@
 import importlib.util
 import random
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -249,6 +251,72 @@ def test_bad_comparator_logs_fail(folder, corners, message):
         plots.comparator_table(CASES / folder, corners)
 
 
+def test_phase_table_known_answer():
+    rows = plots.phase_table(CASES / "phase_network")
+    assert [row["code"] for row in rows] == list(range(32))
+    columns = plots.PHASE_COLUMNS[1:]
+    assert [rows[0][name] for name in columns] == [0.73842, 0.90887, 0.60675, 0.57774]
+    assert [rows[12][name] for name in columns] == [0.3343, 0.4126, 0.27638, 0.26076]
+    assert [rows[16][name] for name in columns] == [0.0, 0.0, 0.0, 0.0]
+    assert [rows[17][name] for name in columns] == [-0.0097553, -0.012034, -0.0077813, -0.0076309]
+    assert [rows[31][name] for name in columns] == [-0.43735, -0.53698, -0.35735, -0.34313]
+
+
+def test_phase_table_follows_the_corner_folders(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "phase_network", runs)
+    typical = runs / "typical" / "spec" / "network_phase" / "typical" / "run.log"
+    fast = runs / "fast" / "spec" / "network_phase" / "fast" / "run.log"
+    typical_text, fast_text = typical.read_text(), fast.read_text()
+    typical.write_text(fast_text)
+    fast.write_text(typical_text)
+    for folder, first in ((CASES / "phase_network", (0.73842, 0.57774)), (runs, (0.57774, 0.73842))):
+        rows = plots.phase_table(folder)
+        assert (rows[0]["typical_deg"], rows[0]["fast_deg"]) == first
+        assert rows[0]["slow_deg"] == 0.90887
+
+
+def test_record_phase_writes_the_table(tmp_path):
+    output = tmp_path / "network_phase.csv"
+    assert plots.main(["record-phase", str(CASES / "phase_network"), "--output", str(output), "--run", "test"]) == 0
+    assert output.read_text().splitlines()[0] == (
+        "# doc/plots.py record-phase, signoff sim network_phase at typical, slow, slow_cold, fast "
+        "on the extracted network, test")
+    rows = plots.read_table(output, plots.PHASE_COLUMNS)
+    assert rows == plots.phase_table(CASES / "phase_network")
+    assert rows[31] == {"code": 31, "typical_deg": -0.43735, "slow_deg": -0.53698, "slow_cold_deg": -0.35735,
+                        "fast_deg": -0.34313}
+
+
+@pytest.mark.parametrize("corner, log, message", [
+    ("slow_cold", "phase_run_open.log", "no phase_at_00, phase_at_01"),
+    ("typical", "phase_run_garbled.log", "unparsed value in 'phase_at_07"),
+    ("fast", "phase_run_nan.log", "phase_at_07 is nan"),
+    ("slow", "phase_run_shifted.log", "phase_at_16 is 0.3343"),
+    ("fast", None, "no such log"),
+])
+def test_bad_phase_runs_fail(tmp_path, corner, log, message):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "phase_network", runs)
+    target = runs / corner / "spec" / "network_phase" / corner / "run.log"
+    if log is None:
+        target.unlink()
+    else:
+        shutil.copy(CASES / log, target)
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        plots.phase_table(runs)
+    assert plots.main(["record-phase", str(runs), "--output", str(tmp_path / "out.csv"), "--run", "test"]) == 1
+    assert not (tmp_path / "out.csv").exists()
+
+
+def test_phase_table_needs_every_corner(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "phase_network", runs)
+    shutil.rmtree(runs / "slow")
+    with pytest.raises(MeasureError, match="no network_phase run at slow"):
+        plots.phase_table(runs)
+
+
 # PLOTS
 
 def test_level_and_comparator_plots_are_small(tmp_path):
@@ -259,3 +327,14 @@ def test_level_and_comparator_plots_are_small(tmp_path):
     plots.draw_comparator_delay(output, tmp_path / "comparator.png")
     for name in ("level.png", "comparator.png"):
         assert 5e3 < (tmp_path / name).stat().st_size < 60e3
+
+
+def test_phase_plot_is_small(tmp_path):
+    output = tmp_path / "network_phase.csv"
+    assert plots.main(["record-phase", str(CASES / "phase_network"), "--output", str(output), "--run", "test"]) == 0
+    plots.draw_network_phase(output, tmp_path / "network_phase.png")
+    from PIL import Image
+
+    with Image.open(tmp_path / "network_phase.png") as image:
+        assert image.size == (640, 400)
+    assert 5e3 < (tmp_path / "network_phase.png").stat().st_size < 60e3
