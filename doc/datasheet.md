@@ -140,6 +140,11 @@ The search holds the virtual grounds, reads the 32 codes at 27 C and 1.8 V, and 
 The comparator's decision delay from the clock edge to the latched output, on the schematic, at 0.1, 1, 10 and 100 mV and at the four corners (`make record-comparator`).
 It grows as t0 + tau ln(V0/v), with tau of 19 to 41 ps, and stays under 1 ns at every corner.
 
+![Input phase against trim code](network_phase.png)
+
+The phase of the Q path's input current against the I path's at each trim code, less that at code 16, on the C-only extraction of the drawn network at 10.535 MHz with the straight switches held on, at the four corners (`make record-phase`).
+It moves 0.92 to 1.45 degree over the 32 codes (fast and slow). The largest step, 0.22 to 0.35 degree, lies between codes 15 and 16, where every bit of the code changes, and codes 7 to 8 and 23 to 24 step about half as far. The row input_phase_code reads the largest change over codes 12 to 20 (D5).
+
 ![Network layout](network_layout.png)
 
 The drawn input network: Rin with both ladders on top, the switch-node channels and the mixer quad in the middle, and Rdac behind a grounded metal-3 shield at the bottom.
