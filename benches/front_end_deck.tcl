@@ -128,12 +128,15 @@ destroy all
 # INPUT LINEARITY
 # At the chosen code, straight switches, virtual grounds held: the input current against
 # the differential input, for the cubic term that the model's two-tone test carries. Only
-# the run without mismatch reads it, because the stretch row is read there alone.
+# the run without mismatch reads it, because the stretch row is read there alone. It is read
+# at the corner's temperature and supply, where the select switches' on-resistance and its
+# modulation are the corner's. Read at 27 C and 1.8 V, slow_cold's cubic term was 3.7
+# times too small.
 set linearity ""
 if {$linearity_points ne ""} {
     set linearity "alter vcode dc = \$&chosen
-alter vlo1 dc = 1.8
-alter vlo2 dc = 1.8
+alter vlo1 dc = $vdd_corner
+alter vlo2 dc = $vdd_corner
 alter vlo3 dc = 0
 alter vlo4 dc = 0
 let sweep_v = vector([llength $linearity_points])
@@ -365,7 +368,7 @@ $control"
 }
 
 proc front_end_search_deck {deck} {
-    global vid searches linearity search_state
+    global vid searches search_state
     write_front_end $deck 0 "* CODE SEARCH
 * All 32 codes at 27 C and 1.8 V with the DAC high, straight and then crossed switches.
 * Half the difference of a path's two readings is its input current and half the sum its
@@ -394,7 +397,6 @@ while code < 32
 end
 let room_dac_i_ua = 1e3*(i_s_room\[chosen\] + i_c_room\[chosen\])/2
 let room_dac_q_ua = 1e3*(q_s_room\[chosen\] + q_c_room\[chosen\])/2
-$linearity
 if readings eq 64
   print readings chosen room_dac_i_ua room_dac_q_ua
 else
@@ -408,7 +410,7 @@ quit 0
 }
 
 proc front_end_deck {deck code} {
-    global vdd_corner temp_corner corner_readings open_holds transients search_state transient_options
+    global vdd_corner temp_corner corner_readings linearity open_holds transients search_state transient_options
     write_front_end $deck 1 "* STATIC MISMATCH AT THE CORNER
 * At the code that the production trim picked on the model, with the v1 servos off.
 $search_state
@@ -437,6 +439,7 @@ else
   echo \"ERROR: only \$&readings of 2 operating points were read\"
   quit 1
 end
+$linearity
 
 * TRANSIENT STATE
 $open_holds

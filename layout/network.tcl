@@ -55,6 +55,10 @@ foreach length {4 11.025 7.51 5.755 4.88 4.44} {
     make head$length sky130_fd_pr__res_high_po_2p85 w 2.85 l $length nx 1 m 1
 }
 make select sky130_fd_pr__nfet_01v8 w $sw l 0.15 nf 1 m 1
+
+# Compensation units, per bit: MIM length and plate height above the cap row, both sized on
+# the extracted network over all 32 codes at the four corners. The 3.14 um width makes a
+# unit 5.0 um wide, which abuts at the 4.98 um column pitch with the bottom plates merged.
 set capw 3.14
 array set capl {0 1.0 1 2.26 2 3.6 3 3.69 4 2.1}
 array set plateh {0 5.9 1 13.7 2 20.3 3 22.4 4 13.7}
@@ -365,8 +369,9 @@ foreach side {-1 1} {
 # and one of its neighbour's same stage, swapped above the neighbour, so that both ladders
 # of a side share one centroid per bit. A unit is a MIM capacitor over a metal-2 plate
 # between grounded metal-1 and metal-3 sheets. The ladder's own tracks hold their
-# capacitance over the corners where the MIM moves by 15%, so about half of each unit is
-# plate. A ladder's own unit is reached by a metal-4 riser from the branch node, the far one
+# capacitance over the corners where the MIM moves by 15%, so about 60% of each unit is
+# plate. With MIM alone the phase over codes 12 to 20 reached 0.025 degree at slow_cold.
+# A ladder's own unit is reached by a metal-4 riser from the branch node, the far one
 # through its track in channel C.
 
 set ycap [expr {$chany(C,vss) + 0.8}]

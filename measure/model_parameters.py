@@ -211,7 +211,7 @@ def main(argv=None):
         loop = read_figures(arguments.loop_filter_log, LOOP_FILTER)
         timing = read_decisions(arguments.comparator_log)
         timing.update(read_figures(arguments.dac_delay_log, DAC_DELAY))
-        sweep = read_sweep(arguments.search_log)
+        sweep = read_sweep(arguments.front_end_log) if arguments.front_end_log else None
         fe = None
         chosen = int(search["chosen"])
         dac_current = {path: abs(search[f"room_dac_{path}_ua"]) * 1e-6 for path in PATHS}

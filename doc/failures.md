@@ -48,6 +48,14 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Smaller select switches broke the trim's monotonic steps.** With 4/0.15 um switches and Rin shortened to keep 50 kohm, the trim bench at slow_cold read a negative smallest code step (-0.014%) and 0.182% of worst mismatch, because on-resistance mismatch grows as the switch narrows and the 15-to-16 step swaps ten switches. Fix: the 8/0.15 um switches stay, and the ladder's code-dependent phase stays unmet.
 - **Virtual-ground tracks with unequal neighbours.** The front end with the LO running read Q above I by 0.11, 0.26 and 0.06% at typical, slow and slow_cold on dice without mismatch, where the schematic network read I above Q by 0.06% at typical. Moving the bench's DAC edges into the I windows left slow at 0.24%. The extraction held 106.1 fF on vgin and 95.9 fF on vgqn, because the mixer channel's last track, vgqn, had the shield 2 um away where vgin had two tracks at the 0.8 um pitch. Fix: a grounded guard track at each end of the four virtual-ground tracks, which read 106.5 and 106.7 fF, and 0.084% and 0.028% at slow and typical.
 
+## Trim ladder
+
+The ladder's code-dependent phase (D5) was taken in three attempts of the compensated revision, each read with network_phase on the C-only extraction at the four corners.
+
+- **Reversed ladder alone.** With bit 0 at the input and bit 4 next to Rin, the phase over codes 12 to 20 went from 0.33 to 0.22 degree at typical (0.27 at slow, 0.18 at slow_cold and fast). Every bit still lowered Q's phase when set, by 0.047 degree for bit 0 up to 0.16 degree for bit 4, because bit 0's 50 ohm sits ahead of the whole ladder's 250 fF and bit 4's 800 ohm ahead of Rin's end and its own node. Kept, and compensated in the next two attempts.
+- **MIM compensation alone.** A MIM capacitor on each short branch's node, sized on the extraction against the four corners together, read 0.003 to 0.025 degree over codes 12 to 20 (slow and slow_cold) and up to 0.030 degree over all 32 codes, and sized at typical alone it read 0.0003 degree there but 0.011 to 0.022 degree at the other corners. The MIM moves by about 15% between the cap corners, while the ladder's own capacitance is half tracks, which the C-only extraction holds fixed, so the compensation overshot at slow and fell short at slow_cold and fast. Fix: about half of each unit is a metal-2 plate between grounded metal-1 and metal-3 sheets, a capacitance of the same kind as the ladder's tracks, and the MIM carries the rest. The drawn network then reads 0.0038 to 0.0047 degree over codes 12 to 20 and at most 0.009 degree over all 32 codes.
+- **Sizing against codes 12 to 20 only.** The first fit of the capacitors weighed only the codes of the row. Bits 3 and 4 change together at every code of that window, so the fit met it with both bits' steps near +0.31 degree that cancel there, and codes 0 to 7 read -0.33 degree and 24 to 31 +0.31 degree. Fix: the capacitors are sized against all 32 codes at the four corners together.
+
 ## Front-end bench
 
 - **Code search too slow under the kit's compatibility mode.** The search first ran as four DC sweeps of the code with the integrators held by their servos. With `ngbehavior=hsa` every sweep point needed gmin stepping, about 7 s each, so the search alone took about 16 minutes. A search by transient, 100 ns a code, was no faster at the needed tolerance and read currents that the integrators' slewing outputs disturbed. Fix: the virtual grounds and the integrator outputs are held through 1 ohm during the search, with the servos off, and each code is read at two operating points of about 1.2 s each.
@@ -65,6 +73,10 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **"timestep too small" in the comparator deck.** Written with .param times, the clock's falling edges and the input's steps fell about 1e-20 s apart. Fix: all source times on the 2^-44 s grid, as in the pair bench.
 - **Image rejection known answers off by up to 0.5 dB.** The ideal pair leaks the image into +165 kHz at about -88 dB by itself (the image's sum products near fs, folded by the sampled loop), and that vector adds to an LO error's leak. The direct reading of 0.1 degree of LO error is 61.7 dB one way and 60.8 dB the other, against 61.2 dB. Not a fault of the model. The known-answer tests take the ideal pair's leak out coherently, and the direct reading stays in as a listed miss (``test_lo_error_direct_reading``, expected to fail).
 - **16 steps a clock too coarse for the ideal loop.** To halve the model's run time the steps per clock went from 64 to 16. The ideal pair's in-band noise then read 2.07 dB above the numpy reference modulator, against an allowance of 2 dB (64 steps: 1.83 dB). The likely cause, not checked further, is the gm-C's trapezoidal step across v1's kinks at the LO window edges. Fix: 32 steps, which read within 0.05 dB of 64.
+
+## Two-tone reading
+
+- **Cubic term read at 27 C and 1.8 V.** The model bench swept the network's input for its cubic term inside the code search, which runs at 27 C and 1.8 V for the production trim, so every corner's two-tone figure carried the room-temperature term. The select switches of the ladders set that term (benches/network_linearity.tcl: 99.6 to 99.9% of it at slow_cold and typical), and at slow_cold's -40 C and 1.7 V their 255 ohm on-resistance, against 209 ohm at 27 C and 1.8 V, modulates 3.7 times as hard. The stretch row im3 read 66.7 dBc at slow_cold where the corner's own term gives about 53.5 dBc. Fix: the sweep runs in the corner part of the front-end deck, at the corner's temperature and supply. The row now reads the corner's figure, and it gates nothing.
 
 ## Planted faults
 
