@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -61,6 +61,10 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/network.gds doc/network_layout.png
+
+# not in CI: the input network's cubic term at code 16 at each corner, drawn and with its switches made linear or twice as wide
+linearity: deps layout
+	$(SIGNOFF) sim benches/network_linearity.toml network_linearity --corner typical,slow,slow_cold,fast -j 1 --out build/linearity
 
 # not in CI: model sweeps and the datasheet's plots. MODEL_PARAMS=FOLDER reuses its
 # CORNER.params files, where sweep-level would otherwise run the model bench at each corner.

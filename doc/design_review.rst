@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan.
 Each finding below is a failing case that they could show, with the fix taken into the design and the test or run that covers it.
 A second reading of the plan added D1 to D4.
-R13 to R23 come from a review of the first landing and of the plan's next stages, and D5 and D6 from the front-end bench.
+R13 to R23 come from a review of the first landing and of the plan's next stages, R24 to R32 from a review after three landings, and D5 and D6 from the front-end bench.
 Where the covering part is not built yet, the row says so and the case stands in the pending list (signoff/pending).
 
 .. list-table::
@@ -151,11 +151,56 @@ Where the covering part is not built yet, the row says so and the case stands in
      - serious
      - ngspice computes a periodic pulse's breakpoints from its period in floating point, and after about 3600 clocks an LO breakpoint landed 1e-21 s from the current time. Every source time of the pair bench is now a whole multiple of 2^-44 s. The record length and level come from the environment, and ``make long`` runs 8192 measured clocks through its own configuration (benches/pair_long.toml) with a 360-minute limit.
      - the bench's sources and LO drivers alone failed at 174.5 us before the fix and ran cleanly to 400 us after it. ``make long`` completed a whole 8192-clock pair run at typical (161 CPU minutes with the extracted network, 0.002 degree of quadrature error and 0.004 dB of amplitude error)
-   * - D5
-     - The Q trim ladder moves Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carries this phase error into image rejection.
+   * - R24
+     - The Q ladder's phase moved 0.26 to 0.41 degree over the codes 12 to 20 (D5), and fifteen of the 16 dice that missed image rejection were trimmed two or more codes from 16.
      - serious
-     - Not fixed. Narrower select switches lower it (0.08 degree with 2/0.15 um on the schematic) but broke the trim's monotonic steps at 4/0.15 um. Moving the ladder to the same resistance on either side of a node gives the same phase, because the phase goes with the product of the resistances ahead of and behind each node. The proposed fix trims Rdac instead of Rin: the gain is Rdac/Rin all the same, but the DAC current is at baseband, where the ladder's RC gives about 64 times less phase, and the input path then holds no switch that moves with the code. It needs the ladders at Rdac's virtual-ground end, where their switches see about 0.6 V, and a new floorplan. On the schematic network at typical without mismatch, with the ladders moved there and their weights scaled by Rdac/Rin, the front-end bench read -0.011, -0.009 and -0.010 degree of I/Q phase at codes 15, 16 and 17, where the present network reads +0.207, -0.009 and -0.019 degree, and the static code steps stay monotonic at 0.095 to 0.097%. The path gain rose 14.7%, so Rin and Rdac must be resized with it, and the layout is not drawn yet. The model takes each seed's measured phase meanwhile.
-     - network bench ``input_phase_code`` and model bench ``phase_deg`` (both pending with their figures)
+     - The ladder stays on the Q input resistor, reversed so that bit 4 sits next to Rin, with a compensating capacitance on each short branch (D5). A trim of Rdac is not the specified circuit and was not taken.
+     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner: the 17 dice trimmed two or more codes from 16 read 50.9 to 58.4 dB (mean 54.8) against 52.1 to 58.8 dB (mean 56.2) for the 9 dice at 16. A transient of the extracted network alone with the LO running and the virtual grounds held (a scratch deck, not kept in the project) still moves Q's phase by up to 0.026 degree over codes 12 to 20, mostly because the switch node's Rin·Cp phase scales with the path's resistance, about 0.004 degree a code. Capacitors sized to cancel part of it took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
+   * - R25
+     - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
+     - serious
+     - A whole-period least-squares reading at LO + fs/64, checked against fs/128, with the integrators held in range and default tolerances.
+     - not built yet; the next stage covers it with known answers on the transistors (Q's Rin +0.1%, Q's LO +10 ps) as a make target, and the rows front_end_gain and front_end_phase stay pending
+   * - R26
+     - The model's image figure has never been compared with the transistor pair.
+     - serious
+     - The transistor pair with Q's LO delayed a known 0.3 degree, at code 16 and at code 20 with Q's Rin scaled, against the model with the same error, within 1 dB.
+     - not built yet; the next stage covers it as a make target with recorded results
+   * - R27
+     - The production trim on the model picked a code 0.05 to 0.1% worse than the best on 4 of 40 dice.
+     - serious
+     - The trim's reading is to resolve a fifth of a step (0.02%).
+     - not built yet; the next stage covers it with a known-answer test of two codes 0.03% apart in both orders. On this revision the model bench's trim reads a static mismatch of at most 0.058% at the picked code (slow_cold, seed 9)
+   * - R28
+     - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
+     - serious
+     - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
+     - model bench ``image_rejection`` (50.9 dB at worst, slow_cold seed 5, 9 of 40 dice below 54 dB) and ``phase_deg``, ``gain_pct`` (pending). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.005 to 0.026 degree two or more codes from 16 (R24)
+   * - R29
+     - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
+     - serious
+     - Each capacitor sized on the extracted network from the corners' runs, as two large MIM units per node (0.09 to 0.2% matching each) in common centroid with the other ladder of its side, and a metal-2 plate of the kind of the ladder's own tracks, which holds over the corners where the MIM moves by 15%. MIM alone left 0.025 degree at slow_cold.
+     - network bench at every corner (``input_phase_code`` 0.0047 degree at worst, ``input_phase_match`` 0.0011 to 0.0017 degree, up from 5.6e-6 degree, with the I and Q ladders' nodes 0.2 fF apart at most); model bench ``phase_deg`` over its seeds (pending: 0.01 to 0.165 degree, 0.033 to 0.078 degree without mismatch)
+   * - R30
+     - Select switches or the ladder on the virtual-ground side cannot be built for a series ladder, or put kilohms under the mixer switches. 2/0.15 um select switches at the input cost im3 about 11 dB.
+     - serious
+     - Dropped. The select switches stay at the input, sized by im3 and drift.
+     - ``make linearity`` (benches/network_linearity.toml): the select switches set the network's cubic term, -0.193 1/V^2 at slow_cold and -0.032 at typical. Replaced by their on-resistance they leave 0.1 to 0.4% of it, and twice as wide 0.52 to 0.54, while the mixer switches replaced the same way move it by under 0.3%. The model bench now reads that term at the corner's temperature and supply (doc/failures.md): im3 (stretch) 53.7 dBc at slow_cold, 62.2 at slow, 68.3 at typical and 71.3 at fast
+   * - R31
+     - With 2/0.15 um select switches the on-resistance mismatch drifts about 0.07% (sigma) from the 27 C trim to slow_cold.
+     - minor
+     - The select switches stay at 8/0.15 um.
+     - trim bench over 20 seeds at every corner: gain_mismatch 0.144% at worst (slow_cold, seed 6), code steps 0.044 to 0.151%
+   * - R32
+     - ``make pair`` on a fresh clone stopped with "there is no file build/layout/network.gds".
+     - minor
+     - Every make target that runs a bench holding the network (pair, long, overload, bench, signoff, sweep-level, crossed, record-phase) builds the layout first.
+     - ``make -n pair`` and ``make -n bench BENCH=trim`` in a fresh clone run Magic's layout script first
+   * - D5
+     - The Q trim ladder moved Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carried this phase error into image rejection.
+     - serious
+     - Fixed in the ladder, which stays on the Q input resistor (R24). Bit 0 is at the input and bit 4 next to Rin, which alone brought the phase over codes 12 to 20 to 0.18 to 0.27 degree. Each short branch's node then carries a compensating capacitance, two MIM units in common centroid with the other ladder of the same side and a metal-2 plate between grounded sheets, sized on the extraction over all 32 codes at the four corners (R29). The drawn network reads 0.0038 to 0.0047 degree over codes 12 to 20 and at most 0.0085 degree over all 32 codes. With the LO running the ladder still moves Q's phase by up to 0.026 degree over codes 12 to 20 (R24), which the static row does not see.
+     - network bench ``input_phase_code`` at every corner (met); ``make record-phase`` (doc/results/network_phase.csv); model bench ``phase_deg`` and ``image_rejection`` over their seeds (pending with their figures)
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious

@@ -432,13 +432,19 @@ def draw_network_phase(table, output):
     codes = [row["code"] for row in rows]
     fig, axes = figure("Q against I input phase over the trim code (extracted network)")
     axes.axvspan(12, 20, color="tab:green", alpha=0.12, label="codes 12 to 20, input_phase_code")
+    values = []
     for corner in CORNERS:
-        axes.plot(codes, [row[f"{corner}_deg"] for row in rows], marker=".", markersize=3, linewidth=0.9,
-                  label=corner)
+        phases = [row[f"{corner}_deg"] for row in rows]
+        values += phases
+        axes.plot(codes, phases, marker=".", markersize=3, linewidth=0.9, label=corner)
     axes.axhline(0, color="black", linewidth=0.6)
     axes.set_xlabel("trim code")
     axes.set_ylabel("phase against code 16 (deg)")
-    axes.legend(fontsize=7, loc="upper right")
+
+    # room above the curves for the legend and below them for the note
+    span = max(values) - min(values) or 1.0
+    axes.set_ylim(min(values) - 0.3 * span, max(values) + 0.45 * span)
+    axes.legend(fontsize=7, loc="upper center", ncol=5)
     note(axes, "Input currents at 10.535 MHz, straight switches held on, C-only extraction.")
     save(fig, output)
 

@@ -24,17 +24,17 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| gain_mismatch, 20 seeds | at most 0.2 % | 0.133 % | slow_cold | extracted network | trim |
-| untrimmed_mismatch, 20 seeds | printed | 0.44 % | | extracted network | trim |
-| image_rejection, 10 seeds | at least 54 dB | 46.8 dB, unmet | slow | model | model |
-| sndr | at least 56 dB | 61.8 dB | slow | model | model |
-| im3 (stretch) | at least 70 dBc | 66.7 dBc, missed | slow_cold | model | model |
-| model_agreement | at most 0.5 dB | 0.040 dB | slow_cold | model against extracted network | pair |
-| quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair |
-| amplitude_typical | at most 1 dB | 0.007 dB | typical | extracted network | pair |
-| quadrature | at most 3 deg | 0.10 deg | fast | extracted network | pair |
-| amplitude | at most 1.5 dB | 0.37 dB | slow_cold | extracted network | pair |
-| pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair |
+| gain_mismatch, 20 seeds | at most 0.2 % | 0.144 % | slow_cold | extracted network | trim |
+| untrimmed_mismatch, 20 seeds | printed | 0.25 % | | extracted network | trim |
+| image_rejection, 10 seeds | at least 54 dB | 50.9 dB, unmet | slow_cold | model | model |
+| sndr | at least 56 dB | 61.7 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 53.7 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.045 dB | slow_cold | model against extracted network | pair |
+| quadrature_typical | at most 2 deg | 0.001 deg | typical | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.030 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.13 deg | slow_cold | extracted network | pair |
+| amplitude | at most 1.5 dB | 0.40 dB | slow_cold | extracted network | pair |
+| pair_power | at most 4 mW | 1.14 mW | typical | extracted network | pair |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop |
@@ -46,28 +46,30 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | | routed decimator | flow |
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.40 %, unmet | slow | extracted network | model |
-| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.42 deg, unmet | slow | extracted network | model |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.48 %, unmet | slow_cold | extracted network | model |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.165 deg, unmet | slow_cold | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
-| input_phase_match (project) | at most 0.01 deg | 5.6e-6 deg | slow | layout | network.toml |
-| input_phase_code (project) | at most 0.02 deg | 0.41 deg, unmet | slow | layout | network.toml |
+| input_phase_match (project) | at most 0.01 deg | 0.0017 deg | slow | layout | network.toml |
+| input_phase_code (project) | at most 0.02 deg | 0.0047 deg | fast | layout | network.toml |
 
-The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 70233 um2.
+The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82265 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
-Image rejection is the weak point, and the Q ladder's code-dependent phase (D5) is its cause. The twenty seeded dice that the trim puts two or more codes from 16 (codes 13, 14, 18, 19 and 20) carry 0.08 to 0.42 degree of it, and fifteen of them read 46.8 to 53.9 dB. The twenty dice within one code of 16 read 53.8 to 58.8 dB, the lowest of them with 0.34% of I/Q gain mismatch with the LO running, and the dice without mismatch 56.2 to 58.4 dB. A trim of Rdac in place of Rin held the phase within 0.002 degree over codes 15 to 17 on the schematic, and its layout is the next step (doc/design_review.rst, D5).
-The grounded guard tracks drawn beside the virtual grounds in this revision changed the extraction's device order, so every seed draws another die than before (R18), and the worst figure moved from 48.2 to 46.8 dB with the dice.
+The Q trim ladder now runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate. Its phase over codes 12 to 20 went from 0.26 to 0.41 degree to at most 0.0047 degree on the extraction (D5).
+Image rejection is still the weak point: 50.9 dB at worst, with 9 of 40 dice below 54 dB, where the first ladder gave 46.8 dB and 16 dice. The dice two or more codes from 16 now read a mean of 54.8 dB against 56.2 dB at code 16. What is left there is the ladder's phase with the LO running, up to 0.026 degree over codes 12 to 20 (design review, R24), and the front end's own figures: the worst die reads 0.48% of I/Q gain with the LO running, which the front-end bench resolves only to about 0.2% (D6), and without mismatch the front end reads 0.033 to 0.078 degree of I/Q phase at code 16.
+The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
 The pair bench gives these tones at each corner (amplitude over DAC full scale, phase of A cos(2 pi 165 kHz t + phase) with t = 0 at the start of the IF tone):
 
 | Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential | Model I, Q amplitude |
 |---|---|---|---|---|---|---|---|---|
-| typical | -6.004 dBFS | -5.993 dBFS | 111.91 deg | 21.90 deg | 1.15 mW | 1.807 | 316 mV | -5.994, -5.991 dBFS |
-| slow | -6.085 dBFS | -6.068 dBFS | 108.25 deg | 18.22 deg | 1.03 mW | 2.392 | 208 mV | -6.057, -6.046 dBFS |
-| slow_cold | -6.368 dBFS | -6.336 dBFS | 114.71 deg | 24.68 deg | 1.15 mW | 1.280 | 621 mV | -6.328, -6.324 dBFS |
-| fast | -5.969 dBFS | -5.959 dBFS | 114.89 deg | 25.00 deg | 1.24 mW | 1.308 | 539 mV | -5.955, -5.957 dBFS |
+| typical | -6.030 dBFS | -6.023 dBFS | 108.10 deg | 18.10 deg | 1.14 mW | 1.806 | 300 mV | -6.021, -6.016 dBFS |
+| slow | -6.142 dBFS | -6.132 dBFS | 103.12 deg | 13.08 deg | 1.03 mW | 2.390 | 210 mV | -6.109, -6.097 dBFS |
+| slow_cold | -6.395 dBFS | -6.376 dBFS | 111.19 deg | 21.05 deg | 1.15 mW | 1.277 | 661 mV | -6.350, -6.344 dBFS |
+| fast | -5.982 dBFS | -5.973 dBFS | 112.20 deg | 22.09 deg | 1.24 mW | 1.304 | 539 mV | -5.975, -5.974 dBFS |
 
-The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.37 dB of its design value at every corner.
+The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.40 dB of its design value at every corner.
+Both paths lag about 3.8 degrees more than with the first ladder, because the compensating capacitors about double the ladders' own delay, which I and Q share.
 The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners. DAC2's reference resistor went from six units of the degeneration to five, so that the ratio sits near 1.8 at typical, inside the range that the model's k2 sweep found best (doc/datasheet.md).
 
 ## Set-up and commands
@@ -84,7 +86,7 @@ make trim    # the cocotb production trim on the model's nominal parameters
 
 Every target that runs a bench holding the network (the benches pair, trim, model, ota_loop and network_phase) runs `make layout` first, because those benches simulate its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
 `make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.

@@ -15,7 +15,9 @@ The mixer switches are nfet_01v8 3/0.15 um (953 ohm at slow).
 Each switch node carried about 21 fF at typical with the schematic's 5 fF wire estimate, so the charge that it dumps when its switch closes is about 4.9% of the gain. The drawn network's switch nodes carry 5.0 fF (sip, sqp) and 6.6 fF (sin, sqn) of wiring, equal in I and Q because their wiring is mirrored.
 The ladders sit at the input end, where their select switches add nothing to the switch-node capacitance.
 Each bit chooses between two 2.85 um wide branches that differ by 2^k x 0.439 um (50 ohm a step), each with an 8/0.15 um select switch, so heads and switches cancel between the choices.
-The I path carries the same ladder tied to code 16.
+Bit 0 is at the input and bit 4 next to Rin, so that the large steps have the least capacitance behind them.
+Each short branch's node carries a compensating capacitance: two MIM units (7.6, 15.9, 24.7, 25.3 and 14.8 fF each for bits 0 to 4) and a drawn metal-2 plate of about the same again, 40 to 86 fF per node in all.
+The I path carries the same ladder and capacitors tied to code 16.
 
 ### Layout
 
@@ -24,10 +26,11 @@ The network is drawn by layout/network.tcl, which places the kit's device genera
 
 ![Network layout](network_layout.png)
 
-The rows, from the top, are: the resistor row (Rin with both ladders), the channels of the switch nodes, gates and virtual grounds, the mixer quad, a 2 um grounded metal-3 shield, and Rdac with its own channel.
+The rows, from the top, are: the compensation capacitors above their channel, the resistor row (Rin with both ladders), the channels of the switch nodes, gates and virtual grounds, the mixer quad, a 2 um grounded metal-3 shield, and Rdac with its own channel.
 The input paths are drawn as mirror images: every internal net of I has a twin in Q at the mirrored place, and every input-path track stays in its own half with its twin at the same height in the other half.
 - Rin is one array of 34 units, 32 and a dummy tied to vss at each end. Each leg is a chain of four adjacent pairs, joined by short jumpers at the array's ends. The left half reads IP QN QN IP IP QN QN IP from its end, the right half mirrors it with I and Q exchanged, and every path's centroid lies on the axis.
-- The ladders sit in the same row, IP then QN outwards on the left and QP then IN on the right, each stage's head beside its 8/0.15 um select switch, with a tied dummy head at each end. The trim inverters sit at the left end.
+- The ladders sit in the same row, IP then QN outwards on the left and QP then IN on the right, each from bit 4 beside Rin to bit 0 outside, each stage's head beside its 8/0.15 um select switch, with a tied dummy head at each end. The trim inverters sit at the left end.
+- The compensation units sit in a row above the ladders, one unit of each ladder of a side above each stage pair and swapped above the other ladder's, so that both ladders of a side share a centroid for every bit. A metal-4 riser joins each short branch's node to the unit above it, and a track in its own channel to the far one. The MIM bottom plates share a grounded metal-3 sheet, and the metal-2 plates lie between it and a grounded metal-1 sheet. A grounded track keeps the compensation tracks off the trim tracks below, which run under one half only.
 - The eight mixer switches form two rows of two pairs, each pair sharing its switch node. Every LO phase and both paths are centred on the axis.
 - Rdac is a second array of 34 units in the same pattern, below the shield and the virtual-ground tracks, so that no DAC-side net runs beside a switch node or Rin.
 - The virtual-ground tracks run the full width in the order vgip, vgqp, vgin, vgqn, between two grounded guard tracks at the same pitch, so that I and Q have mirror-image neighbours. Before the guards, with an LO track at one end and the shield at the other, vgin held 106.1 fF and vgqn 95.9 fF, and the front end with the LO running read Q above I by 0.26% at slow without mismatch.
@@ -36,14 +39,15 @@ The input paths are drawn as mirror images: every internal net of I has a twin i
 
 | Figure | Value |
 |---|---|
-| Area | 70233 um2 |
-| Wiring capacitance | 1816.6 fF |
+| Area | 82265 um2 |
+| Wiring capacitance | 2916.7 fF |
 | Switch nodes sip, sqp | 5.0194 fF each |
 | Switch nodes sin, sqn | 6.5555 fF each |
 | Largest I/Q switch-node difference (row switch_node_match, at most 0.1 fF) | 0.0000 fF |
 | Ladder stage nets | 9.6 to 19.9 fF |
+| Short-branch nets with their plates | 40.2 to 86.4 fF |
 | Rin inner nets | 1.5 to 4.9 fF |
-| Largest difference between an I net and its Q twin | 0.0026 fF |
+| Largest difference between an I net and its Q twin | 0.13 fF (ip_b0a, qp_b0a) |
 | Virtual grounds vgip, vgqp | 115.62, 115.76 fF |
 | Virtual grounds vgin, vgqn | 106.52, 106.66 fF |
 | DAC nodes daip, daqp, dain, daqn (not matched) | 59.5, 74.5, 74.4, 54.9 fF |
@@ -54,18 +58,20 @@ The extracted netlist lists the devices in another order than the schematic, and
 
 The network's AC bench (benches/network_phase.sp) holds the LO static with the straight switches on and the virtual grounds at 0.6 V, and reads the phase of Q's input current against I's at 10.535 MHz for every trim code:
 
-| Corner | Q against I at code 16 (row input_phase_match, at most 0.01 deg) | Largest change over codes 12 to 20 (row input_phase_code, at most 0.02 deg) |
-|---|---|---|
-| typical | 4.3e-6 deg | 0.334 deg |
-| slow | 5.2e-6 deg | 0.413 deg |
-| slow_cold | 3.4e-6 deg | 0.276 deg |
-| fast | 4.4e-6 deg | 0.261 deg |
+| Corner | Q against I at code 16 (row input_phase_match, at most 0.01 deg) | Largest change over codes 12 to 20 (row input_phase_code, at most 0.02 deg) | Over all 32 codes |
+|---|---|---|---|
+| typical | 0.0014 deg | 0.0038 deg | 0.0067 deg |
+| slow | 0.0017 deg | 0.0046 deg | 0.0085 deg |
+| slow_cold | 0.0013 deg | 0.0039 deg | 0.0067 deg |
+| fast | 0.0011 deg | 0.0047 deg | 0.0078 deg |
 
-The first drawing ran every net on its own full-width track. Its ladder nets carried 60 to 135 fF and its Rin nets 20 to 37 fF, unmatched between I and Q by up to 13 fF, and the same bench read 0.389 deg at code 16.
-The code dependence is a property of the ladder itself, not of its drawing: the schematic alone reads 0.235 deg at typical and 0.297 deg at slow.
-A code changes the resistance ahead of each stage node, by 800 ohm at the first stage down to 50 ohm at the last on the 15-to-16 step, and the select switches' and heads' capacitance at those nodes turns that into phase.
-Smaller select switches lower it (0.133 deg on the schematic with 4/0.15 um, 0.081 deg with 2/0.15 um), but with 4/0.15 um the trim bench read a negative code step (-0.014%) and 0.182% of worst mismatch at slow_cold, so the 8/0.15 um switches stay.
-The row input_phase_code is therefore unmet and stands in signoff/pending.
+The first ladder, with bit 4 at the input, read 0.26 to 0.41 degree over codes 12 to 20, and 0.24 to 0.30 degree on the schematic alone. A code changes the resistance ahead of each stage node, and the select switches', heads' and tracks' capacitance at those nodes turns that into phase.
+Reversed, bit 0's 50 ohm sat ahead of the whole ladder's 250 fF and bit 4's 800 ohm ahead of Rin's end, and the phase still moved 0.18 to 0.27 degree.
+Each short branch's capacitance now delays the current by what its long branch's extra resistance adds behind it. A compensating node carries the capacitance in the signal path when its branch is selected and hangs it off the node above when it is not, which moves the delay by its capacitance times the short head's resistance.
+The capacitors were sized on the extraction against all 32 codes at the four corners at once. MIM alone left 0.025 degree at slow_cold, because the MIM moves by about 15% with the cap corner while half of the ladder's own capacitance is tracks, which the C-only extraction holds fixed. A metal-2 plate, a capacitance of the tracks' kind, now carries about 60% of each unit.
+With the compensation, I and Q at code 16 differ by 0.0011 to 0.0017 degree where they differed by 5e-6 degree before, although the I and Q ladders' nodes carry the same capacitance within 0.13 fF. Their neighbours differ (the trim nets for Q, the supply rails for the I dummy), and the cause was not traced further.
+With the LO running the ladder is not as flat. A transient of the extracted network alone with held virtual grounds reads up to 0.026 degree over codes 12 to 20 (design review, R24).
+Smaller select switches were tried on the first ladder (0.133 deg on the schematic with 4/0.15 um, 0.081 deg with 2/0.15 um), but with 4/0.15 um the trim bench read a negative code step (-0.014%) and 0.182% of worst mismatch at slow_cold, so the 8/0.15 um switches stay. They set the network's cubic term (`make linearity`).
 
 ## LO drivers and DAC
 
@@ -163,14 +169,14 @@ The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-c
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
 |---|---|---|---|---|---|---|
-| typical | 0.000 to 0.152 % | 0.017 to 0.332 deg | 0.001 to 0.075 % | 13 to 19 | 0.033 to 0.040 % | 69 to 77 dB, 73 to 89 dB |
-| slow | 0.024 to 0.400 % | 0.016 to 0.421 deg | 0.005 to 0.068 % | 13 to 19 | 0.023 to 0.033 % | 65 to 77 dB, 64 to 79 dB |
-| slow_cold | 0.005 to 0.358 % | 0.029 to 0.217 deg | 0.002 to 0.062 % | 13 to 20 | 0.014 to 0.047 % | 73 to 81 dB, 68 to 74 dB |
-| fast | 0.034 to 0.343 % | 0.007 to 0.237 deg | 0.002 to 0.055 % | 13 to 19 | 0.017 to 0.031 % | 72 to 77 dB, 78 to 94 dB |
+| typical | 0.019 to 0.146 % | 0.019 to 0.090 deg | 0.007 to 0.059 % | 14 to 18 | 0.032 to 0.041 % | 67 to 91 dB, 73 to 83 dB |
+| slow | 0.022 to 0.383 % | 0.012 to 0.111 deg | 0.002 to 0.062 % | 14 to 18 | 0.021 to 0.036 % | 64 to 103 dB, 66 to 78 dB |
+| slow_cold | 0.010 to 0.476 % | 0.011 to 0.165 deg | 0.008 to 0.137 % | 14 to 18 | 0.019 to 0.046 % | 74 to 89 dB, 68 to 72 dB |
+| fast | 0.009 to 0.304 % | 0.013 to 0.065 deg | 0.012 to 0.067 % | 14 to 18 | 0.018 to 0.034 % | 71 to 75 dB, 77 to 90 dB |
 
-The figures come from the model bench in `signoff run signoff/dawif.toml`, run by `.ci/run` in a fresh clone, at the code that the production trim picked on the model. Without mismatch the bench reads 0.028 to 0.084 % and 0.031 to 0.076 degree over the corners.
+The figures come from the model bench (`signoff sim signoff/dawif.toml model` at the four corners on this revision) at the code that the production trim picked on the model. Without mismatch the bench reads 0.033 to 0.087 % and 0.033 to 0.078 degree over the corners.
 The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
-- The phase error follows the code: the twenty dice two or more codes from 16 read 0.08 to 0.42 degree, the twenty within one code at most 0.088 degree. This is the ladder's code-dependent phase (network section above, D5).
+- The phase error no longer follows the code as it did with the first ladder (0.08 to 0.42 degree two or more codes from 16). The dice two or more codes from 16 read a mean of 0.077 degree and those at 16 0.052 degree, and the ladder's phase with the LO running (network section above) accounts for most of the difference. Without mismatch the front end reads 0.078 degree at slow_cold at code 16, which is its own.
 - The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.40 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's.
 - Without mismatch the bench read Q above I by 0.11, 0.26 and 0.06 % at typical, slow and slow_cold before the virtual-ground tracks had their guards, and 0.028, 0.084 and 0.033 % after. Moving the bench's DAC edges into the I windows had left slow at 0.24 %, and the schematic network read I above Q by 0.06 % at typical, which pointed at the drawn network (D6).
 - On four dice the trim on the model picked a code next to the ngspice search's (13 for 14 three times, 14 for 13 once). The model's static readings include the integrators' leak, which the search's held virtual grounds do not, and differ from the search's table by up to about 0.06 %. The front end is read at the model's code.

@@ -52,19 +52,19 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 
 | Row | Limit | Figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.133 % | slow_cold, seed 13 | extracted network | trim | met |
-| untrimmed_mismatch | printed | 0.435 % | | extracted network | trim | stretch |
-| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 46.8 dB | slow, seed 4 | model | model | unmet, pending |
-| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.8 dB | slow | model | model | met |
-| im3, two -12 dBFS tones | at least 70 dBc | 66.7 dBc (69.5 at typical) | slow_cold | model | model | stretch, missed |
+| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.144 % | slow_cold, seed 6 | extracted network | trim | met |
+| untrimmed_mismatch | printed | 0.252 % | | extracted network | trim | stretch |
+| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 50.9 dB | slow_cold, seed 5 | model | model | unmet, pending |
+| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.7 dB | slow | model | model | met |
+| im3, two -12 dBFS tones | at least 70 dBc | 53.7 dBc (68.3 at typical) | slow_cold | model | model | stretch, missed |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | comparator_delay at 10 mV | at most 4 ns | 0.62 ns | slow | schematic | comparator | met |
-| pair_power | at most 4 mW | 1.15 mW | typical | extracted network | pair | met |
-| quadrature_typical | at most 2 deg | 0.003 deg | typical | extracted network | pair | met |
-| amplitude_typical | at most 1 dB | 0.007 dB | typical | extracted network | pair | met |
-| quadrature | at most 3 deg | 0.10 deg | fast | extracted network | pair | met |
-| amplitude | at most 1.5 dB | 0.37 dB | slow_cold | extracted network | pair | met |
-| model_agreement | at most 0.5 dB | 0.040 dB | slow_cold | model against extracted network | pair | met |
+| pair_power | at most 4 mW | 1.14 mW | typical | extracted network | pair | met |
+| quadrature_typical | at most 2 deg | 0.001 deg | typical | extracted network | pair | met |
+| amplitude_typical | at most 1 dB | 0.030 dB | typical | extracted network | pair | met |
+| quadrature | at most 3 deg | 0.13 deg | slow_cold | extracted network | pair | met |
+| amplitude | at most 1.5 dB | 0.40 dB | slow_cold | extracted network | pair | met |
+| model_agreement | at most 0.5 dB | 0.045 dB | slow_cold | model against extracted network | pair | met |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop | met |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb | met |
@@ -77,37 +77,56 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | flow_violations | 0 | 0 | | routed decimator | flow | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.84 ns, 13.81 ns | | routed decimator | flow | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.740 ns, 0.163 ns | | routed decimator | flow | met |
-| front_end_gain (project) | at most 0.2 % | 0.40 % | slow, seed 8 | extracted network | model | unmet, pending |
-| front_end_phase (project) | at most 0.03 deg | 0.42 deg | slow, seed 4 | extracted network | model | unmet, pending |
+| front_end_gain (project) | at most 0.2 % | 0.48 % | slow_cold, seed 5 | extracted network | model | unmet, pending |
+| front_end_phase (project) | at most 0.03 deg | 0.165 deg | slow_cold, seed 3 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
 | switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml | met |
-| input_phase_match (project) | at most 0.01 deg | 5.6e-6 deg | slow | layout | network.toml | met |
-| input_phase_code (project) | at most 0.02 deg | 0.41 deg | slow | layout | network.toml | unmet, pending |
+| input_phase_match (project) | at most 0.01 deg | 0.0017 deg | slow | layout | network.toml | met |
+| input_phase_code (project) | at most 0.02 deg | 0.0047 deg | fast | layout | network.toml | met |
 
-The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 70233 um2.
+The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 82265 um2.
 The planted faults are caught: the nulling resistor drawn ten times too long by ota_phase_margin at slow_cold, DAC2's reference resistor drawn at 0.35 um by sndr at slow, a third comb with a differential delay of two words by logic_failures, and a switch-node jog moved by 1 um by switch_node_match.
+The trim bench's code steps run from 0.044 to 0.151% over its 20 seeds at the four corners. A negative smallest step would be acceptable as long as gain_mismatch holds, because the production trim searches every code, and none was read.
 
-Image rejection is the part's weak point, and the Q ladder's code-dependent phase (D5) is its cause. The twenty seeded dice that the trim puts two or more codes from 16 carry 0.08 to 0.42 degree of it, and fifteen of them read 46.8 to 53.9 dB. The twenty dice within one code of 16 read 53.8 to 58.8 dB, and without mismatch the model reads 56.2 to 58.4 dB over the corners.
-The guard tracks beside the virtual grounds, drawn for this revision, changed the extraction's device order, so each seed now draws another die than in the revision before (R18): the trimmed codes spread over 13 to 20 where they spread over 13 to 18, and the worst image rejection moved from 48.2 dB to 46.8 dB with them, while the dice without mismatch rose from 55.3 to 58.4 dB to 56.2 to 58.4 dB.
+## Trim ladder and image rejection
+
+The Q ladder runs from bit 0 at the input to bit 4 next to Rin, so that the large steps have the least capacitance behind them.
+Each bit's short branch carries a capacitance that delays the current by what the long branch's extra resistance adds: two MIM units of 7.6 to 25.3 fF, drawn in common centroid with the other ladder of the same side, and a metal-2 plate between grounded sheets that adds about as much again.
+The plate holds over the corners as the ladder's own tracks do, and the MIM moves as the devices do, so the phase holds at every corner. The I dummy ladder carries the same capacitors at code 16.
+On the C-only extraction Q's phase against I's moves at most 0.0047 degree over codes 12 to 20 and 0.0085 degree over all 32 codes (`make record-phase`, curve below).
+The ladder's phase with the LO running is not held as well. A transient of the extracted network with held virtual grounds reads up to 0.026 degree over codes 12 to 20 at typical and slow_cold, mostly the switch node's Rin·Cp phase, which grows with the path's resistance by about 0.004 degree a code (design review, R24).
+
+Image rejection is the part's weak point. The model bench reads, over 10 seeds at each corner (`signoff sim signoff/dawif.toml model` on this revision, 0.1 degree LO error in the worse direction):
+
+| Corner | Worst image rejection | Below 54 dB | Dice at 16, mean | Dice two or more codes away, mean | front_end_gain, worst | front_end_phase, worst | Without mismatch: image, gain, phase |
+|---|---|---|---|---|---|---|---|
+| typical | 54.8 dB (seed 6, code 14) | 0 of 10 | 56.6 dB (2 dice) | 56.3 dB (4 dice) | 0.146 % | 0.090 deg | 58.1 dB, 0.033 %, 0.035 deg |
+| slow | 53.1 dB (seed 5, code 14) | 2 of 10 | 57.0 dB (2) | 54.3 dB (4) | 0.383 % | 0.111 deg | 57.6 dB, 0.087 %, 0.039 deg |
+| slow_cold | 50.9 dB (seed 5, code 14) | 5 of 10 | 54.3 dB (2) | 53.2 dB (5) | 0.476 % | 0.165 deg | 55.9 dB, 0.039 %, 0.078 deg |
+| fast | 53.5 dB (seed 5, code 14) | 2 of 10 | 56.6 dB (3) | 55.8 dB (4) | 0.304 % | 0.065 deg | 58.4 dB, 0.046 %, 0.033 deg |
+
+The trim puts the dice at codes 14 to 18. Over all corners the 17 dice two or more codes from 16 read a mean of 54.8 dB and the 9 dice at 16 a mean of 56.2 dB, where the first ladder left 5 to 9 dB between them. The rest of that difference is the ladder's phase with the LO running (the dice two or more codes away carry a mean of 0.077 degree against 0.052 degree at 16) and seed 5, the worst die at every corner, whose I/Q gain with the LO running reads 0.11 to 0.48% against a static 0.04 to 0.06%.
+What limits the row now is the front end's own figure, which the front-end bench resolves only to about 0.2% of gain (D6), and its I/Q phase without mismatch, 0.078 degree at slow_cold.
 
 ## Crossed corners
 
 Each block's shortest bench ran once at five crossings of the operating ranges that no locked corner holds, through `make crossed` (benches/crossed.toml and benches/crossed_network.toml) on the code of this datasheet.
 The crossings put slow transistors cold against high R and C and hot against low R and C, fast transistors hot at the low supply with low and with high R and C, and fast transistors cold at the high supply against high R and C.
-The model bench ran without mismatch there, and the trim bench with four seeds.
+The model bench ran without mismatch there, and the trim bench with four seeds. The figures come from `make crossed` on this revision.
 
 | Crossing | Process, supply, temperature, R and C | OTA margin, GBW | OTA and gm-C CMFB margins | gm-C I2/Gm, output range | Comparator delay at 10 mV | Start-up, bias (1 us ramp) | SNDR | Image rejection | IM3 | Trimmed static mismatch | Input phase over codes 12 to 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_rc_high | ss, 1.7 V, -40 C, high | 72.5 deg, 139 MHz | 95.9, 82.5 deg | 149 mV, 760 mV | 0.67 ns | 1.17 us, 6.8 uA | 63.5 dB | 56.6 dB | 68.7 dBc | 0.091 % | 0.385 deg |
-| slow_hot_rc_low | ss, 1.7 V, 85 C, low | 70.4 deg, 179 MHz | 91.3, 73.3 deg | 158 mV, 620 mV | 0.62 ns | 1.01 us, 15.5 uA | 61.0 dB | 56.9 dB | 66.7 dBc | 0.088 % | 0.296 deg |
-| fast_hot_low_supply | ff, 1.7 V, 85 C, low | 75.7 deg, 160 MHz | 85.9, 74.1 deg | 152 mV, 540 mV | 0.43 ns | 1.12 us, 14.4 uA | 60.7 dB | 58.0 dB | 70.1 dBc | 0.052 % | 0.276 deg |
-| fast_hot_rc_high | ff, 1.7 V, 85 C, high | 76.8 deg, 118 MHz | 88.3, 79.5 deg | 148 mV, 520 mV | 0.43 ns | 0.09 us, 9.0 uA | 60.9 dB | 59.2 dB | 72.9 dBc | 0.044 % | 0.385 deg |
-| fast_cold_rc_high | ff, 1.9 V, -40 C, high | 75.7 deg, 131 MHz | 94.1, 83.9 deg | 152 mV, 880 mV | 0.37 ns | 1.19 us, 6.6 uA | 61.6 dB | 58.9 dB | 72.4 dBc | 0.028 % | 0.363 deg |
+| slow_cold_rc_high | ss, 1.7 V, -40 C, high | 72.5 deg, 139 MHz | 96.0, 82.5 deg | 149 mV, 760 mV | 0.67 ns | 1.17 us, 6.8 uA | 62.0 dB | 56.5 dB | 55.3 dBc | 0.086 % | 0.0117 deg |
+| slow_hot_rc_low | ss, 1.7 V, 85 C, low | 70.4 deg, 179 MHz | 91.4, 73.3 deg | 158 mV, 620 mV | 0.62 ns | 1.01 us, 15.5 uA | 61.0 dB | 56.6 dB | 58.4 dBc | 0.027 % | 0.0103 deg |
+| fast_hot_low_supply | ff, 1.7 V, 85 C, low | 75.7 deg, 160 MHz | 86.0, 74.1 deg | 152 mV, 540 mV | 0.43 ns | 1.12 us, 14.4 uA | 61.2 dB | 57.9 dB | 65.0 dBc | 0.048 % | 0.0038 deg |
+| fast_hot_rc_high | ff, 1.7 V, 85 C, high | 76.8 deg, 118 MHz | 88.4, 79.5 deg | 148 mV, 520 mV | 0.43 ns | 0.09 us, 9.0 uA | 60.3 dB | 59.2 dB | 67.5 dBc | 0.051 % | 0.0195 deg |
+| fast_cold_rc_high | ff, 1.9 V, -40 C, high | 75.8 deg, 131 MHz | 94.2, 83.9 deg | 152 mV, 880 mV | 0.37 ns | 1.19 us, 6.6 uA | 60.6 dB | 59.1 dB | 70.6 dBc | 0.028 % | 0.0211 deg |
 
-Every block works at every crossing, and every row that is met at the locked corners is met there too. The longest start-up is 5.39 us, with the 1 ms supply ramp at fast_cold_rc_high.
-What misses there misses at the locked corners too: input_phase_code (D5), and front_end_phase, which reads 0.056, 0.061 and 0.040 degree without mismatch at slow_cold_rc_high, slow_hot_rc_low and fast_hot_low_supply. The stretch row im3 reads 66.7 dBc at slow_hot_rc_low.
-`make crossed` exits with status 2 for the input_phase_code miss, which signoff/pending lists.
+Every block works at every crossing, and every row that is met at the locked corners is met there too but one. The longest start-up is 5.39 us, with the 1 ms supply ramp at fast_cold_rc_high.
+The ladder's phase over codes 12 to 20 reads 0.0211 degree at fast_cold_rc_high, over the 0.02 of input_phase_code, and 0.0195 degree at fast_hot_rc_high. At the locked corners the transistor and cap corners move together, and there the compensation follows the ladder's own capacitance. At these crossings the cap corner raises the MIM part while the fast transistors lower the select switches' junction capacitance, so the compensation overshoots. More plate and less MIM took the worst crossing only to 0.017 degree and moved fast to 0.0087 degree, and was not kept. A part of the compensation that follows the transistor corner would be needed, and the case stands in signoff/pending.
+The stretch row im3 reads 55.3 dBc at slow_cold_rc_high, with the cubic term of that crossing's temperature and supply.
+`make crossed` exits with status 1 for the input_phase_code miss at fast_cold_rc_high.
 
 ## Curves
 
@@ -120,8 +139,9 @@ The wanted tone sits at +165 kHz and the image position at -165 kHz. The noise f
 
 ![SNDR against input level](sndr_level.png)
 
-SNDR of I+jQ from 65 to 265 kHz against the input level, from the model at each corner's parameters without mismatch, 2^15 clocks after 1024 (`make sweep-level`). At -6 dBFS it reads 62.8 dB at typical, 61.8 dB at slow, 60.8 dB at slow_cold and 61.1 dB at fast, and it peaks at 64.9, 64.4, 61.5 and 63.1 dB.
-The maximum stable amplitude is taken as the highest level up to which SNDR stays within 6 dB of the line of slope 1 through -20 dBFS. It is -1 dBFS at typical and slow and -2 dBFS at fast. At slow_cold the rule finds none, because the noise-limited point at -60 dBFS (2.4 dB) falls 0.5 dB below the band; from -57 dBFS up the loop stays inside it to -2 dBFS.
+SNDR of I+jQ from 65 to 265 kHz against the input level, from the model at each corner's parameters without mismatch, 2^15 clocks after 1024 (`make sweep-level`). At -6 dBFS it reads 63.0 dB at typical, 61.7 dB at slow, 59.9 dB at slow_cold and 61.9 dB at fast, and it peaks at 65.6, 65.0, 62.4 and 62.3 dB.
+The maximum stable amplitude is taken as the highest level up to which SNDR stays within 6 dB of the line of slope 1 through -20 dBFS. It is -1 dBFS at typical and slow, -2 dBFS at fast and -3 dBFS at slow_cold.
+The model carries the network's cubic term at each corner's temperature and supply, -0.193 1/V^2 at slow_cold, which the select switches set (`make linearity`).
 The model does not hold the gm-C's output range, and the transistors do: v2 stays inside it up to -2 dBFS at typical, -1 dBFS at slow, -6 dBFS at slow_cold and -4 dBFS at fast, so those levels bound the input range on silicon.
 
 ![SNDR against k2](k2_sweep.png)
@@ -143,8 +163,8 @@ It grows as t0 + tau ln(V0/v), with tau of 19 to 41 ps, and stays under 1 ns at 
 ![Input phase against trim code](network_phase.png)
 
 The phase of the Q path's input current against the I path's at each trim code, less that at code 16, on the C-only extraction of the drawn network at 10.535 MHz with the straight switches held on, at the four corners (`make record-phase`).
-It moves 0.92 to 1.45 degree over the 32 codes (fast and slow). The largest step, 0.22 to 0.35 degree, lies between codes 15 and 16, where every bit of the code changes, and codes 7 to 8 and 23 to 24 step about half as far. The row input_phase_code reads the largest change over codes 12 to 20 (D5).
+It stays within 0.0047 degree over codes 12 to 20 (input_phase_code) and within 0.0085 degree over all 32 codes. The steps at codes 7 to 8 and 23 to 24 are bit 3's residue, and the curves split by at most 0.01 degree between the corners, because the MIM part of the compensation moves by about 15% with the cap corner where the ladder's tracks do not.
 
 ![Network layout](network_layout.png)
 
-The drawn input network: Rin with both ladders on top, the switch-node channels and the mixer quad in the middle, and Rdac behind a grounded metal-3 shield at the bottom.
+The drawn input network: the compensation capacitors and their plates at the top, Rin with both ladders below them, the switch-node channels and the mixer quad in the middle, and Rdac behind a grounded metal-3 shield at the bottom.
