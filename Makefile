@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity record-dynamic
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -65,6 +65,17 @@ picture: layout
 # not in CI: the input network's cubic term at code 16 at each corner, drawn and with its switches made linear or twice as wide
 linearity: deps layout
 	$(SIGNOFF) sim benches/network_linearity.toml network_linearity --corner typical,slow,slow_cold,fast -j 1 --out build/linearity
+
+# not in CI: the drawn network's I/Q gain and phase against trim code with the LO running,
+# codes 12 to 20 (NETWORK_DYNAMIC_CODES=all for every code), four codes at a time
+record-dynamic: deps layout
+	rm -rf build/sweeps/network_dynamic
+	mkdir -p build/sweeps/network_dynamic
+	for corner in typical slow slow_cold fast; do \
+		$(SIGNOFF) sim benches/network_dynamic.toml network_dynamic --corner $$corner -j 1 \
+			--out build/sweeps/network_dynamic/$$corner \
+			>build/sweeps/network_dynamic/$$corner.log 2>&1 || { cat build/sweeps/network_dynamic/$$corner.log; exit 1; }; \
+	done
 
 # not in CI: model sweeps and the datasheet's plots. MODEL_PARAMS=FOLDER reuses its
 # CORNER.params files, where sweep-level would otherwise run the model bench at each corner.

@@ -155,7 +155,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The Q ladder's phase moved 0.26 to 0.41 degree over the codes 12 to 20 (D5), and fifteen of the 16 dice that missed image rejection were trimmed two or more codes from 16.
      - serious
      - The ladder stays on the Q input resistor, reversed so that bit 4 sits next to Rin, with a compensating capacitance on each short branch (D5). A trim of Rdac is not the specified circuit and was not taken.
-     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner: the 17 dice trimmed two or more codes from 16 read 50.9 to 58.4 dB (mean 54.8) against 52.1 to 58.8 dB (mean 56.2) for the 9 dice at 16. A transient of the extracted network alone with the LO running and the virtual grounds held (a scratch deck, not kept in the project) still moves Q's phase by up to 0.026 degree over codes 12 to 20, mostly because the switch node's Rin·Cp phase scales with the path's resistance, about 0.004 degree a code. Capacitors sized to cancel part of it took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
+     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner: the 17 dice trimmed two or more codes from 16 read 50.9 to 58.4 dB (mean 54.8) against 52.1 to 58.8 dB (mean 56.2) for the 9 dice at 16. ``make record-dynamic``, the extracted network alone with the LO running and held virtual grounds, reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, to about 0.001 degree. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. Capacitors sized to cancel half of it, read at a looser tolerance, took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
    * - R25
      - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
      - serious
@@ -175,12 +175,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious
      - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
-     - model bench ``image_rejection`` (50.9 dB at worst, slow_cold seed 5, 9 of 40 dice below 54 dB) and ``phase_deg``, ``gain_pct`` (pending). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.005 to 0.026 degree two or more codes from 16 (R24)
+     - model bench ``image_rejection`` (50.9 dB at worst, slow_cold seed 5, 9 of 40 dice below 54 dB) and ``phase_deg``, ``gain_pct`` (pending). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24)
    * - R29
      - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
      - serious
      - Each capacitor sized on the extracted network from the corners' runs, as two large MIM units per node (0.09 to 0.2% matching each) in common centroid with the other ladder of its side, and a metal-2 plate of the kind of the ladder's own tracks, which holds over the corners where the MIM moves by 15%. MIM alone left 0.025 degree at slow_cold.
-     - network bench at every corner (``input_phase_code`` 0.0047 degree at worst, ``input_phase_match`` 0.0011 to 0.0017 degree, up from 5.6e-6 degree, with the I and Q ladders' nodes 0.2 fF apart at most); model bench ``phase_deg`` over its seeds (pending: 0.01 to 0.165 degree, 0.033 to 0.078 degree without mismatch)
+     - network bench at every corner (``input_phase_code`` 0.0047 degree at worst, ``input_phase_match`` 0.0011 to 0.0017 degree, up from 5.6e-6 degree, with the I and Q ladders' nodes 0.13 fF apart at most); ``make crossed``: 0.0211 degree at fast_cold_rc_high, where the high cap corner raises the MIM and the fast transistors lower the select switches' junctions (pending, with dummy junctions on the short branches as the fix tried on the extracted netlists); model bench ``phase_deg`` over its seeds (pending: 0.01 to 0.165 degree, 0.033 to 0.078 degree without mismatch)
    * - R30
      - Select switches or the ladder on the virtual-ground side cannot be built for a series ladder, or put kilohms under the mixer switches. 2/0.15 um select switches at the input cost im3 about 11 dB.
      - serious
@@ -199,7 +199,7 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D5
      - The Q trim ladder moved Q's phase with its code. A code changes the resistance ahead of each ladder node, by up to 800 ohm, and the select switches' and heads' capacitance at those nodes turns that into phase: 0.26 to 0.41 degree over the codes 12 to 20 on the drawn network and 0.24 to 0.30 degree on the schematic alone, against a front-end phase budget of 0.03 degree. A die trimmed away from code 16 carried this phase error into image rejection.
      - serious
-     - Fixed in the ladder, which stays on the Q input resistor (R24). Bit 0 is at the input and bit 4 next to Rin, which alone brought the phase over codes 12 to 20 to 0.18 to 0.27 degree. Each short branch's node then carries a compensating capacitance, two MIM units in common centroid with the other ladder of the same side and a metal-2 plate between grounded sheets, sized on the extraction over all 32 codes at the four corners (R29). The drawn network reads 0.0038 to 0.0047 degree over codes 12 to 20 and at most 0.0085 degree over all 32 codes. With the LO running the ladder still moves Q's phase by up to 0.026 degree over codes 12 to 20 (R24), which the static row does not see.
+     - Fixed in the ladder, which stays on the Q input resistor (R24). Bit 0 is at the input and bit 4 next to Rin, which alone brought the phase over codes 12 to 20 to 0.18 to 0.27 degree. Each short branch's node then carries a compensating capacitance, two MIM units in common centroid with the other ladder of the same side and a metal-2 plate between grounded sheets, sized on the extraction over all 32 codes at the four corners (R29). The drawn network reads 0.0038 to 0.0047 degree over codes 12 to 20 and at most 0.0085 degree over all 32 codes. With the LO running the ladder still moves Q's phase by 0.018 to 0.038 degree over codes 12 to 20 (R24, ``make record-dynamic``), which the static row does not see.
      - network bench ``input_phase_code`` at every corner (met); ``make record-phase`` (doc/results/network_phase.csv); model bench ``phase_deg`` and ``image_rejection`` over their seeds (pending with their figures)
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.

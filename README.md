@@ -55,7 +55,7 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82265 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
 The Q trim ladder now runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate. Its phase over codes 12 to 20 went from 0.26 to 0.41 degree to at most 0.0047 degree on the extraction (D5).
-Image rejection is still the weak point: 50.9 dB at worst, with 9 of 40 dice below 54 dB, where the first ladder gave 46.8 dB and 16 dice. The dice two or more codes from 16 now read a mean of 54.8 dB against 56.2 dB at code 16. What is left there is the ladder's phase with the LO running, up to 0.026 degree over codes 12 to 20 (design review, R24), and the front end's own figures: the worst die reads 0.48% of I/Q gain with the LO running, which the front-end bench resolves only to about 0.2% (D6), and without mismatch the front end reads 0.033 to 0.078 degree of I/Q phase at code 16.
+Image rejection is still the weak point: 50.9 dB at worst, with 9 of 40 dice below 54 dB, where the first ladder gave 46.8 dB and 16 dice. The dice two or more codes from 16 now read a mean of 54.8 dB against 56.2 dB at code 16. What is left there is the ladder's phase with the LO running, 0.018 to 0.038 degree over codes 12 to 20 (`make record-dynamic`, design review R24), and the front end's own figures: the worst die reads 0.48% of I/Q gain with the LO running, which the front-end bench resolves only to about 0.2% (D6), and without mismatch the front end reads 0.033 to 0.078 degree of I/Q phase at code 16.
 The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
@@ -86,7 +86,7 @@ make trim    # the cocotb production trim on the model's nominal parameters
 
 Every target that runs a bench holding the network (the benches pair, trim, model, ota_loop and network_phase) runs `make layout` first, because those benches simulate its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make record-dynamic` (the network's I/Q gain and phase against trim code with the LO running, at each corner, about 12 minutes), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
 `make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.

@@ -70,7 +70,7 @@ Reversed, bit 0's 50 ohm sat ahead of the whole ladder's 250 fF and bit 4's 800 
 Each short branch's capacitance now delays the current by what its long branch's extra resistance adds behind it. A compensating node carries the capacitance in the signal path when its branch is selected and hangs it off the node above when it is not, which moves the delay by its capacitance times the short head's resistance.
 The capacitors were sized on the extraction against all 32 codes at the four corners at once. MIM alone left 0.025 degree at slow_cold, because the MIM moves by about 15% with the cap corner while half of the ladder's own capacitance is tracks, which the C-only extraction holds fixed. A metal-2 plate, a capacitance of the tracks' kind, now carries about 60% of each unit.
 With the compensation, I and Q at code 16 differ by 0.0011 to 0.0017 degree where they differed by 5e-6 degree before, although the I and Q ladders' nodes carry the same capacitance within 0.13 fF. Their neighbours differ (the trim nets for Q, the supply rails for the I dummy), and the cause was not traced further.
-With the LO running the ladder is not as flat. A transient of the extracted network alone with held virtual grounds reads up to 0.026 degree over codes 12 to 20 (design review, R24).
+With the LO running the ladder is not as flat. A transient of the extracted network alone with held virtual grounds (`make record-dynamic`, benches/network_dynamic.toml, reltol 1e-6, about 0.001 degree of resolution) reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast (design review, R24). Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds.
 Smaller select switches were tried on the first ladder (0.133 deg on the schematic with 4/0.15 um, 0.081 deg with 2/0.15 um), but with 4/0.15 um the trim bench read a negative code step (-0.014%) and 0.182% of worst mismatch at slow_cold, so the 8/0.15 um switches stay. They set the network's cubic term (`make linearity`).
 
 ## LO drivers and DAC

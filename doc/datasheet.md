@@ -95,7 +95,7 @@ The Q ladder runs from bit 0 at the input to bit 4 next to Rin, so that the larg
 Each bit's short branch carries a capacitance that delays the current by what the long branch's extra resistance adds: two MIM units of 7.6 to 25.3 fF, drawn in common centroid with the other ladder of the same side, and a metal-2 plate between grounded sheets that adds about as much again.
 The plate holds over the corners as the ladder's own tracks do, and the MIM moves as the devices do, so the phase holds at every corner. The I dummy ladder carries the same capacitors at code 16.
 On the C-only extraction Q's phase against I's moves at most 0.0047 degree over codes 12 to 20 and 0.0085 degree over all 32 codes (`make record-phase`, curve below).
-The ladder's phase with the LO running is not held as well. A transient of the extracted network with held virtual grounds reads up to 0.026 degree over codes 12 to 20 at typical and slow_cold, mostly the switch node's Rin·Cp phase, which grows with the path's resistance by about 0.004 degree a code (design review, R24).
+The ladder's phase with the LO running is not held as well. A transient of the extracted network with the LO running and the virtual grounds held (`make record-dynamic`, resolving about 0.001 degree) reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, and 0.009 to 0.025 degree at codes 14 and 18, where most dice trim. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. The same run reads Q's gain with the LO running 0.012 to 0.036% above the static table's steps over codes 12 to 20 at typical (0.029% at code 14, 0.036% at code 20), a part of the gain with the LO running that the static trim cannot see.
 
 Image rejection is the part's weak point. The model bench reads, over 10 seeds at each corner (`signoff sim signoff/dawif.toml model` on this revision, 0.1 degree LO error in the worse direction):
 
@@ -124,7 +124,7 @@ The model bench ran without mismatch there, and the trim bench with four seeds. 
 | fast_cold_rc_high | ff, 1.9 V, -40 C, high | 75.8 deg, 131 MHz | 94.2, 83.9 deg | 152 mV, 880 mV | 0.37 ns | 1.19 us, 6.6 uA | 60.6 dB | 59.1 dB | 70.6 dBc | 0.028 % | 0.0211 deg |
 
 Every block works at every crossing, and every row that is met at the locked corners is met there too but one. The longest start-up is 5.39 us, with the 1 ms supply ramp at fast_cold_rc_high.
-The ladder's phase over codes 12 to 20 reads 0.0211 degree at fast_cold_rc_high, over the 0.02 of input_phase_code, and 0.0195 degree at fast_hot_rc_high. At the locked corners the transistor and cap corners move together, and there the compensation follows the ladder's own capacitance. At these crossings the cap corner raises the MIM part while the fast transistors lower the select switches' junction capacitance, so the compensation overshoots. More plate and less MIM took the worst crossing only to 0.017 degree and moved fast to 0.0087 degree, and was not kept. A part of the compensation that follows the transistor corner would be needed, and the case stands in signoff/pending.
+The ladder's phase over codes 12 to 20 reads 0.0211 degree at fast_cold_rc_high, over the 0.02 of input_phase_code, and 0.0195 degree at fast_hot_rc_high. At the locked corners the transistor and cap corners move together, and there the compensation follows the ladder's own capacitance. At these crossings the cap corner raises the MIM part while the fast transistors lower the select switches' junction capacitance, so the compensation overshoots. More plate and less MIM took the worst crossing only to 0.017 degree and moved fast to 0.0087 degree, and was not kept. A part of the compensation that follows the transistor corner is needed: dummy nfet junctions on the short branches' nodes, tried on the extracted netlists with the MIM refitted, read 0.0068 degree at worst over the four corners and the five crossings, and are not drawn yet. The case stands in signoff/pending.
 The stretch row im3 reads 55.3 dBc at slow_cold_rc_high, with the cubic term of that crossing's temperature and supply.
 `make crossed` exits with status 1 for the input_phase_code miss at fast_cold_rc_high.
 

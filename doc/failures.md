@@ -54,8 +54,8 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 
 - **Reversed ladder alone.** With bit 0 at the input and bit 4 next to Rin, the phase over codes 12 to 20 went from 0.33 to 0.22 degree at typical (0.27 at slow, 0.18 at slow_cold and fast). Every bit still lowered Q's phase when set, by 0.047 degree for bit 0 up to 0.16 degree for bit 4, because bit 0's 50 ohm sits ahead of the whole ladder's 250 fF and bit 4's 800 ohm ahead of Rin's end and its own node. Kept, and compensated in the next two attempts.
 - **MIM compensation alone.** A MIM capacitor on each short branch's node, sized on the extraction against the four corners together, read 0.003 to 0.025 degree over codes 12 to 20 (slow and slow_cold) and up to 0.030 degree over all 32 codes, and sized at typical alone it read 0.0003 degree there but 0.011 to 0.022 degree at the other corners. The MIM moves by about 15% between the cap corners, while the ladder's own capacitance is half tracks, which the C-only extraction holds fixed, so the compensation overshot at slow and fell short at slow_cold and fast. Fix: about half of each unit is a metal-2 plate between grounded metal-1 and metal-3 sheets, a capacitance of the same kind as the ladder's tracks, and the MIM carries the rest. The drawn network then reads 0.0038 to 0.0047 degree over codes 12 to 20 and at most 0.009 degree over all 32 codes.
-- **Compensation overshooting at crossed corners.** Sized at the four locked corners, where the cap corner moves with the transistor corner, the compensation read 0.0211 degree over codes 12 to 20 at fast_cold_rc_high and 0.0195 degree at fast_hot_rc_high in `make crossed`, over and at the 0.02-degree row. The high cap corner raises the MIM part, while the fast transistors lower the select switches' junction capacitance that it cancels. Refitting with a larger plate and a smaller MIM over all nine corners brought the worst crossing only to 0.017 degree and moved the locked corner fast from 0.0047 to 0.0087 degree, so it was not kept. Not fixed: a part of the compensation that follows the transistor corner is needed, and the case stands in signoff/pending.
-- **Compensation sized against the static phase alone.** With the LO running, the ladder still moves Q's phase by up to 0.026 degree over codes 12 to 20 (transient of the extracted network with held virtual grounds), mostly the switch node's Rin·Cp phase, which grows with the path's resistance. Capacitors sized to cancel half of it moved the static row to 0.019 degree at slow and cancelled only a third, because every capacitor added to the ladder adds its own lag with the LO running. Not kept.
+- **Compensation overshooting at crossed corners.** Sized at the four locked corners, where the cap corner moves with the transistor corner, the compensation read 0.0211 degree over codes 12 to 20 at fast_cold_rc_high and 0.0195 degree at fast_hot_rc_high in `make crossed`, over and at the 0.02-degree row. The high cap corner raises the MIM part, while the fast transistors lower the select switches' junction capacitance that it cancels. Refitting with a larger plate and a smaller MIM over all nine corners brought the worst crossing only to 0.017 degree and moved the locked corner fast from 0.0047 to 0.0087 degree, so it was not kept. Not fixed: a part of the compensation that follows the transistor corner is needed, and the case stands in signoff/pending. In a trial on the extracted netlists, with a dummy nfet on each short branch's node (drain and source on the node, gate and body grounded, about 10 um of width for each um of MIM length) and the MIM refitted, the worst of the nine corners read 0.0068 degree; it is not drawn yet.
+- **Compensation sized against the static phase alone.** With the LO running the ladder still moves Q's phase by 0.018 to 0.038 degree over codes 12 to 20 (`make record-dynamic`), because every set bit adds lag whatever its weight. Capacitors sized to cancel half of that lag, read on a scratch transient at reltol 1e-4 (about 0.005 degree of resolution), moved the static row to 0.019 degree at slow and cancelled only a third, because every capacitor added to the ladder adds lag of its own with the LO running. Not kept.
 - **Sizing against codes 12 to 20 only.** The first fit of the capacitors weighed only the codes of the row. Bits 3 and 4 change together at every code of that window, so the fit met it with both bits' steps near +0.31 degree that cancel there, and codes 0 to 7 read -0.33 degree and 24 to 31 +0.31 degree. Fix: the capacitors are sized against all 32 codes at the four corners together.
 
 ## Front-end bench
