@@ -80,7 +80,7 @@ The machine must have ngspice 45, the sky130A PDK under `PDK_ROOT`, the OpenROAD
 make layout  # draws the input network into build/layout/network.gds (a few seconds)
 make model   # builds the pair model and its cocotb simulator into build/model (about 1 minute)
 make test    # the known-answer tests of the measurement code, the model, the trim and the decimator
-make pair    # the whole pair at the typical corner, with the model on the same stimulus (11 to 14 CPU minutes in the CI runs)
+make pair    # the whole pair at the typical corner, with the model on the same stimulus (7 to 10 CPU minutes in the CI run)
 make trim    # the cocotb production trim on the model's nominal parameters
 ```
 
@@ -92,9 +92,9 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 32 minutes of wall time on 8 cores in a fresh clone with an empty HOME, on an otherwise idle machine (both configurations end SIGNOFF OPEN, exit 0, and the tests pass), against an aim of 30 minutes, which it still misses by 2 minutes. Three earlier runs with a long pair run of `make long` beside them took 41 to 43 minutes.
-The sign-off of the pair takes 28 minutes of the 32. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run takes 2.4 to 4.7 minutes on the loaded machine (1.9 to 3.5 CPU minutes of ngspice, most of it the front end's eight transients), so the four pair runs (10 to 14 minutes each, with their model blocks beside their transients) start only after about 15 minutes, and the planted faults take the last 3 minutes.
-The whole run used 201 CPU minutes. Eight copies of one front-end transient side by side each ran at about 0.6 of their speed alone, which is why the CPU minutes grow with the load.
+A whole CI run took 21 minutes of wall time on 8 cores in a fresh clone of this revision with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 307 tests pass with 1 listed miss.
+The sign-off of the pair takes 20 minutes of the 21, 18 of them for its rows and 2 for the planted faults. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run took 1.1 to 2.8 minutes of wall time (0.9 to 1.7 CPU minutes of ngspice), and the four pair runs 6.4 to 9.2 minutes each, with their model blocks beside their transients.
+The whole run used 125 CPU minutes.
 
 ## Ports
 
@@ -118,7 +118,7 @@ The whole run used 201 CPU minutes. Eight copies of one front-end transient side
 | rtl/, tb/ | the sinc3 decimator, its self-checking bench and its Icarus reset test |
 | flow/ | the decimator's OpenROAD configuration, constraints and timing scripts |
 | trim/ | the cocotb production trim on the model, with its measurement code |
-| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), the command benches (pair, model, logic, flow), the sweeps, and pair_long.toml for the runs outside CI |
+| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), the command benches (pair, model, logic, flow), the sweeps, and the configurations of the runs outside CI (pair_long, crossed, crossed_network, network_linearity, network_dynamic) |
 | measure/ | numpy measurement of the pair, front-end, loop and spectrum figures, the model's parameter files, and the extracted switch nodes |
 | tests/ | pytest known-answer tests, with test inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations (dawif.toml, network.toml), the locked limits and the pending list |
