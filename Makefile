@@ -97,8 +97,8 @@ record-comparator: deps
 	done
 	$(PYTHON) doc/plots.py record-comparator build/sweeps/comparator --output doc/results/comparator_delay.csv
 
-# not in CI: the drawn network's input phase at each trim code. signoff exits 1 for the open
-# input_phase_code row, so the figures that plots.py reads decide the status.
+# not in CI: the drawn network's input phase at each trim code. signoff exits 1 whenever a row
+# misses, and the curve is recorded all the same, so the figures that plots.py reads decide the status.
 record-phase: deps layout
 	rm -rf build/sweeps/network_phase
 	mkdir -p build/sweeps/network_phase

@@ -12,6 +12,25 @@ proc need {name} {
     return $::env($name)
 }
 
+# A number from the environment, or the default when it is unset or empty.
+proc setting {name default {kind double}} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return $default
+    }
+    set value $::env($name)
+    if {![string is $kind -strict $value]} {
+        fail "environment variable $name is '$value', not a number of kind $kind"
+    }
+    return $value
+}
+
+# A source time on the 2^-44 s grid, on which the breakpoints that ngspice computes from a
+# pulse's period land exactly, so that none stops a run with "timestep too small".
+proc on_grid {time} {
+    set grid [expr {pow(2.0, -44)}]
+    return [expr {round($time / $grid) * $grid}]
+}
+
 # Starts one deck in batch in the current folder and returns the channel that finish_deck reads.
 proc start_deck {deck log} {
     set command "TIMEFORMAT='cpu_seconds %3U %3S'; time ngspice -b $deck -o $log >/dev/null"

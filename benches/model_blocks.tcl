@@ -171,19 +171,18 @@ quit 0
 
 # The comparator from the gm-C source impedance, as in the comparator bench. Source times
 # are whole multiples of 2^-44 s, so that coinciding breakpoints of the clock and the input
-# are exactly equal and never stop a run with "timestep too small".
-proc on_grid {time} {
-    set grid [expr {pow(2.0, -44)}]
-    return [format %.17g [expr {round($time / $grid) * $grid}]]
+# are exactly equal, written with all 17 digits.
+proc on_grid_text {time} {
+    return [format %.17g [on_grid $time]]
 }
 
 proc comparator_stage {} {
-    set period [on_grid [expr {1.0 / 21.07e6}]]
-    set edge [on_grid 100e-12]
-    set half [on_grid [expr {$period / 2.0}]]
-    set clock_high [on_grid [expr {$half - $edge}]]
-    set input_high [on_grid [expr {$period - $edge}]]
-    set input_period [on_grid [expr {2.0 * $period}]]
+    set period [on_grid_text [expr {1.0 / 21.07e6}]]
+    set edge [on_grid_text 100e-12]
+    set half [on_grid_text [expr {$period / 2.0}]]
+    set clock_high [on_grid_text [expr {$half - $edge}]]
+    set input_high [on_grid_text [expr {$period - $edge}]]
+    set input_period [on_grid_text [expr {2.0 * $period}]]
     return "* COMPARATOR FROM THE GM-C SOURCE IMPEDANCE
 vclk clk_source 0 pulse(0 {vdd} $half $edge $edge $clock_high $period)
 rclk clk_source clk 50

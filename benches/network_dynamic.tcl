@@ -2,21 +2,6 @@
 
 source [file join [file dirname [info script]] command_bench.tcl]
 
-proc setting {name default {kind double}} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        return $default
-    }
-    set value $::env($name)
-    if {![string is $kind -strict $value]} {
-        fail "environment variable $name is '$value', not a number of kind $kind"
-    }
-    return $value
-}
-
-proc on_grid {time} {
-    return [expr {round($time / $::grid) * $::grid}]
-}
-
 # SETTINGS
 set root [pwd]
 set header [need SIGNOFF_HEADER]
@@ -51,7 +36,6 @@ if {[lsearch -exact $codes 16] < 0} {
 # TIMES
 # Every source time is a whole multiple of 2^-44 s, as in the pair bench, so that the LO
 # breakpoints that ngspice computes from the period are exact.
-set grid [expr {pow(2.0, -44)}]
 set period [on_grid [expr {1.0 / 21.07e6}]]
 set lo_period [expr {2 * $period}]
 set lo_hz [expr {1.0 / $lo_period}]

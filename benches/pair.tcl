@@ -2,21 +2,6 @@
 
 source [file join [file dirname [info script]] command_bench.tcl]
 
-proc setting {name default {kind double}} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        return $default
-    }
-    set value $::env($name)
-    if {![string is $kind -strict $value]} {
-        fail "environment variable $name is '$value', not a number of kind $kind"
-    }
-    return $value
-}
-
-proc on_grid {time} {
-    return [expr {round($time / $::grid) * $::grid}]
-}
-
 proc kit_cell {name} {
     set path [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set handle [open $path]
@@ -55,7 +40,6 @@ if {$overload_dbfs eq ""} {
 # ngspice computes from the period are exact. With unrounded times an LO breakpoint lands
 # about 1e-21 s from the current time after some 3600 clocks, and the run stops with
 # "timestep too small".
-set grid [expr {pow(2.0, -44)}]
 set clock_hz 21.07e6
 set tone_hz 10.7e6
 set period [on_grid [expr {1.0 / $clock_hz}]]
