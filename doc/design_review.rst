@@ -75,7 +75,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - CI missed its 30-minute aim on the plan's own figures.
      - minor
      - Trim search as operating points, times measured and recorded.
-     - CI log; the README states the measured time. With the model bench and the pair's model blocks a whole CI run took 55 minutes on 8 cores. The code search on the input blocks alone, looser charge tolerances in the front-end and pair transients, a 32-step model, a trim bench that reads the corner at two codes and the tests beside sign-off brought it to 32 minutes on an otherwise idle machine (201 CPU minutes; 41 to 43 minutes with a long pair run beside it). The clean-clone run of the revision with the compensated trim ladder took 21 minutes and 125 CPU minutes on an otherwise idle machine, within the aim; its model-bench runs took 1.1 to 2.8 minutes each and its pair runs 6.4 to 9.2
+     - CI log; the README states the measured time. With the model bench and the pair's model blocks a whole CI run took 55 minutes on 8 cores. The code search on the input blocks alone, looser charge tolerances in the front-end and pair transients, a 32-step model, a trim bench that reads the corner at two codes and the tests beside sign-off brought it to 32 minutes on an otherwise idle machine (201 CPU minutes; 41 to 43 minutes with a long pair run beside it). Clean-clone runs of the revision with the compensated trim ladder took 21 and 22 minutes (125 and 131 CPU minutes) on an otherwise idle machine, within the aim; its model-bench runs took 1.1 to 2.8 minutes each and its pair runs 6.4 to 9.2
    * - D1
      - The LO runs at fs/2, where the 1-bit stream is noisiest. About 1 fF between a DAC node and a switch node lets each bit change inject charge that the commutating switches fold into the band unshaped, costing about 3 dB of SNDR, and no row sees it.
      - serious

@@ -92,9 +92,9 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 21 minutes of wall time on 8 cores in a fresh clone of this revision with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 307 tests pass with 1 listed miss.
-The sign-off of the pair takes 20 minutes of the 21, 18 of them for its rows and 2 for the planted faults. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run took 1.1 to 2.8 minutes of wall time (0.9 to 1.7 CPU minutes of ngspice), and the four pair runs 6.4 to 9.2 minutes each, with their model blocks beside their transients.
-The whole run used 125 CPU minutes.
+A whole CI run took 22 minutes of wall time on 8 cores in a fresh clone of this revision with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 307 tests pass with 1 listed miss.
+The sign-off of the pair takes 21 minutes of the 22, 19 of them for its rows and 2 for the planted faults. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run took 1.1 to 2.8 minutes of wall time (0.9 to 1.7 CPU minutes of ngspice), and the four pair runs 6.4 to 9.2 minutes each, with their model blocks beside their transients.
+The whole run used 131 CPU minutes. An earlier clean-clone run of the same circuits took 21 minutes and 125 CPU minutes.
 
 ## Ports
 
