@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity record-dynamic
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity record-dynamic front-end-check
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -65,6 +65,18 @@ picture: layout
 # not in CI: the input network's cubic term at code 16 at each corner, drawn and with its switches made linear or twice as wide
 linearity: deps layout
 	$(SIGNOFF) sim benches/network_linearity.toml network_linearity --corner typical,slow,slow_cold,fast -j 1 --out build/linearity
+
+# not in CI: known answers of the front end's LO-running reading at typical without mismatch,
+# Q's input resistor 0.1% longer and Q's LO 10 ps late, each read again one period later and
+# half as long again, and the reading at twice the IF offset. About 15 CPU minutes on 4 cores.
+front-end-check: deps layout
+	rm -rf build/front_end_check
+	$(SIGNOFF) sim benches/front_end_check.toml front_end_check --corner typical -j 1 --out build/front_end_check \
+		>build/front_end_check.log 2>&1 || { cat build/front_end_check.log; exit 1; }
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- || commit="$$commit with local changes"; \
+	{ echo "# make front-end-check at commit $$commit: extracted network, typical, no mismatch"; \
+		cat build/front_end_check/spec/front_end_check/typical/front_end_check.csv; } >doc/results/front_end_check.csv
 
 # not in CI: the drawn network's I/Q gain and phase against trim code with the LO running,
 # codes 12 to 20 (NETWORK_DYNAMIC_CODES=all for every code), four codes at a time

@@ -13,72 +13,68 @@ set half [expr {$period / 2.0}]
 set flat [expr {$half - 100e-12}]
 set lo_hz [expr {$clock_hz / 2.0}]
 set first_edge 2e-9
-# The ramps are read over 8 clocks after 4 of settling. Read over 4-clock windows placed
-# along such a run, one die's I/Q gain mismatch moved from 0.002 to 0.43% with the window's
-# place, and a die without mismatch read 0.26 to 0.29% over the first window at slow and fast,
-# so the bench resolves the I/Q gain to about 0.2% and no better.
+
+# REST RUNS
+# The DAC's rests are read over 8 clocks after 4 of settling, with the integrators open.
 set settle 4
 set window 8
 set stop [expr {$first_edge + ($settle + $window + 1.25) * $period}]
-# At slow_cold, where Rin and C1 are both low, a 0.1 V tone ramped v1 by 0.45 V over the
-# window and pressed the OTA into its upper swing limit near 1.1 V, which read as gain.
-set tone_v 0.05
 set vid 0.1
 
-# The tone starts in the middle of the first Q window. Each path then has integrated the
-# tone for the same time on average, so the integrators' slow leak takes the same share of
-# both ramps. Starting it with the LO would give Q half a clock more, about 0.03% of gain.
-# A gate switches the tone on there. A delayed sin source would hold its starting value
-# before the delay, which at 90 and 270 degrees fed Q a DC input for a quarter clock.
-set tone_start [expr {$first_edge + $period / 4.0}]
-
 # A 1 ns step limit read the same figures as 200 ps within 0.003% of gain and 0.001 degree
-# (typical, no mismatch) in 60% of the time. The solver's error control places the steps
-# around the 100 ps edges. A charge tolerance of 0.1 fC and a truncation-error factor of 14
-# (defaults 0.01 fC and 7) save a third of the time steps, and moved one die's figures by
-# 0.01% of gain and 0.008 degree (slow, seed 1).
+# (typical, no mismatch) in 60% of the time. The rests keep the looser charge tolerance and
+# truncation-error factor that saved a third of their time steps.
 set max_step 1e-9
-set transient_options "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-13 trtol=14"
+set rest_options "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-13 trtol=14"
 
 # The DAC follows the comparator, which decides 0.45 to 0.63 ns after the rising clock edge.
 set delay 0.5e-9
 
+# LO-RUNNING READING
+# The IF tone sits above the LO by fs/128, the near-zero IF itself, and each path's v1 tone is
+# fitted over a whole period of it. A linear feedback from v1 to the DAC resistors, in place of
+# the comparator and the DAC switches, holds the integrators in their linear range. Its pole
+# keeps the LO ripple on v1 out of the DAC resistors. A second run drives the same offset
+# tone into the DAC resistors alone, and the ratio of a path's two v1 tones is its gain in
+# DAC units, free of C1, the OTA and the feedback. The schematic network, which is I/Q
+# symmetric, read 0.0001% and 0.0002 degree this way. At fs/64 the drawn network read about
+# 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
+# frequency, so the reading stays at the IF.
+# The simulator's default tolerances read within 0.003% and 0.0005 degree of a tenfold
+# tighter reltol, and 16 clocks of settling within 0.0015% and 0.002 degree of 32. The 1 ns
+# step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no mismatch).
+set offset_division [setting FRONT_END_DIVISION 128 integer]
+set read_settle 16
+set read_clocks [setting FRONT_END_READ_CLOCKS 128 integer]
+set read_hz [expr {$lo_hz + $clock_hz / $offset_division}]
+set offset_hz [expr {$clock_hz / $offset_division}]
+set tone_v 0.05
+set test_v 0.16
+set feedback_gain 4
+set feedback_pole_hz 5e6
+set read_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
+
 # RUNS
-# Each run is a DAC pattern (ones, first clock of the ones, length in clocks), an IF phase
-# or rest for the IF at 0.6 V, and a step of the hold current in eighths of the DAC current.
-# The four phases run the pattern 1100, which has no component at fs/2. With 1010 and
-# 0101 there, the DAC's switching at the LO frequency mixed with the tone into a ramp that
-# changed sign with the tone, and read as 0.3% of I/Q gain and 0.12 degree of phase at fast.
-# The two steps of opposite sign, with no tone, convert the ramps to current, and the rests
-# 1010 and 0101 give the DAC's coupling and inter-symbol interference.
+# Each rest is a DAC pattern (ones, first clock of the ones, length in clocks) and a step of
+# the hold current in eighths of the DAC current, with the IF at 0.6 V. The two steps of
+# opposite sign convert the ramps to current, and the rests 1010 and 0101 give the DAC's
+# coupling and inter-symbol interference.
 set runs {
-    phase0   {2 0 4} 0    0
-    phase90  {2 0 4} 90   0
-    phase180 {2 0 4} 180  0
-    phase270 {2 0 4} 270  0
-    rest1100 {2 0 4} rest 1
-    rest0011 {2 2 4} rest -1
-    rest1010 {1 0 2} rest 0
-    rest0101 {1 1 2} rest 0
+    rest1100 {2 0 4} 1
+    rest0011 {2 2 4} -1
+    rest1010 {1 0 2} 0
+    rest0101 {1 1 2} 0
 }
 
 set transients ""
-foreach {name pattern phase step} $runs {
+foreach {name pattern step} $runs {
     lassign [dac_pulse {*}$pattern] first high length
-    if {$phase eq "rest"} {
-        set amplitude 0
-        set phase 0
-    } else {
-        set amplitude $tone_v
-    }
     append transients "
 * RUN $name
 alter @vouti\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
 alter @voutbi\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
 alter @voutq\[pulse\] = \[ 0 $vdd_corner $first 100p 100p $high $length \]
 alter @voutbq\[pulse\] = \[ $vdd_corner 0 $first 100p 100p $high $length \]
-alter vtone dc = $amplitude
-alter vtone_phase dc = $phase
 let run_hold_i = hold_i*(1 + $step/8)
 let run_hold_q = hold_q*(1 + $step/8)
 alter gholdi gain = \$&run_hold_i
@@ -87,6 +83,44 @@ tran 10p $stop 0 $max_step
 wrdata $name.wr v(v1ip) v(v1in) v(v1qp) v(v1qn)
 destroy all
 "
+}
+
+# READINGS
+# The DAC switches rest with both references at the common mode, so that the feedback sources
+# alone set the DAC resistors' ends. Each run goes a clock past its reading.
+proc reading_runs {} {
+    global read_options tone_v test_v first_edge read_settle read_clocks period max_step
+    set runs "
+* READING STATE
+alter gservoi gain = 0
+alter gservoq gain = 0
+alter gholdi gain = 0
+alter gholdq gain = 0
+alter vrefp dc = 0.6
+alter vrefn dc = 0.6
+"
+    foreach source {vouti voutbi voutq voutbq} {
+        append runs "alter $source dc = 0
+alter @$source\[pulse\] = \[ 0 0 1 100p 100p 1 2 \]
+"
+    }
+    foreach end {ip in qp qn} {
+        append runs "alter rfeedback$end resistance = 1e-3\n"
+    }
+    append runs "option $read_options
+"
+    set stop [expr {$first_edge + ($read_settle + $read_clocks + 1) * $period}]
+    foreach {name tone test} [list read_tone $tone_v 0 read_test 0 $test_v] {
+        append runs "
+* RUN $name
+alter vread dc = $tone
+alter vtest dc = $test
+tran 10p $stop 0 $max_step
+wrdata $name.wr v(v1ip) v(v1in) v(v1qp) v(v1qn)
+destroy all
+"
+    }
+    return $runs
 }
 
 # SEARCH STATES
@@ -240,7 +274,7 @@ let q_c_corner = 0"
 # and their ratio, which picks the code, moved by less than 1e-5. In between, the
 # production trim picks its code on the model, and the front end is read at that code.
 proc front_end_circuit {whole} {
-    global root header netlist vid lo_hz tone_start first_edge half flat period
+    global root header netlist vid read_hz offset_hz first_edge half flat period feedback_gain feedback_pole_hz
     if {$whole} {
         set title "DAWIF front end with the LO running, static mismatch and input phases on one die"
         set integrators ".include $root/spice/integrator.spice\n"
@@ -263,6 +297,26 @@ rsearchv1qn v1qn searchv1 1
 vhold hold 0 dc 0 pulse(0 1 [expr {$first_edge - 1e-9}] 100p 100p 1 2)
 gholdi vgip vgin hold 0 0
 gholdq vgqp vgqn hold 0 0
+
+* LINEAR FEEDBACK
+* Bench only, for the LO-running readings: v1 through a pole at $feedback_pole_hz Hz and a gain of
+* $feedback_gain onto the DAC resistors, about 1.8 MHz of loop bandwidth at typical, plus the test
+* tone. The resistors to the DAC nodes stay open until the readings.
+vtest test 0 dc 0
+efilteri filteri_in 0 v1ip v1in 1
+rfilteri filteri_in filteri 1k
+cfilteri filteri 0 [expr {1.0 / (2 * 3.141592653589793 * 1e3 * $feedback_pole_hz)}]
+efilterq filterq_in 0 v1qp v1qn 1
+rfilterq filterq_in filterq 1k
+cfilterq filterq 0 [expr {1.0 / (2 * 3.141592653589793 * 1e3 * $feedback_pole_hz)}]
+bfeedbackip feedbackip 0 v = 0.6 - ($feedback_gain*v(filteri) + v(test)*sin(2*pi*$offset_hz*time))/2
+bfeedbackin feedbackin 0 v = 0.6 + ($feedback_gain*v(filteri) + v(test)*sin(2*pi*$offset_hz*time))/2
+bfeedbackqp feedbackqp 0 v = 0.6 - ($feedback_gain*v(filterq) + v(test)*sin(2*pi*$offset_hz*time))/2
+bfeedbackqn feedbackqn 0 v = 0.6 + ($feedback_gain*v(filterq) + v(test)*sin(2*pi*$offset_hz*time))/2
+rfeedbackip feedbackip daip 1e12
+rfeedbackin feedbackin dain 1e12
+rfeedbackqp feedbackqp daqp 1e12
+rfeedbackqn feedbackqn daqn 1e12
 "
     } else {
         set title "DAWIF trim code search on the front end's network, LO drivers and DACs"
@@ -284,16 +338,13 @@ vrefn vrefn_source 0 0.2
 rrefn vrefn_source vrefn 20
 
 * IF DRIVE
-* Each side is its DC level plus the tone, which the gate's edge switches on at tone_start.
-* The edge is a breakpoint, so a time step ends exactly there.
+* Each side is its DC level plus the reading's tone, which starts at zero with the run.
 vinp input_p 0 dc [expr {0.6 + $vid / 2}]
 vinn input_n 0 dc [expr {0.6 - $vid / 2}]
-vtone tone 0 dc 0
-vtone_phase tone_phase 0 dc 0
-vtone_gate tone_gate 0 dc 0 pulse(0 1 $tone_start 1p 1p 1 2)
-binp inp_source 0 v = v(input_p) + v(tone_gate)*v(tone)*sin(2*pi*$lo_hz*(time - $tone_start) + v(tone_phase)*pi/180)
+vread read 0 dc 0
+binp inp_source 0 v = v(input_p) + v(read)*sin(2*pi*$read_hz*time)
 rinp inp_source inp 100
-binn inn_source 0 v = v(input_n) - v(tone_gate)*v(tone)*sin(2*pi*$lo_hz*(time - $tone_start) + v(tone_phase)*pi/180)
+binn inn_source 0 v = v(input_n) - v(read)*sin(2*pi*$read_hz*time)
 rinn inn_source inn 100
 
 * LO PHASES
@@ -410,7 +461,7 @@ quit 0
 }
 
 proc front_end_deck {deck code} {
-    global vdd_corner temp_corner corner_readings linearity open_holds transients search_state transient_options
+    global vdd_corner temp_corner corner_readings linearity open_holds transients search_state rest_options
     write_front_end $deck 1 "* STATIC MISMATCH AT THE CORNER
 * At the code that the production trim picked on the model, with the v1 servos off.
 $search_state
@@ -459,11 +510,12 @@ alter vinp dc = 0.6
 alter vinn dc = 0.6
 let hold_i = 1m*dac_i
 let hold_q = 1m*dac_q
-option $transient_options
+option $rest_options
 save v(v1ip) v(v1in) v(v1qp) v(v1qn)
 set wr_singlescale
 set wr_vecnames
 $transients
+[reading_runs]
 quit 0
 .endc
 .end"

@@ -50,6 +50,8 @@ proc model_front_end {code} {
     if {[catch {exec python3 -m measure.model_parameters {*}[parameter_arguments] \
             --front-end-log [file join $folder front_end.log] --folder $folder \
             --first-edge $::first_edge --settle $::settle --window $::window --tone-v $::tone_v \
+            --offset-division $::offset_division --read-settle $::read_settle \
+            --read-clocks $::read_clocks --test-v $::test_v \
             --output $params 2>@1} parameter_figures]} {
         fail "model parameters failed: $parameter_figures"
     }

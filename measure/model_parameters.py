@@ -200,11 +200,13 @@ def main(argv=None):
     parser.add_argument("--settle", type=int)
     parser.add_argument("--window", type=int)
     parser.add_argument("--tone-v", type=float, help="V, the front end's tone a side")
+    front_end.add_reading_arguments(parser, required=False)
     arguments = parser.parse_args(argv)
     front_end_arguments = (arguments.folder, arguments.first_edge, arguments.settle, arguments.window,
-                           arguments.tone_v)
+                           arguments.tone_v, *front_end.reading_arguments(arguments))
     if arguments.front_end_log and None in front_end_arguments:
-        parser.error("--front-end-log needs --folder, --first-edge, --settle, --window and --tone-v")
+        parser.error("--front-end-log needs --folder, --first-edge, --settle, --window, --tone-v, "
+                     "--offset-division, --read-settle, --read-clocks and --test-v")
     try:
         tables = read_tables(arguments.search_log)
         search = read_figures(arguments.search_log, SEARCH)
@@ -217,7 +219,8 @@ def main(argv=None):
         dac_current = {path: abs(search[f"room_dac_{path}_ua"]) * 1e-6 for path in PATHS}
         if arguments.front_end_log:
             fe = front_end.measure(arguments.front_end_log, arguments.folder, arguments.period,
-                                   arguments.first_edge, arguments.settle, arguments.window)
+                                   arguments.first_edge, arguments.settle, arguments.window,
+                                   *front_end.reading_arguments(arguments))
             corner = front_end.read_log(arguments.front_end_log)
             chosen = int(corner["chosen"])
             dac_current = {path: abs(corner[f"dac_{path}_ua"]) * 1e-6 for path in PATHS}

@@ -67,6 +67,9 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Seeded dies reading 0.3 to 0.75% of I/Q gain mismatch.** With the DAC pattern fixed, typical seed 2 (static residual 0.04%) still read 0.41%. Swapping the two integrators' connections on the same die moved it to 0.19%, while swapping the DACs, LO drivers or gm-Cs moved it by under 0.03%. A scale taken from a one-sided hold step on top of the tone moved it by another 0.1 to 0.3%, because the integrators bend at the bench's open-loop v1 excursions. Fix: the scale comes from hold steps of both signs with no tone, so that every figure is a half-difference of opposite excursions, which a known-answer test with a bent ramp checks. Not fixed: read over 4-clock windows placed along one run, the same die gave 0.002 to 0.43% with the window's place, and a die without mismatch gave 0.26 to 0.29% over the first 4-clock window at slow and fast. The bench keeps its 8-clock window after 4 clocks, and resolves the I/Q gain with the LO running to about 0.2% and no better.
 - **Delayed sin source feeding Q a DC input.** The tone came from a sin source delayed to a quarter clock after the first edge. Before its delay such a source holds VO + VA sin(phase), so at 90 and 270 degrees Q's first window integrated plus and minus the full amplitude as DC. Fix: a gate source with a breakpoint at the start switches a B-source tone on.
 - **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
+- **Open-loop ramps resolving the I/Q gain only to about 0.2%.** The bench read each path's gain from v1 ramps over an 8-clock window with the integrators open, and the figure moved with the window's place and the integrators' bend. Fix: the LO-running reading that replaced it. A linear feedback from v1 to the DAC resistors holds the integrators, the IF tone sits fs/128 above the LO, and a second run drives the same offset into the DAC resistors. The ratio of a path's two v1 tones, fitted over a whole period, is its gain in DAC units. The I/Q-symmetric schematic network reads 0.0001% and 0.0002 degree, and the known answers of `make front-end-check` read within their resolution.
+- **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. Gains of 2, 4 and 8 then read within 0.007% and 0.02 degree, and the remaining spread went with the gate tracks' coupling (Network layout below).
+- **A drift term and a Hann window in the tone fit.** A fit with a linear drift read the LO ripple into the drift and from there into the tone, 3e-4 V of false tone from 20 mV of ripple. A Hann window then took in the tone's own second harmonic, which lies one bin away over a single period, and moved the gain by 0.014% with the window's place. Fix: a plain fit of the tone and an offset over whole periods of the offset, where every mixer product falls out. Records of part of a period fail.
 
 ## Pair model
 
