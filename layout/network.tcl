@@ -145,8 +145,9 @@ proc mirror {net} {
 # FLOORPLAN
 # Rows from the top: the gate channel TG, channel T, the resistor row (ladders either side
 # of Rin), channel M, the gate channel MG, the switch-node channel S, the mixer quad with
-# its channels Q1 and Q2, the grounded shield, channel D and Rdac. Every input-path track
-# is local to its own half and its Q twin lies at the same height in the other half.
+# the LO channel Q1 between its rows and the virtual-ground channel Q2 below, the grounded
+# shield, channel D and Rdac. Every input-path track is local to its own half and its Q
+# twin lies at the same height in the other half.
 
 set row 28.29
 set xleft -182.0
@@ -164,9 +165,10 @@ chan S [expr {$chany(MG,trimb0) - 0.8}] -1 {vss {sip sqp sin sqn}}
 set ysnode $chany(S,sip)
 
 set ya [expr {$ysnode - 1.2 - 2.285}]
-chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss {gi2 gq1} {gi4 gq3} {vgip vgqp} {vgin vgqn}}
+chan Q1 [expr {$ya - 2.285 - 1.2}] -1 {vss gq1 shield1 gi2 shield2 gq3 shield3 gi4 guardg
+    {vgip vgqp} {vgin vgqn}}
 set yb [expr {$chany(Q1,vgqn) - 1.2 - 2.285}]
-chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss gi2 gq1 gi4 gq3 guardq vgip vgqp vgin vgqn guardv}
+chan Q2 [expr {$yb - 2.285 - 1.2}] -1 {vss vgip vgqp vgin vgqn guardv}
 set yshield [expr {$chany(Q2,guardv) - 2.0}]
 chan X $yshield 1 {vss} 2.0
 chan D [expr {$yshield - 2.4}] -1 {daip daqp dain daqn dip_r2 dqp_r2 din_r2 dqn_r2
@@ -480,18 +482,47 @@ for {set bit 0} {$bit < 5} {incr bit} { inverter $bit }
 # Two rows of two pairs. Each pair shares its switch node on a bridge between inner
 # drains. Row A holds sip then sqp, row B sqn then sin, so every LO phase and both
 # paths are centred on the axis, and the I nodes mirror the Q nodes.
+# Both rows reach the LO tracks in Q1, row A from above between its pairs and row B from
+# below, so that every gate has the same length of stub and crosses each other gate's
+# track twice. Row B's gates jog outwards on metal 1 under the switch-node risers, the
+# inner ones on a second band above the outer ones, and rise 8 um off the axis. Beside
+# a riser, a stub whose length follows its track would load sin and sqn unequally.
+# The outer gates' band runs on past their column by the padding below, which matches
+# the longer route of the inner gates (about 0.3 fF).
 
+set gates below
+set padding 2.6
 proc pair {c y devices channel} {
+    global gates padding
     foreach {dx dev} [list -0.79 [lindex $devices 0] 0.79 [lindex $devices 1]] {
         lassign $dev gnet snet
         set x [expr {$c + $dx}]
         set side [expr {$dx < 0 ? -1 : 1}]
         place mixer $x $y
-        patch $x [expr {$y + 1.66}] 1
         pin $channel $snet [expr {$x + 0.22 * $side}] [expr {$y - 1.2}]
-        set xg [expr {$c + 0.25 * $side}]
-        rect m1 [expr {min($x + 0.145 * $side, $xg)}] [expr {$y - 2.19}] [expr {max($x + 0.145 * $side, $xg)}] [expr {$y - 1.66}]
-        pin $channel $gnet $xg [expr {$y - 2.0}]
+        if {$gates eq "below"} {
+            patch $x [expr {$y + 1.66}] 1
+            set xg [expr {$c + 0.25 * $side}]
+            rect m1 [expr {min($x + 0.145 * $side, $xg)}] [expr {$y - 2.19}] [expr {max($x + 0.145 * $side, $xg)}] [expr {$y - 1.66}]
+            pin Q1 $gnet $xg [expr {$y - 2.0}]
+        } else {
+            patch $x [expr {$y - 1.66}] -1
+            set out [expr {$x < 0 ? -1 : 1}]
+            if {abs($x) > abs($c)} {
+                set xg [expr {$out * 8.5}]
+                set yg [expr {$y + 2.0}]
+                set xend [expr {$out * (8.5 + $padding)}]
+                rect m1 [expr {min($x - 0.145, $xend)}] [expr {$y + 1.66}] [expr {max($x + 0.145, $xend)}] [expr {$y + 2.19}]
+            } else {
+                set xg [expr {$out * 8.0}]
+                set yg [expr {$y + 2.65}]
+                set xr [expr {$c + 0.25 * $side}]
+                rect m1 [expr {min($x + 0.145 * $side, $xr)}] [expr {$y + 1.66}] [expr {max($x + 0.145 * $side, $xr)}] [expr {$y + 2.19}]
+                rect m1 [expr {$xr - 0.16}] [expr {$y + 1.66}] [expr {$xr + 0.16}] [expr {$y + 2.8}]
+                rect m1 [expr {min($xr - 0.16, $xg)}] [expr {$y + 2.5}] [expr {max($xr + 0.16, $xg)}] [expr {$y + 2.8}]
+            }
+            pin Q1 $gnet $xg $yg
+        }
     }
     rect m1 [expr {$c - 0.685}] [expr {$y - 0.5}] [expr {$c + 0.685}] [expr {$y + 0.5}]
     via1 $c $y
@@ -503,6 +534,7 @@ pin S sip -1.58 $ya m2
 pin S sqp 1.58 $ya m2
 tap 0 [expr {$ya - 2.285}]
 pin Q1 vss 0 [expr {$ya - 2.285}]
+set gates above
 
 pair -1.58 $yb {{gq1 vgqn} {gq3 vgqp}} Q2
 pair 1.58 $yb {{gi4 vgip} {gi2 vgin}} Q2
@@ -513,27 +545,49 @@ foreach {net c xo} {sqn -1.58 -3.78 sin 1.58 3.78} {
 tap 0 [expr {$yb - 2.285}]
 pin Q2 vss 0 [expr {$yb - 2.285}]
 
+# The inner gates of both rows are gi4 and gq3, so a grounded metal-1 strip on the axis
+# keeps their contact heads and row B's jogs apart.
+foreach {y top} [list $ya 2.285 $yb 3.0] {
+    tap 0 [expr {$y + 2.285}]
+    rect m1 -0.15 [expr {$y - 2.285}] 0.15 [expr {$y + $top}]
+}
+
 # EDGES
 # Spines on metal 4 join the channels: vss everywhere, vdd between the gate channels, and
-# the LO and virtual-ground tracks of Q1 to their ports on Q2. Every port track runs the
-# full width, so that the two halves see the same tracks.
+# the virtual-ground tracks of Q1 to their ports on Q2. Every port track runs the full
+# width, so that the two halves see the same tracks.
 
 foreach side {-1 1} {
     spine vss [expr {$side * 174}] {C T TG M MG S Q1 Q2 X}
     spine vdd [expr {$side * 175}] {TG MG}
 }
-foreach {net x} {vgip -176 vgin -177 gi2 -178 gi4 -179 vgqp 176 vgqn 177 gq1 178 gq3 179} {
+foreach {net x} {vgip -176 vgin -177 vgqp 176 vgqn 177} {
     spine $net $x {Q1 Q2}
+}
+
+# LO SHIELDS
+# The LO tracks run the full width of Q1 with a grounded track between every two and
+# below the last. Q2 held them side by side in the order gi2 gq1 gi4 gq3, which coupled
+# three of the four hand-overs from one phase to the next by 34 fF each and left the
+# fourth free, so the I and Q windows differed.
+foreach net {vss shield1 shield2 shield3 guardg} {
+    if {$net ne "vss"} {
+        via3 -174 $chany(Q1,$net)
+        via3 174 $chany(Q1,$net)
+    }
+    reach Q1 $net $xleft
+    reach Q1 $net $xright
 }
 
 # VIRTUAL-GROUND GUARDS
 # Q2 holds the virtual grounds in the order vgip vgqp vgin vgqn, which gives I and Q
-# mirror-image neighbours once both ends have a grounded track at the same pitch. With an
-# LO track at one end and the shield 2 um away at the other, vgin held 106.1 fF and vgqn
-# 95.9 fF in the C-only extraction.
-foreach net {guardq guardv} {
-    foreach x {-174 174} {
-        via3 $x $chany(Q2,$net)
+# mirror-image neighbours once both ends have a grounded track at the same pitch, here
+# vss and guardv. With an LO track at one end and the shield 2 um away at the other, vgin
+# held 106.1 fF and vgqn 95.9 fF in the C-only extraction.
+foreach net {vss guardv} {
+    if {$net ne "vss"} {
+        via3 -174 $chany(Q2,$net)
+        via3 174 $chany(Q2,$net)
     }
     reach Q2 $net $xleft
     reach Q2 $net $xright
@@ -549,7 +603,7 @@ reach C guardc $xright
 
 set ports {
     inp T L inn T L vgip Q2 L vgin Q2 L vgqp Q2 R vgqn Q2 R
-    gi2 Q2 L gi4 Q2 L gq1 Q2 R gq3 Q2 R daip D L dain D L daqp D R daqn D R
+    gi2 Q1 L gi4 Q1 L gq1 Q1 R gq3 Q1 R daip D L dain D L daqp D R daqn D R
     trim0 MG L trim1 TG L trim2 MG L trim3 TG L trim4 MG L vdd MG L vss X L
 }
 foreach {net name side} $ports {

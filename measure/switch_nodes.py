@@ -11,6 +11,7 @@ from .waveform import MeasureError
 NODES = ("sip", "sin", "sqp", "sqn")
 DAC_PORTS = ("daip", "dain", "daqp", "daqn")
 VIRTUAL_GROUNDS = ("vgip", "vgin", "vgqp", "vgqn")
+LO_ORDER = ("gq1", "gi2", "gq3", "gi4")  # each a quarter LO period after the one before
 STAGES = [f"l{stage}" for stage in range(5)]
 BRANCHES = [f"b{stage}{branch}" for stage in range(5) for branch in "ab"]
 UNITS = [f"r{unit}" for unit in range(1, 8)]
@@ -99,6 +100,22 @@ def twin(net):
     return {"ip": "qp", "in": "qn"}[net[:2]] + net[2:]
 
 
+def lo_figures(coupling, total):
+    """Couplings of the LO gates at each hand-over and between opposite phases, and their totals."""
+    missing = [gate for gate in LO_ORDER if gate not in total]
+    if missing:
+        raise MeasureError(f"no capacitance on {', '.join(missing)}")
+    hand_overs = [coupling.get((gate, LO_ORDER[(index + 1) % 4]), 0.0) for index, gate in enumerate(LO_ORDER)]
+    opposite = [coupling.get((LO_ORDER[index], LO_ORDER[index + 2]), 0.0) for index in (0, 1)]
+    totals = [total[gate] for gate in LO_ORDER]
+    return {
+        "lo_hand_over_max_ff": max(hand_overs),
+        "lo_hand_over_spread_ff": max(hand_overs) - min(hand_overs),
+        "lo_opposite_spread_ff": max(opposite) - min(opposite),
+        "lo_total_spread_ff": max(totals) - min(totals),
+    }
+
+
 def measure(path):
     coupling, resistors = read(path)
     total = defaultdict(float)
@@ -106,6 +123,7 @@ def measure(path):
         total[first] += value
     missing = [node for node in NODES if node not in total]
     missing += [net for net in I_PATH + [twin(net) for net in I_PATH] if net not in total and net not in NODES]
+    missing += [gate for gate in LO_ORDER if gate not in total]
     if missing:
         raise MeasureError(f"no capacitance on {', '.join(missing)} in {path}")
     dac = dac_side(resistors)
@@ -121,6 +139,7 @@ def measure(path):
     figures["cp_dac_ff"] = max(figures[f"cp_dac_{node}_ff"] for node in NODES)
     figures["cp_path_match_ff"] = max(abs(total[net] - total[twin(net)]) for net in I_PATH)
     figures["cp_path_max_ff"] = max(max(total[net], total[twin(net)]) for net in I_PATH)
+    figures.update(lo_figures(coupling, total))
     return figures
 
 

@@ -84,6 +84,50 @@ def test_missing_path_net_fails(tmp_path):
         switch_nodes.measure(write(tmp_path, text + "\n"))
 
 
+# LO GATES
+
+def test_known_lo_figures():
+    figures = switch_nodes.measure(KNOWN)
+    assert figures["lo_hand_over_max_ff"] == pytest.approx(0.16)
+    assert figures["lo_hand_over_spread_ff"] == pytest.approx(0.07)
+    assert figures["lo_opposite_spread_ff"] == pytest.approx(0.05)
+    assert figures["lo_total_spread_ff"] == pytest.approx(0.42)
+
+
+def test_each_hand_over_counts(tmp_path):
+    text = KNOWN.read_text()
+    raised = switch_nodes.measure(write(tmp_path, text.replace("C201 gi2 gq3 0.12f", "C201 gi2 gq3 0.5f")))
+    assert raised["lo_hand_over_max_ff"] == pytest.approx(0.5)
+    assert raised["lo_hand_over_spread_ff"] == pytest.approx(0.41)
+    lowered = switch_nodes.measure(write(tmp_path, text.replace("C200 gq1 gi2 0.10f", "C200 gq1 gi2 0.01f")))
+    assert lowered["lo_hand_over_spread_ff"] == pytest.approx(0.15)
+    closing = switch_nodes.measure(write(tmp_path, text.replace("C203 gq1 gi4 0.09f", "C203 gi4 gq1 0.3f")))
+    assert closing["lo_hand_over_spread_ff"] == pytest.approx(0.2)
+
+
+def test_opposite_phases_are_not_hand_overs(tmp_path):
+    text = KNOWN.read_text()
+    i_larger = switch_nodes.measure(write(tmp_path, text.replace("C204 gi2 gi4 1.5f", "C204 gi2 gi4 3.5f")))
+    assert i_larger["lo_opposite_spread_ff"] == pytest.approx(2.05)
+    assert i_larger["lo_hand_over_spread_ff"] == pytest.approx(0.07)
+    q_larger = switch_nodes.measure(write(tmp_path, text.replace("C205 gq3 gq1 1.45f", "C205 gq3 gq1 2.45f")))
+    assert q_larger["lo_opposite_spread_ff"] == pytest.approx(0.95)
+
+
+def test_lo_totals_on_either_side(tmp_path):
+    text = KNOWN.read_text()
+    q_largest = switch_nodes.measure(write(tmp_path, text.replace("C208 gq3 vss 74.9f", "C208 gq3 vss 76.9f")))
+    assert q_largest["lo_total_spread_ff"] == pytest.approx(1.99)
+    i_smallest = switch_nodes.measure(write(tmp_path, text.replace("C207 gi2 vss 75.1f", "C207 gi2 vss 73.1f")))
+    assert i_smallest["lo_total_spread_ff"] == pytest.approx(2.23)
+
+
+def test_missing_lo_gate_fails(tmp_path):
+    text = "\n".join(line for line in KNOWN.read_text().splitlines() if not (line.startswith("C") and " gq3 " in line))
+    with pytest.raises(MeasureError, match="gq3"):
+        switch_nodes.measure(write(tmp_path, text + "\n"))
+
+
 # BROKEN INPUTS
 
 def test_missing_node_fails(tmp_path):

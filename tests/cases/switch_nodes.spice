@@ -17,6 +17,17 @@ C5 sqn vss
 C6 sip dip_a 0.02f
 C7 sqn dain 0.1f
 C8 vgip dip_a 3f
+* LO gates: hand-overs 0.10, 0.12, 0.16 and 0.09, opposite pairs 1.5 and 1.45
+C200 gq1 gi2 0.10f
+C201 gi2 gq3 0.12f
+C202 gi4 gq3 0.16f
+C203 gq1 gi4 0.09f
+C204 gi2 gi4 1.5f
+C205 gq3 gq1 1.45f
+C206 gq1 vss 75f
+C207 gi2 vss 75.1f
+C208 gq3 vss 74.9f
+C209 gi4 vss 75.3f
 * input-path nets, every Q twin equal to its I net but qp_r4 and qn_l2
 C100 ip_l0 vss 10f
 C101 qp_l0 vss 10f
