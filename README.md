@@ -48,11 +48,14 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
 | front_end_gain (project), 10 seeds | at most 0.2 % | 0.48 %, unmet | slow_cold | extracted network | model |
 | front_end_phase (project), 10 seeds | at most 0.03 deg | 0.165 deg, unmet | slow_cold | extracted network | model |
-| switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml |
+| switch_node_match (project) | at most 0.1 fF | 0.0070 fF | every corner | layout | network.toml |
+| lo_hand_over_match (project) | at most 0.05 fF | 0.037 fF | every corner | layout | network.toml |
+| lo_opposite_match (project) | at most 0.05 fF | 0.001 fF | every corner | layout | network.toml |
+| lo_total_match (project) | at most 0.2 fF | 0.074 fF | every corner | layout | network.toml |
 | input_phase_match (project) | at most 0.01 deg | 0.0017 deg | slow | layout | network.toml |
 | input_phase_code (project) | at most 0.02 deg | 0.0047 deg | fast | layout | network.toml |
 
-The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82265 um2.
+The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82556 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
 The Q trim ladder now runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate. Its phase over codes 12 to 20 went from 0.26 to 0.41 degree to at most 0.0047 degree on the extraction (D5).
 Image rejection is still the weak point: 50.9 dB at worst, with 9 of 40 dice below 54 dB, where the first ladder gave 46.8 dB and 16 dice. The dice two or more codes from 16 now read a mean of 54.8 dB against 56.2 dB at code 16. What is left there is the ladder's phase with the LO running, 0.018 to 0.038 degree over codes 12 to 20 (`make record-dynamic`, design review R24), and the front end's own figures: the worst die reads 0.48% of I/Q gain with the LO running, which the front-end bench resolves only to about 0.2% (D6), and without mismatch the front end reads 0.033 to 0.078 degree of I/Q phase at code 16.

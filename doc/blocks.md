@@ -12,7 +12,7 @@ With the ladder (4.86 kohm at code 16) and a conducting switch (547 ohm at typic
 The ratio drifts to 3.45 at slow_cold and 3.60 at fast, because the ladder and mixer switches do not track the poly.
 
 The mixer switches are nfet_01v8 3/0.15 um (953 ohm at slow).
-Each switch node carried about 21 fF at typical with the schematic's 5 fF wire estimate, so the charge that it dumps when its switch closes is about 4.9% of the gain. The drawn network's switch nodes carry 5.0 fF (sip, sqp) and 6.6 fF (sin, sqn) of wiring, equal in I and Q because their wiring is mirrored.
+Each switch node carried about 21 fF at typical with the schematic's 5 fF wire estimate, so the charge that it dumps when its switch closes is about 4.9% of the gain. The drawn network's switch nodes carry 5.0 fF (sip, sqp) and 7.4 fF (sin, sqn) of wiring, equal in I and Q because their wiring is mirrored.
 The ladders sit at the input end, where their select switches add nothing to the switch-node capacitance.
 Each bit chooses between two 2.85 um wide branches that differ by 2^k x 0.439 um (50 ohm a step), each with an 8/0.15 um select switch, so heads and switches cancel between the choices.
 Bit 0 is at the input and bit 4 next to Rin, so that the large steps have the least capacitance behind them.
@@ -26,30 +26,36 @@ The network is drawn by layout/network.tcl, which places the kit's device genera
 
 ![Network layout](network_layout.png)
 
-The rows, from the top, are: the compensation capacitors above their channel, the resistor row (Rin with both ladders), the channels of the switch nodes, gates and virtual grounds, the mixer quad, a 2 um grounded metal-3 shield, and Rdac with its own channel.
+The rows, from the top, are: the compensation capacitors above their channel, the resistor row (Rin with both ladders), the switch-node channel, the mixer quad with the LO channel between its two rows and the virtual-ground channel below them, a 2 um grounded metal-3 shield, and Rdac with its own channel.
 The input paths are drawn as mirror images: every internal net of I has a twin in Q at the mirrored place, and every input-path track stays in its own half with its twin at the same height in the other half.
 - Rin is one array of 34 units, 32 and a dummy tied to vss at each end. Each leg is a chain of four adjacent pairs, joined by short jumpers at the array's ends. The left half reads IP QN QN IP IP QN QN IP from its end, the right half mirrors it with I and Q exchanged, and every path's centroid lies on the axis.
 - The ladders sit in the same row, IP then QN outwards on the left and QP then IN on the right, each from bit 4 beside Rin to bit 0 outside, each stage's head beside its 8/0.15 um select switch, with a tied dummy head at each end. The trim inverters sit at the left end.
 - The compensation units sit in a row above the ladders, one unit of each ladder of a side above each stage pair and swapped above the other ladder's, so that both ladders of a side share a centroid for every bit. A metal-4 riser joins each short branch's node to the unit above it, and a track in its own channel to the far one. The MIM bottom plates share a grounded metal-3 sheet, and the metal-2 plates lie between it and a grounded metal-1 sheet. A grounded track keeps the compensation tracks off the trim tracks below, which run under one half only.
 - The eight mixer switches form two rows of two pairs, each pair sharing its switch node. Every LO phase and both paths are centred on the axis.
+- The four LO tracks run the full width of the channel between the two rows, in the order gq1, gi2, gq3, gi4, with a grounded track between every two and below the last. Side by side, as they first lay below the quad, they coupled three of the four hand-overs from one phase to the next by 34 fF, so the Miller effect slowed the edges at those hand-overs alone and the I and Q windows differed. Row A reaches the tracks from above and row B from below, so every gate has the same length of stub and crosses each other gate's track twice.
+- Row B's gates jog outwards on metal 1 under the switch-node risers and rise 8 um off the axis, since a stub beside a riser would load sin and sqn unequally, over a length that follows the height of its track. The risers cross the taller LO channel, which added 0.87 fF to sin and sqn alike. The inner gates of both rows are gi4 and gq3, and a grounded metal-1 strip on the axis keeps them apart.
 - Rdac is a second array of 34 units in the same pattern, below the shield and the virtual-ground tracks, so that no DAC-side net runs beside a switch node or Rin.
-- The virtual-ground tracks run the full width in the order vgip, vgqp, vgin, vgqn, between two grounded guard tracks at the same pitch, so that I and Q have mirror-image neighbours. Before the guards, with an LO track at one end and the shield at the other, vgin held 106.1 fF and vgqn 95.9 fF, and the front end with the LO running read Q above I by 0.26% at slow without mismatch.
+- The virtual-ground tracks run the full width in the order vgip, vgqp, vgin, vgqn, between two grounded tracks at the same pitch, so that I and Q have mirror-image neighbours. Their short tracks in the LO channel lie below its last grounded track. Before the guards, with an LO track at one end and the shield at the other, vgin held 106.1 fF and vgqn 95.9 fF, and the front end with the LO running read Q above I by 0.26% at slow without mismatch.
 
 `signoff run signoff/network.toml` (kind analog) finds zero DRC errors (KLayout deck and Magic's full rules), an LVS match, and these extracted figures:
 
 | Figure | Value |
 |---|---|
-| Area | 82265 um2 |
-| Wiring capacitance | 2916.7 fF |
-| Switch nodes sip, sqp | 5.0194 fF each |
-| Switch nodes sin, sqn | 6.5555 fF each |
-| Largest I/Q switch-node difference (row switch_node_match, at most 0.1 fF) | 0.0000 fF |
+| Area | 82556 um2 |
+| Wiring capacitance | 2947.9 fF |
+| Switch nodes sip, sqp | 5.0198, 5.0199 fF |
+| Switch nodes sin, sqn | 7.4300, 7.4230 fF |
+| Largest I/Q switch-node difference (row switch_node_match, at most 0.1 fF) | 0.0070 fF |
+| LO hand-overs gq1-gi2, gi2-gq3, gq3-gi4, gi4-gq1 | 0.104, 0.114, 0.129, 0.091 fF |
+| Largest difference between hand-overs (row lo_hand_over_match, at most 0.05 fF) | 0.037 fF |
+| Opposite LO phases gi2-gi4, gq1-gq3 (row lo_opposite_match, at most 0.05 fF apart) | 1.509, 1.508 fF |
+| LO gates gq1, gi2, gq3, gi4 (row lo_total_match, at most 0.2 fF apart) | 76.49, 76.56, 76.52, 76.56 fF |
 | Ladder stage nets | 9.6 to 19.9 fF |
 | Short-branch nets with their plates | 40.2 to 86.4 fF |
 | Rin inner nets | 1.5 to 4.9 fF |
 | Largest difference between an I net and its Q twin | 0.13 fF (ip_b0a, qp_b0a) |
-| Virtual grounds vgip, vgqp | 115.62, 115.76 fF |
-| Virtual grounds vgin, vgqn | 106.52, 106.66 fF |
+| Virtual grounds vgip, vgqp | 115.11, 115.19 fF |
+| Virtual grounds vgin, vgqn | 105.97, 106.01 fF |
 | DAC nodes daip, daqp, dain, daqn (not matched) | 59.5, 74.5, 74.4, 54.9 fF |
 | Switch node to any DAC-side net | 0.000 fF (no extracted capacitor) |
 

@@ -81,11 +81,14 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | front_end_phase (project) | at most 0.03 deg | 0.165 deg | slow_cold, seed 3 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
-| switch_node_match (project) | at most 0.1 fF | 0.0000 fF | every corner | layout | network.toml | met |
+| switch_node_match (project) | at most 0.1 fF | 0.0070 fF | every corner | layout | network.toml | met |
+| lo_hand_over_match (project) | at most 0.05 fF | 0.037 fF | every corner | layout | network.toml | met |
+| lo_opposite_match (project) | at most 0.05 fF | 0.001 fF | every corner | layout | network.toml | met |
+| lo_total_match (project) | at most 0.2 fF | 0.074 fF | every corner | layout | network.toml | met |
 | input_phase_match (project) | at most 0.01 deg | 0.0017 deg | slow | layout | network.toml | met |
 | input_phase_code (project) | at most 0.02 deg | 0.0047 deg | fast | layout | network.toml | met |
 
-The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 82265 um2.
+The network has zero DRC errors (KLayout's deck and Magic's full rules) and an LVS match on 82556 um2.
 The planted faults are caught: the nulling resistor drawn ten times too long by ota_phase_margin at slow_cold, DAC2's reference resistor drawn at 0.35 um by sndr at slow, a third comb with a differential delay of two words by logic_failures, and a switch-node jog moved by 1 um by switch_node_match.
 The trim bench's code steps run from 0.044 to 0.151% over its 20 seeds at the four corners. A negative smallest step would be acceptable as long as gain_mismatch holds, because the production trim searches every code, and none was read.
 
