@@ -35,7 +35,7 @@ The input paths are drawn as mirror images: every internal net of I has a twin i
 - The four LO tracks run the full width of the channel between the two rows, in the order gq1, gi2, gq3, gi4, with a grounded track between every two and below the last. Side by side, as they first lay below the quad, they coupled three of the four hand-overs from one phase to the next by 34 fF, so the Miller effect slowed the edges at those hand-overs alone and the I and Q windows differed. Row A reaches the tracks from above and row B from below, so every gate has the same length of stub and crosses each other gate's track twice.
 - Row B's gates jog outwards on metal 1 under the switch-node risers and rise 8 um off the axis, since a stub beside a riser would load sin and sqn unequally, over a length that follows the height of its track. The risers cross the taller LO channel, which added 0.87 fF to sin and sqn alike. The inner gates of both rows are gi4 and gq3, and a grounded metal-1 strip on the axis keeps them apart.
 - Rdac is a second array of 34 units in the same pattern, below the shield and the virtual-ground tracks, so that no DAC-side net runs beside a switch node or Rin.
-- Rdac's channel interleaves the I and Q tracks at the track pitch, so the extraction couples the two Rdac chains by 135.5 fF, 101.5 fF between the DAC ports and 34.0 fF between inner nodes. I and Q units lie side by side at nine places and add 0.3 fF each. On the front end without mismatch the inner couplings account for 0.068% of I/Q gain with the tone 329 kHz from the LO, and the port couplings for nothing, since the ports are driven. Grouping the tracks by path between grounded tracks cut the coupling to 10.5 fF, but every inner I node then carried 1.0 to 1.9 fF more than its Q twin, because the I pins cross the Q tracks, and the I/Q phase at 329 kHz moved from -0.001 to -0.010 degree. It is not drawn.
+- Rdac's channel interleaves the I and Q tracks at the track pitch, so the extraction couples the two Rdac chains by 135.5 fF, 101.5 fF between the DAC ports and 34.0 fF between inner nodes. I and Q units lie side by side at nine places and add 0.3 fF each. A front-end run with linear feedback driving the DAC ports in place of the comparators and DACs (typical, no mismatch, tone 329 kHz from the LO) reads 0.068% of I/Q gain from the inner couplings and nothing from the port couplings, which its driven ports short out. Grouping the tracks by path between grounded tracks cut the coupling to 10.5 fF, but every inner I node then carried 1.0 to 1.9 fF more than its Q twin, because the I pins cross the Q tracks, and the I/Q phase at 329 kHz moved from -0.001 to -0.010 degree. It is not drawn.
 - The virtual-ground tracks run the full width in the order vgip, vgqp, vgin, vgqn, between two grounded tracks at the same pitch, so that I and Q have mirror-image neighbours. Their short tracks in the LO channel lie below its last grounded track. Before the guards, with an LO track at one end and the shield at the other, vgin held 106.1 fF and vgqn 95.9 fF, and the front end with the LO running read Q above I by 0.26% at slow without mismatch.
 
 `signoff run signoff/network.toml` (kind analog) finds zero DRC errors (KLayout deck and Magic's full rules), an LVS match, and these extracted figures:

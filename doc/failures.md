@@ -47,7 +47,7 @@ Each entry is a failure met while building DAWIF, with its cause and the fix tha
 - **Negative switch nodes 0.031 fF apart after mirroring.** In the channel below the quad each LO and virtual-ground net had its own height and ran only on its own side, so sqn's drop crossed the I tracks and sin's the Q tracks at different places. Fix: each mirror pair (gi2 and gq1, gi4 and gq3, vgip and vgqp, vgin and vgqn) shares one height. The difference is now below 0.0001 fF.
 - **Smaller select switches broke the trim's monotonic steps.** With 4/0.15 um switches and Rin shortened to keep 50 kohm, the trim bench at slow_cold read a negative smallest code step (-0.014%) and 0.182% of worst mismatch, because on-resistance mismatch grows as the switch narrows and the 15-to-16 step swaps ten switches. Fix: the 8/0.15 um switches stay, and the ladder's code-dependent phase stays unmet.
 - **Virtual-ground tracks with unequal neighbours.** The front end with the LO running read Q above I by 0.11, 0.26 and 0.06% at typical, slow and slow_cold on dice without mismatch, where the schematic network read I above Q by 0.06% at typical. Moving the bench's DAC edges into the I windows left slow at 0.24%. The extraction held 106.1 fF on vgin and 95.9 fF on vgqn, because the mixer channel's last track, vgqn, had the shield 2 um away where vgin had two tracks at the 0.8 um pitch. Fix: a grounded guard track at each end of the four virtual-ground tracks, which read 106.5 and 106.7 fF, and 0.084% and 0.028% at slow and typical.
-- **LO tracks coupling three of the four phase hand-overs.** The gate tracks lay side by side at the track pitch below the quad in the order gi2, gq1, gi4, gq3, while the phases switch in the order gq1, gi2, gq3, gi4. The C-only extraction coupled gq1 to gi2, gq3 to gi4 and gi4 to gq1 by 33.9 fF each and gi2 to gq3 by 0.12 fF, so the Miller effect slowed every hand-over but one, and the gates' totals differed by up to 1.4 fF. On the front end with the LO running (typical, no mismatch, tone 329 kHz from the LO) Q read above I by 0.142% and -0.031 degree, and by 0.04% and 0.001 degree with the six gate-to-gate couplings moved to ground, so the layout's share was about 0.10% and 0.03 degree. Fix: the LO tracks run the full width of the channel between the quad's rows with a grounded track between every two, row A reaches them from above and row B from below, and three rows bound the spread of the hand-overs, of the opposite phases and of the totals. The hand-overs read 0.09 to 0.13 fF, and the same front-end reading 0.054% and -0.001 degree.
+- **LO tracks coupling three of the four phase hand-overs.** The gate tracks lay side by side at the track pitch below the quad in the order gi2, gq1, gi4, gq3, while the phases switch in the order gq1, gi2, gq3, gi4. The C-only extraction coupled gq1 to gi2, gq3 to gi4 and gi4 to gq1 by 33.9 fF each and gi2 to gq3 by 0.12 fF, so the Miller effect slowed every hand-over but one, and the gates' totals differed by up to 1.4 fF. On a front-end run with the LO running and linear feedback driving the DAC ports (typical, no mismatch, tone 329 kHz from the LO), Q read above I by 0.142% and -0.031 degree, and by 0.04% and 0.001 degree with the six gate-to-gate couplings moved to ground, so the layout's share was about 0.10% and 0.03 degree. Fix: the LO tracks run the full width of the channel between the quad's rows with a grounded track between every two, row A reaches them from above and row B from below, and three rows bound the spread of the hand-overs, of the opposite phases and of the totals. The hand-overs read 0.09 to 0.13 fF, and the same front-end reading 0.054% and -0.001 degree.
 
 ## Trim ladder
 
