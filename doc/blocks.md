@@ -167,12 +167,15 @@ The production trim then picks its code on the model from that table, and a seco
 The kit draws mismatch per device in netlist order from the seed, and the search's blocks come first in both circuits in the same order, so both runs hold the same die.
 Without the integrators the references carry no gm-C load, and both paths' DAC currents read 0.05% higher together (slow, seed 1), while the I/Q ratio that picks the code moved by less than 1e-5.
 Leaving them out took the search from about 40 s to 2 s, because every operating point of the whole circuit needs gmin stepping.
-The second run has eight transients with the IF tone (0.05 V a side) at exactly the LO frequency, at the input phases 0, 90, 180 and 270 degrees, and at rest with the DAC patterns 1100 and 0011 (with hold steps of plus and minus an eighth of the DAC current) and 1010 and 0101.
-Each path's complex gain comes from its v1 ramp over 8 clocks after 4 of settling, as half the difference of opposite phases, over the ramp of the hold steps.
-The transients run with a charge tolerance of 0.1 fC and a truncation-error factor of 14 (the defaults are 0.01 fC and 7), which save a third of the time steps and moved one die's figures by 0.01% of gain and 0.008 degree (slow, seed 1).
-All four phases run the DAC pattern 1100, which has nothing at fs/2 for the tone to mix with, and the rests give the DAC's coupling into each path and its inter-symbol interference.
-The tone is switched on by a gate in the middle of the first Q window, because a delayed sin source holds its starting value before its delay.
-The bench resolves the I/Q gain with the LO running to about 0.2%: read over 4-clock windows placed along one run, one die gave 0.002 to 0.43% with the window's place (D6).
+The second run has four rests with the DAC patterns 1100 and 0011 (with hold steps of plus and minus an eighth of the DAC current) and 1010 and 0101, which give each path's DAC scale, its coupling and its inter-symbol interference, and then the two runs of the LO-running reading.
+In both of them the comparators and DAC switches are replaced by a bench-only linear feedback: v1 through a 5 MHz pole and a gain of 4 sets the ends of the DAC resistors, about 1.8 MHz of loop bandwidth at typical, with both references at the common mode so that the DAC switches carry nothing.
+The tone run drives the IF 0.05 V a side at the LO frequency plus fs/128, the near-zero IF itself, and the test run drives the same offset, 0.16 V differential, onto the DAC resistors instead.
+A path's v1 tone in the tone run over its v1 tone in the test run, times the test's share of the DAC's 0.8 V full scale, is its complex gain in DAC units, because both runs see the same C1, OTA, gm-C load and feedback.
+Each v1 tone is a least-squares fit of the tone and an offset over one whole period of the offset (128 clocks after 16 of settling), where every mixer product of the tone and the LO falls on a multiple of the offset and drops out.
+The runs keep the simulator's default tolerances with a 1 ns step limit.
+The I/Q-symmetric schematic network reads 0.0001 % and 0.0002 degree this way, and `make front-end-check` gives its known answers on the extracted network (datasheet, Front-end reading).
+The reading moves by 0.006 degree and 0.0015 % between feedback gains of 2 and 8 (typical, no mismatch), which stands as its resolution in phase.
+Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because the Rdac arrays couple I to Q in proportion to the frequency, so the reading stays at the IF.
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
 |---|---|---|---|---|---|---|

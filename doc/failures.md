@@ -69,7 +69,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Delayed sin source feeding Q a DC input.** The tone came from a sin source delayed to a quarter clock after the first edge. Before its delay such a source holds VO + VA sin(phase), so at 90 and 270 degrees Q's first window integrated plus and minus the full amplitude as DC. Fix: a gate source with a breakpoint at the start switches a B-source tone on.
 - **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
 - **Open-loop ramps resolving the I/Q gain only to about 0.2%.** The bench read each path's gain from v1 ramps over an 8-clock window with the integrators open, and the figure moved with the window's place and the integrators' bend. Fix: the LO-running reading that replaced it. A linear feedback from v1 to the DAC resistors holds the integrators, the IF tone sits fs/128 above the LO, and a second run drives the same offset into the DAC resistors. The ratio of a path's two v1 tones, fitted over a whole period, is its gain in DAC units. The I/Q-symmetric schematic network reads 0.0001% and 0.0002 degree, and the known answers of `make front-end-check` read within their resolution.
-- **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. Gains of 2, 4 and 8 then read within 0.007% and 0.02 degree, and the remaining spread went with the gate tracks' coupling (Network layout below).
+- **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. With the LO tracks shielded (Network layout), gains of 2, 4 and 8 read within 0.0015% and 0.006 degree at typical without mismatch, the phase rising with the gain, and that spread stands as the reading's own.
 - **A drift term and a Hann window in the tone fit.** A fit with a linear drift read the LO ripple into the drift and from there into the tone, 3e-4 V of false tone from 20 mV of ripple. A Hann window then took in the tone's own second harmonic, which lies one bin away over a single period, and moved the gain by 0.014% with the window's place. Fix: a plain fit of the tone and an offset over whole periods of the offset, where every mixer product falls out. Records of part of a period fail.
 
 ## Pair model
