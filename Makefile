@@ -67,16 +67,29 @@ linearity: deps layout
 	$(SIGNOFF) sim benches/network_linearity.toml network_linearity --corner typical,slow,slow_cold,fast -j 1 --out build/linearity
 
 # not in CI: known answers of the front end's LO-running reading at typical without mismatch,
-# Q's input resistor 0.1% longer and Q's LO 10 ps late, each read again one period later and
-# half as long again, and the reading at twice the IF offset. About 15 CPU minutes on 4 cores.
+# Q's input resistor 0.1% longer, Q's LO 10 ps late and all four LO phases 10 ps late, each read
+# again one period later and over two periods, and the reading at twice the IF offset, on the
+# extracted network and on the schematic. About 20 CPU minutes a netlist on 5 cores. The
+# figures are recorded whatever the known answers read, and a miss then fails the target.
 front-end-check: deps layout
 	rm -rf build/front_end_check
-	$(SIGNOFF) sim benches/front_end_check.toml front_end_check --corner typical -j 1 --out build/front_end_check \
-		>build/front_end_check.log 2>&1 || { cat build/front_end_check.log; exit 1; }
+	status=0; \
+	for netlist in extracted schematic; do \
+		flag=$$([ $$netlist = schematic ] && echo --schematic); \
+		$(SIGNOFF) sim benches/front_end_check.toml front_end_check --corner typical -j 1 $$flag \
+			--out build/front_end_check/$$netlist >build/front_end_check.$$netlist.log 2>&1 || status=1; \
+		test -s build/front_end_check/$$netlist/spec/front_end_check/typical/front_end_check.csv \
+			|| { cat build/front_end_check.$$netlist.log; exit 1; }; \
+	done; \
 	commit=$$(git rev-parse --short HEAD); \
 	git diff --quiet HEAD -- || commit="$$commit with local changes"; \
-	{ echo "# make front-end-check at commit $$commit: extracted network, typical, no mismatch"; \
-		cat build/front_end_check/spec/front_end_check/typical/front_end_check.csv; } >doc/results/front_end_check.csv
+	{ echo "# make front-end-check at commit $$commit: typical, no mismatch, extracted and schematic network"; \
+		echo "netlist,$$(head -1 build/front_end_check/extracted/spec/front_end_check/typical/front_end_check.csv)"; \
+		for netlist in extracted schematic; do \
+			tail -n +2 build/front_end_check/$$netlist/spec/front_end_check/typical/front_end_check.csv | sed "s/^/$$netlist,/"; \
+		done; } >doc/results/front_end_check.csv; \
+	grep -h "^MISS" build/front_end_check/*/spec/front_end_check/typical/command.log || true; \
+	exit $$status
 
 # not in CI: the drawn network's I/Q gain and phase against trim code with the LO running,
 # codes 12 to 20 (NETWORK_DYNAMIC_CODES=all for every code), four codes at a time

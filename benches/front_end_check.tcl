@@ -76,19 +76,25 @@ write_check fs64 64
 
 write_check rin 128
 set copy [copy_netlist rin]
-edit_file $copy {^(X\S+ (?:q[pn]_r\d \S+|\S+ q[pn]_r\d) vss sky130_fd_pr__res_high_po_1p41) l=23$} \
-    "\\1 l=$rin_length" 16
+edit_file $copy {^(X\S+ (?:q[pn]_r\d \S+|\S+ q[pn]_r\d) vss sky130_fd_pr__res_high_po_1p41) l=23(\s*;.*)?$} \
+    "\\1 l=$rin_length\\2" 16
 
-# Q's LO sources, lo1 and lo3, start later by the delay.
-set deck [write_check lo10 128]
-foreach {source start} [list vlo1 [expr {$first_edge - 50e-12}] vlo3 [expr {$first_edge + $period - 50e-12}]] {
-    edit_file $deck "^($source \\S+ 0 dc 0 pulse\\(0 \\{vdd\\}) $start " "\\1 [expr {$start + $lo_delay}] " 1
+# Q's LO sources, lo1 and lo3, start later by the delay, and in the check loall all four do,
+# which must read no change.
+set lo_starts [list vlo1 [expr {$first_edge - 50e-12}] vlo2 [expr {$first_edge + $half - 50e-12}] \
+    vlo3 [expr {$first_edge + $period - 50e-12}] vlo4 [expr {$first_edge + 3 * $half - 50e-12}]]
+foreach {name sources} {lo10 {vlo1 vlo3} loall {vlo1 vlo2 vlo3 vlo4}} {
+    set deck [write_check $name 128]
+    foreach source $sources {
+        set start [dict get $lo_starts $source]
+        edit_file $deck "^($source \\S+ 0 dc 0 pulse\\(0 \\{vdd\\}) $start " "\\1 [expr {$start + $lo_delay}] " 1
+    }
 }
 
 # RUNS
-# One thread each, all four at once.
+# One thread each, all five at once.
 set started {}
-foreach name {base fs64 rin lo10} {
+foreach name {base fs64 rin lo10 loall} {
     cd [file join $folder $name]
     lappend started [start_deck front_end.sp front_end.log]
     cd $root
@@ -121,7 +127,7 @@ puts $csv "check,window,offset_division,gain_error_pct,phase_error_deg,gain_chan
 set failures 0
 foreach {label first count} $windows {
     set base [reading base 128 $first $count]
-    foreach name {base rin lo10} {
+    foreach name {base rin lo10 loall} {
         set figures [expr {$name eq "base" ? $base : [reading $name 128 $first $count]}]
         set gain [dict get $figures gain_error_pct]
         set phase [dict get $figures phase_error_deg]
@@ -141,6 +147,13 @@ foreach {label first count} $windows {
             puts "lo10_${label}_phase_change_deg = [format %.5f $phase_change]"
             if {abs($phase_change - $expected_phase_deg) > 0.005} {
                 puts "MISS: Q's LO delay read [format %.5f $phase_change] degree, not [format %.4f $expected_phase_deg] +- 0.005"
+                incr failures
+            }
+        }
+        if {$name eq "loall"} {
+            puts "loall_${label}_phase_change_deg = [format %.5f $phase_change]"
+            if {abs($phase_change) > 0.005 || abs($gain_change) > 0.02} {
+                puts "MISS: a delay of every LO phase read [format %.5f $phase_change] degree and [format %.4f $gain_change]%, not 0 +- 0.005 and 0.02"
                 incr failures
             }
         }

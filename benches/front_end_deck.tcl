@@ -37,14 +37,15 @@ set delay 0.5e-9
 # keeps the LO ripple on v1 out of the DAC resistors. A second run drives the same offset
 # tone into the DAC resistors alone, and the ratio of a path's two v1 tones is its gain in
 # DAC units, free of C1, the OTA and the feedback. The schematic network, which is I/Q
-# symmetric, read 0.0001% and 0.0002 degree this way. At fs/64 the drawn network read about
+# symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
 # The simulator's default tolerances read within 0.003% and 0.0005 degree of a tenfold
-# tighter reltol, and 16 clocks of settling within 0.0015% and 0.002 degree of 32. The 1 ns
+# tighter reltol. After 16 clocks of settling the schematic network still read 0.0024% and
+# 0.0017 degree more than a period later, so the reading waits 24. The 1 ns
 # step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no mismatch).
 set offset_division [setting FRONT_END_DIVISION 128 integer]
-set read_settle 16
+set read_settle 24
 set read_clocks [setting FRONT_END_READ_CLOCKS 128 integer]
 set read_hz [expr {$lo_hz + $clock_hz / $offset_division}]
 set offset_hz [expr {$clock_hz / $offset_division}]
