@@ -83,18 +83,21 @@ edit_file $copy {^(X\S+ (?:q[pn]_r\d \S+|\S+ q[pn]_r\d) vss sky130_fd_pr__res_hi
 # which must read no change.
 set lo_starts [list vlo1 [expr {$first_edge - 50e-12}] vlo2 [expr {$first_edge + $half - 50e-12}] \
     vlo3 [expr {$first_edge + $period - 50e-12}] vlo4 [expr {$first_edge + 3 * $half - 50e-12}]]
-foreach {name sources} {lo10 {vlo1 vlo3} loall {vlo1 vlo2 vlo3 vlo4}} {
+# The check loimage delays Q's LO by the 0.3 degree of make image, for its comparison.
+set image_delay [expr {0.3 / 360.0 / $lo_hz}]
+foreach {name sources delay} [list lo10 {vlo1 vlo3} $lo_delay loall {vlo1 vlo2 vlo3 vlo4} $lo_delay \
+        loimage {vlo1 vlo3} $image_delay] {
     set deck [write_check $name 128]
     foreach source $sources {
         set start [dict get $lo_starts $source]
-        edit_file $deck "^($source \\S+ 0 dc 0 pulse\\(0 \\{vdd\\}) $start " "\\1 [expr {$start + $lo_delay}] " 1
+        edit_file $deck "^($source \\S+ 0 dc 0 pulse\\(0 \\{vdd\\}) $start " "\\1 [expr {$start + $delay}] " 1
     }
 }
 
 # RUNS
-# One thread each, all five at once.
+# One thread each, all six at once.
 set started {}
-foreach name {base fs64 rin lo10 loall} {
+foreach name {base fs64 rin lo10 loall loimage} {
     cd [file join $folder $name]
     lappend started [start_deck front_end.sp front_end.log]
     cd $root
@@ -127,7 +130,7 @@ puts $csv "check,window,offset_division,gain_error_pct,phase_error_deg,gain_chan
 set failures 0
 foreach {label first count} $windows {
     set base [reading base 128 $first $count]
-    foreach name {base rin lo10 loall} {
+    foreach name {base rin lo10 loall loimage} {
         set figures [expr {$name eq "base" ? $base : [reading $name 128 $first $count]}]
         set gain [dict get $figures gain_error_pct]
         set phase [dict get $figures phase_error_deg]
@@ -149,6 +152,9 @@ foreach {label first count} $windows {
                 puts "MISS: Q's LO delay read [format %.5f $phase_change] degree, not [format %.4f $expected_phase_deg] +- 0.005"
                 incr failures
             }
+        }
+        if {$name eq "loimage"} {
+            puts "loimage_${label}_phase_change_deg = [format %.5f $phase_change]"
         }
         if {$name eq "loall"} {
             puts "loall_${label}_phase_change_deg = [format %.5f $phase_change]"
