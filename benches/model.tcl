@@ -79,6 +79,17 @@ foreach {name label} {code trim_code trim_mismatch_pct trim_mismatch_pct
     puts "$label = $value"
 }
 
+# Picked and best codes in the search's static table
+if {[catch {exec python3 -m trim.static $trim_params $code 2>@1} static]} {
+    fail "static mismatch of the trim code failed: $static"
+}
+foreach name {trim_static_pct search_best_code search_best_static_pct} {
+    if {![regexp -line "^$name = (\\S+)\$" $static -> value]} {
+        fail "the static table printed no $name: $static"
+    }
+    puts "$name = $value"
+}
+
 # FRONT END AT THE TRIMMED CODE
 set params [model_front_end $code]
 puts $parameter_figures

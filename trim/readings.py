@@ -8,7 +8,9 @@ from measure.waveform import MeasureError
 CODES = 32
 NOMINAL_CODE = 16
 WORD = 32
+MIN_WEIGHTED_CLOCKS = 64
 RESULT_NAMES = ("code", "trim_mismatch_pct", "untrimmed_mismatch_pct")
+DATALOG_HEADER = "code i_straight i_crossed q_straight q_crossed mismatch_pct"
 
 
 def unpack_words(words):
@@ -28,8 +30,8 @@ def unpack_words(words):
     return ((array.astype(np.uint64)[:, None] >> shifts) & 1).astype(np.uint8).ravel()
 
 
-def ones_density(bits, clocks):
-    """Fraction of ones in a reading that must hold exactly `clocks` bits of 0 or 1."""
+def checked_bits(bits, clocks):
+    """A reading that must hold exactly `clocks` bits of 0 or 1, as an integer array."""
     if not isinstance(clocks, int) or clocks < 1:
         raise MeasureError(f"reading length {clocks!r} is not a positive number of clocks")
     if bits is None or isinstance(bits, (str, bytes)):
@@ -49,7 +51,30 @@ def ones_density(bits, clocks):
     if garbled.size:
         raise MeasureError(f"garbled bitstream: bit {garbled[0]} reads {array[garbled[0]].item()!r}, "
                            f"and {garbled.size} bits in all are neither 0 nor 1")
-    return float(np.mean(array))
+    return array.astype(np.int64)
+
+
+def triangular_window(clocks):
+    """Integer weights 1, 2, ... m ... 2, 1 over `clocks` clocks, with a zero last weight if `clocks` is even."""
+    if not isinstance(clocks, int) or clocks < MIN_WEIGHTED_CLOCKS:
+        raise MeasureError(f"reading of {clocks!r} clocks is too short for a triangular window "
+                           f"of at least {MIN_WEIGHTED_CLOCKS}")
+    rise = np.arange(1, (clocks + 1) // 2 + 1, dtype=np.int64)
+    weights = np.concatenate([rise, rise[-2::-1]])
+    return np.concatenate([weights, np.zeros(clocks - weights.size, dtype=np.int64)])
+
+
+def weighted_density(bits, clocks):
+    """Ones density of a reading under a triangular window.
+
+    A plain count of a second-order loop is off by the change of the first integrator's state
+    over the count, a few steps in N. The triangle's weights change by a constant step, so that
+    state enters only through its mean over each half, which the second integrator holds within
+    a few steps. The error then falls to a few steps in N squared, below the model's input noise.
+    """
+    array = checked_bits(bits, clocks)
+    weights = triangular_window(clocks)
+    return float(np.dot(weights, array)) / float(weights.sum())
 
 
 def path_gain(straight, crossed):
@@ -86,6 +111,25 @@ def choose_code(mismatches):
     return int(np.argmin(np.abs(table)))
 
 
+def neighbours(code):
+    """The code and the codes either side of it that the ladder has."""
+    if not isinstance(code, int) or not 0 <= code < CODES:
+        raise MeasureError(f"code {code!r} is outside 0 to {CODES - 1}")
+    return [near for near in (code - 1, code, code + 1) if 0 <= near < CODES]
+
+
+def choose_fine(readings):
+    """Code of least absolute mismatch among the fine readings, a mapping of code to mismatch."""
+    if not isinstance(readings, dict) or not readings:
+        raise MeasureError("no fine readings to choose from")
+    for code, value in readings.items():
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise MeasureError(f"fine reading of code {code!r}, outside 0 to {CODES - 1}")
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"fine reading of code {code} is {value!r}, not a finite number")
+    return min(readings, key=lambda code: abs(readings[code]))
+
+
 # RESULT FILE
 
 def format_result(code, trimmed, untrimmed):
@@ -120,3 +164,70 @@ def read_result(path):
     if not 0 <= values["code"] < CODES:
         raise MeasureError(f"{path}: code {values['code']} is outside 0 to {CODES - 1}")
     return values
+
+
+# DATALOG
+
+def read_datalog(path):
+    """Mismatches in percent of a trim's datalog: every code, the fine readings and the recheck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no trim datalog")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != DATALOG_HEADER.split():
+        raise MeasureError(f"{path}: the first line is not the datalog header")
+    coarse, fine, recheck = [], {}, None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            values = []
+        if len(fields) != 6 or len(values) != 5 or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: unparsed row {line.strip()[:60]!r}")
+        label, value = fields[0], values[4]
+        kind, digits = (label[0], label[1:]) if label[0] in "fr" else ("", label)
+        if not digits.isdigit() or not 0 <= int(digits) < CODES or recheck is not None:
+            raise MeasureError(f"{path}:{number}: row {label!r} out of place")
+        code = int(digits)
+        if kind == "" and code == len(coarse) and not fine:
+            coarse.append(value)
+        elif kind == "f" and len(coarse) == CODES and code not in fine:
+            fine[code] = value
+        elif kind == "r" and code in fine:
+            recheck = (code, value)
+        else:
+            raise MeasureError(f"{path}:{number}: row {label!r} out of place")
+    if len(coarse) != CODES or recheck is None:
+        raise MeasureError(f"{path}: {len(coarse)} codes, {len(fine)} fine readings and "
+                           f"{'a' if recheck else 'no'} recheck, where {CODES} codes and a recheck are needed")
+    return {"coarse": coarse, "fine": fine, "recheck": recheck}
+
+
+# STATIC TABLE
+
+def read_static_table(path):
+    """Static I/Q mismatch of every code from a model parameter file's static_i_N and static_q_N lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no parameter file")
+    gains = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if not fields or not fields[0].startswith("static_"):
+            continue
+        try:
+            value = float(fields[1]) if len(fields) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value == 0 or fields[0] in gains:
+            raise MeasureError(f"{path}:{number}: unparsed static gain {line.strip()[:60]!r}")
+        gains[fields[0]] = value
+    names = [f"static_{path_name}_{code}" for path_name in "iq" for code in range(CODES)]
+    missing = [name for name in names if name not in gains]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    extra = sorted(set(gains) - set(names))
+    if extra:
+        raise MeasureError(f"{path}: unknown static gain {extra[0]}")
+    return np.array([gains[f"static_q_{code}"] / gains[f"static_i_{code}"] - 1 for code in range(CODES)])

@@ -4,8 +4,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles
 
-from trim.readings import (CODES, NOMINAL_CODE, WORD, choose_code, format_result, mismatch,
-                           ones_density, path_gain, unpack_words)
+from trim.readings import (CODES, NOMINAL_CODE, WORD, choose_code, choose_fine, format_result, mismatch,
+                           neighbours, path_gain, unpack_words, weighted_density)
 
 CLOCK_PS = 47460  # 21.07 MHz
 STRAIGHT = 1
@@ -34,7 +34,7 @@ async def measure_code(dut, code, clocks, settle):
         dut.lo_mode.value = mode
         await read_words(dut, settle)
         bits_i, bits_q = await read_words(dut, clocks)
-        readings[mode] = ones_density(bits_i, clocks), ones_density(bits_q, clocks)
+        readings[mode] = weighted_density(bits_i, clocks), weighted_density(bits_q, clocks)
     (i_straight, q_straight), (i_crossed, q_crossed) = readings[STRAIGHT], readings[CROSSED]
     error = mismatch(path_gain(i_straight, i_crossed), path_gain(q_straight, q_crossed))
     return [i_straight, i_crossed, q_straight, q_crossed, error]
@@ -47,6 +47,7 @@ def datalog_row(label, row):
 @cocotb.test()
 async def trim_pair(dut):
     clocks = int(plusarg("trim_clocks"))
+    fine_clocks = int(plusarg("trim_fine_clocks"))
     settle = int(plusarg("trim_settle"))
     folder = Path(plusarg("trim_folder"))
 
@@ -62,15 +63,25 @@ async def trim_pair(dut):
     table = []
     for code in range(CODES):
         table.append(await measure_code(dut, code, clocks, settle))
-    best = choose_code([row[4] for row in table])
+    coarse = choose_code([row[4] for row in table])
+
+    # FINE READINGS
+    # The input noise, not the window, sets the coarse reading's spread, so the codes either
+    # side of the coarse pick are read again over a longer window and the pick is made there.
+    fine = {}
+    for code in neighbours(coarse):
+        fine[code] = await measure_code(dut, code, fine_clocks, settle)
+    best = choose_fine({code: row[4] for code, row in fine.items()})
 
     # RECHECK
-    recheck = await measure_code(dut, best, clocks, settle)
+    recheck = await measure_code(dut, best, fine_clocks, settle)
 
     # DATALOG
     with open(folder / "trim_table.txt", "w") as datalog:
         datalog.write("   code i_straight i_crossed q_straight q_crossed mismatch_pct\n")
         for code, row in enumerate(table):
             datalog.write(datalog_row(str(code), row))
+        for code, row in fine.items():
+            datalog.write(datalog_row(f"f{code}", row))
         datalog.write(datalog_row(f"r{best}", recheck))
     (folder / "trim_result.txt").write_text(format_result(best, recheck[4], table[NOMINAL_CODE][4]))
