@@ -169,8 +169,8 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - R27
      - The production trim on the model picked a code 0.05 to 0.1% worse than the best on 4 of 40 dice.
      - serious
-     - The trim's reading is to resolve a fifth of a step (0.02%).
-     - not built yet; the next stage covers it with a known-answer test of two codes 0.03% apart in both orders. On this revision the model bench's trim reads a static mismatch of at most 0.058% at the picked code (slow_cold, seed 9)
+     - The trim's reading is to resolve a fifth of a step (0.02%). Each reading is weighed by a triangular window under a sine dither, and the first pick and its neighbours are read again over 65536 clocks before the pick.
+     - known-answer tests ``test_codes_a_fifth_of_a_step_apart``, ``test_modulated_codes_a_fifth_of_a_step_apart`` and, on the model, ``test_trim_of_codes_a_fifth_of_a_step_apart`` (codes at +0.012 and -0.018% in both orders), and ``test_dither_takes_the_steps_out``; model bench ``trim_static_pct`` against ``search_best_code`` and ``search_best_static_pct``, the search's best code on 27 of 30 dice and within 0.0193% of its mismatch on the other three, where the first integrator's leak decides. A code's fine reading moves by at most 0.0078% with the noise seed and the reading's place (block notes, Production trim)
    * - R28
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious

@@ -179,7 +179,7 @@ The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree
 - The phase error no longer follows the code as it did with the first ladder (0.08 to 0.42 degree two or more codes from 16). The dice two or more codes from 16 read a mean of 0.077 degree and those at 16 0.052 degree, and the ladder's phase with the LO running (network section above) accounts for most of the difference. Without mismatch the front end reads 0.078 degree at slow_cold at code 16, which is its own.
 - The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.40 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's.
 - Without mismatch the bench read Q above I by 0.11, 0.26 and 0.06 % at typical, slow and slow_cold before the virtual-ground tracks had their guards, and 0.028, 0.084 and 0.033 % after. Moving the bench's DAC edges into the I windows had left slow at 0.24 %, and the schematic network read I above Q by 0.06 % at typical, which pointed at the drawn network (D6).
-- On four dice the trim on the model picked a code next to the ngspice search's (13 for 14 three times, 14 for 13 once). The model's static readings include the integrators' leak, which the search's held virtual grounds do not, and differ from the search's table by up to about 0.06 %. The front end is read at the model's code.
+- On four dice the trim on the model had picked a code next to the ngspice search's (13 for 14 three times, 14 for 13 once), because its plain count resolved only about 0.03 %. With its weighted and dithered readings it now picks the search's best code, or one within 0.02 % of its mismatch where the first integrator's leak decides (section Production trim). That leak is in the model's readings and not in the search's held virtual grounds, and moves them from the search's table by -0.070 to +0.036 %. The front end is read at the model's code.
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
 - A model bench run takes 1.9 to 3.5 CPU minutes of ngspice and 2.5 to 6 minutes of wall time on the loaded CI machine, with 11 to 28 s of trim and about 10 s of model runs.
 
@@ -217,9 +217,49 @@ The ideal pair leaks the image into +165 kHz at about -88 dB by itself, through 
 ## Production trim
 
 The production trim (trim/) runs as a cocotb test on the model in its static-LO mode.
-It applies 0.12 V differential, reads each path's ones density over 16384 clocks after 256 clocks of settling, with the straight switches closed and then the crossed ones, takes half the difference as the path's gain, searches all 32 codes, picks the code with the least I/Q difference and rechecks it.
-A thin harness (trim/trim_harness.sv) hands the bits over in 32-clock words, so Python wakes once a word. A trim takes about 20 s with the model's noise.
-The model bench prints the trim's code (trim_code) and its rechecked and untrimmed mismatch.
+It applies 0.12 V differential with a sine dither of 5 mV and 4096 clocks a period (5.14 kHz), and reads each path's ones density with the straight switches closed and then the crossed ones, each after 256 clocks of settling. Half the difference of the two is the path's gain.
+It reads all 32 codes over 8192 clocks, reads the code with the least I/Q difference and the codes either side of it again over 65536 clocks, picks the code with the least I/Q difference among those fine readings and rechecks it over 65536 clocks.
+A thin harness (trim/trim_harness.sv) hands the bits over in 32-clock words, so Python wakes once a word.
+A trim takes 10.0 to 11.5 s of CPU on four typical dice (samples 1, 4, 8 and 10), where the plain count over 16384 clocks took 6.9 to 8.9 s on the same dice. Most of the difference is the dither's sine in the model's input integral, without which the trim takes 6.7 to 8.7 s.
+
+Each reading weighs its bits with a triangular window.
+A plain count of a second-order loop is off by the change of the first integrator's state over the count, a few steps in N, and one count of 16384 was 0.0115 % of I/Q gain.
+Along a 2^21-clock record of typical sample 1, a plain count over 16384 clocks moved by 0.010 % rms and up to 0.033 % with its place, and a triangle over the same clocks by 0.0012 % rms and up to 0.0037 %.
+The triangle's error falls as N squared and leaves the model's input noise, so the codes that decide the pick get the longer window.
+Each half of either window spans whole periods of the dither, which therefore drops out of every reading.
+
+Without the dither the model's DC transfer at 0.12 V has steps of up to 0.05 % of I/Q gain at slow_cold, which a longer window does not remove.
+On slow_cold sample 4 the search found code 16 at +0.004 % and code 17 at -0.096 %. Records of 2^20 clocks of the undithered model read them at +0.024 % and -0.015 %, and the trim took code 17.
+The same code 17 read -0.078 % at 0.10 V and -0.058 % at 0.135 V, and -0.059 to -0.062 % with the comparator's regeneration term or the gm-C's leak taken out of the model or with ten times its input noise density. The steps therefore come from the comparator's delay law and the gm-C's leak, where the input noise is too small to smooth them.
+With the dither it reads -0.061 %. Without noise, model/nominal.params read codes 15 and 17 at -0.071 and +0.091 % undithered and at -0.100 and +0.100 % dithered, against -0.1 and +0.1 % in its table.
+
+We read one die several times with `python3 -m trim.resolution --build build/model/trim --params FILE --seeds 4 --settles 256,4096 --jobs 3 --folder FOLDER`.
+It runs the whole trim once for each noise seed of the model (1 to 4) and each settling time, which moves every reading's place along the loop's limit cycle and the dither, and prints how far each finely read code moves.
+The parameter files are the trim.params that `signoff sim signoff/dawif.toml model --corner typical --samples 10` and `--corner slow_cold --samples 10` wrote on this revision, and model/nominal.params, which has no noise and was read at six settling times (256, 480, 1024, 4096, 4160 and 8192 clocks).
+
+| Parameter file | Trims | Fine readings of one code, spread | Fine readings, rms | Coarse readings of the same codes, spread | Code picked |
+|---|---|---|---|---|---|
+| model/nominal.params | 6 | 0.0029 % | 0.0008 % | 0.0088 % | 16 every time |
+| typical, sample 1 | 8 | 0.0042 % | 0.0016 % | 0.0135 % | 14 every time |
+| typical, sample 2 | 8 | 0.0043 % | 0.0014 % | 0.0136 % | 18 every time |
+| typical, sample 3 | 8 | 0.0047 % | 0.0017 % | 0.0095 % | 16 every time |
+| slow_cold, sample 4 | 8 | 0.0078 % | 0.0024 % | 0.0163 % | 16 every time |
+
+The fine reading of one code moves by at most 0.0078 %, within 0.01 % and under half of the 0.02 % that the choice must resolve.
+The coarse readings only need to find the right codes, because neighbouring codes lie 0.05 to 0.2 % apart.
+
+The model bench prints the trim's code (trim_code), its rechecked and untrimmed mismatch, and, from the same die's static table of the search at 27 C and 1.8 V, the picked code's mismatch (trim_static_pct) beside the search's best code and its mismatch (search_best_code, search_best_static_pct). All mismatches are signed, Q's gain over I's less one.
+The model bench (`signoff sim signoff/dawif.toml model --corner typical --samples 3` and `--corner slow_cold --samples 10`) and the trim alone on the trim.params of the other runs, typical samples 4 to 10 and `--corner slow,fast --samples 3`, cover 30 dice with those of no mismatch. The trim picked the search's best code on 27 and a code within 0.02 % of its mismatch on the other three:
+
+| Die | Picked | Search's best | Leak term |
+|---|---|---|---|
+| typical, sample 8 | 15, +0.0589 % | 16, +0.0396 % | -0.054 % |
+| slow_cold, sample 8 | 15, +0.0438 % | 16, +0.0392 % | -0.066 % |
+| slow_cold, sample 9 | 18, -0.0514 % | 17, +0.0501 % | +0.004 % |
+
+The model's fine readings differ from the search's table by -0.070 to +0.036 % on these dice, and the first integrator's leak, which the search's held virtual grounds do not have, accounts for all of it within -0.0085 to +0.0032 %.
+Each path's DC gain falls by T (I2/C2) / (tau1 v1step Gm/C2), with T the clock period, tau1 the first integrator's leak time constant and v1step its step per clock of DAC current. That is 0.22 to 0.33 % over these dice, and the leak term is I's share less Q's.
+On the three dice above the trim's pick is the right one for the modulator, whose I/Q gain it reads.
 
 ## Decimator
 

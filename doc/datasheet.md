@@ -42,7 +42,7 @@ A 5-bit ladder on the Q input resistor trims the I/Q gain in production, and a s
 | Clock | 21.07 MHz, 100 ps edges through 50 ohm in the benches |
 | Input band | 65 to 265 kHz of I+jQ, oversampling ratio 39.8 per path |
 | References | 1.0 V and 0.2 V through 20 ohm |
-| Production trim | LO static, a DC input of 0.12 V differential, straight and crossed switches, all 32 codes, the code read at 27 C and 1.8 V |
+| Production trim | LO static, a DC input of 0.12 V differential with a 5 mV sine dither at 5.14 kHz, straight and crossed switches, all 32 codes over 8192 clocks and the best three again over 65536, triangular windows, the code read at 27 C and 1.8 V |
 
 ## Results
 

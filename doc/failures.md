@@ -76,6 +76,11 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Image rejection known answers off by up to 0.5 dB.** The ideal pair leaks the image into +165 kHz at about -88 dB by itself (the image's sum products near fs, folded by the sampled loop), and that vector adds to an LO error's leak. The direct reading of 0.1 degree of LO error is 61.7 dB one way and 60.8 dB the other, against 61.2 dB. Not a fault of the model. The known-answer tests take the ideal pair's leak out coherently, and the direct reading stays in as a listed miss (``test_lo_error_direct_reading``, expected to fail).
 - **16 steps a clock too coarse for the ideal loop.** To halve the model's run time the steps per clock went from 64 to 16. The ideal pair's in-band noise then read 2.07 dB above the numpy reference modulator, against an allowance of 2 dB (64 steps: 1.83 dB). The likely cause, not checked further, is the gm-C's trapezoidal step across v1's kinks at the LO window edges. Fix: 32 steps, which read within 0.05 dB of 64.
 
+## Production trim
+
+- **Plain count too coarse for the code choice.** The trim on the model picked a code 0.05 to 0.1 % worse than the search's best on 4 of 40 dice (13 for 14 three times, 14 for 13 once). It read each path's ones density as a plain count over 16384 clocks, where one count is 0.0115 % of I/Q gain and a second-order loop's count is off by the change of its first integrator's state, a few counts. Along one long record of typical sample 1 such a count moved by 0.010 % rms and up to 0.033 % with its place. Fix: the tester weighs each reading with a triangular window, reads every code over 8192 clocks and the first pick and its neighbours again over 65536 clocks, and picks on those. A code's fine reading now moves by at most 0.0078 % with the model's noise seed and the reading's place, in about the same CPU time.
+- **Steps in the loop's DC transfer.** With the finer reading, slow_cold sample 4 still took code 17 (-0.096 % in the search's table) for code 16 (+0.004 %), because at 0.12 V the model read code 17 0.046 % above its table and leak. The comparator's delay law and the gm-C's leak put steps of that size into the DC transfer where the input noise is too small to smooth them, and the reading moved by 0.06 % between 0.10 and 0.135 V. Fix: a sine dither of 5 mV with a period of 4096 clocks on the DC input, which each half of both windows spans whole times. Over 30 dice the fine readings now match the search's table plus the first integrator's leak within -0.0085 to +0.0032 %. The sine costs the model about a third more CPU, 10.0 to 11.5 s a trim against 6.9 to 8.9 s for the plain count.
+
 ## Two-tone reading
 
 - **Cubic term read at 27 C and 1.8 V.** The model bench swept the network's input for its cubic term inside the code search, which runs at 27 C and 1.8 V for the production trim, so every corner's two-tone figure carried the room-temperature term. The select switches of the ladders set that term (benches/network_linearity.tcl: 99.6 to 99.9% of it at slow_cold and typical), and at slow_cold's -40 C and 1.7 V their 255 ohm on-resistance, against 209 ohm at 27 C and 1.8 V, modulates 3.7 times as hard. The stretch row im3 read 66.7 dBc at slow_cold where the corner's own term gives about 53.5 dBc. Fix: the sweep runs in the corner part of the front-end deck, at the corner's temperature and supply. The row now reads the corner's figure, and it gates nothing.
