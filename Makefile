@@ -68,9 +68,10 @@ linearity: deps layout
 
 # not in CI: known answers of the front end's LO-running reading at typical without mismatch,
 # Q's input resistor 0.1% longer, Q's LO 10 ps late and all four LO phases 10 ps late, each read
-# again one period later and over two periods, and the reading at twice the IF offset, on the
-# extracted network and on the schematic. About 20 CPU minutes a netlist on 5 cores. The
-# figures are recorded whatever the known answers read, and a miss then fails the target.
+# again one period later and over two periods, with Q's LO 0.3 degree late as in make image,
+# with feedback gains of 2 and 8, and at twice the IF offset, on the extracted network and on
+# the schematic. About 40 CPU minutes a netlist on 8 cores. The figures are recorded whatever
+# the known answers read, and a miss then fails the target.
 front-end-check: deps layout
 	rm -rf build/front_end_check
 	status=0; \

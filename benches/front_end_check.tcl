@@ -94,10 +94,20 @@ foreach {name sources delay} [list lo10 {vlo1 vlo3} $lo_delay loall {vlo1 vlo2 v
     }
 }
 
+# The checks fb2 and fb8 hold the integrators with feedback gains of 2 and 8 in place of 4,
+# the first with its pole at 2 MHz for the same phase margin.
+foreach {name gain pole} {fb2 2 2e6 fb8 8 5e6} {
+    set saved [list $feedback_gain $feedback_pole_hz]
+    set feedback_gain $gain
+    set feedback_pole_hz $pole
+    write_check $name 128
+    lassign $saved feedback_gain feedback_pole_hz
+}
+
 # RUNS
-# One thread each, all six at once.
+# One thread each, all eight at once.
 set started {}
-foreach name {base fs64 rin lo10 loall loimage} {
+foreach name {base fs64 rin lo10 loall loimage fb2 fb8} {
     cd [file join $folder $name]
     lappend started [start_deck front_end.sp front_end.log]
     cd $root
@@ -130,7 +140,7 @@ puts $csv "check,window,offset_division,gain_error_pct,phase_error_deg,gain_chan
 set failures 0
 foreach {label first count} $windows {
     set base [reading base 128 $first $count]
-    foreach name {base rin lo10 loall loimage} {
+    foreach name {base rin lo10 loall loimage fb2 fb8} {
         set figures [expr {$name eq "base" ? $base : [reading $name 128 $first $count]}]
         set gain [dict get $figures gain_error_pct]
         set phase [dict get $figures phase_error_deg]

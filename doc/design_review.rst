@@ -159,8 +159,8 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - R25
      - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
      - serious
-     - A whole-period least-squares reading at LO + fs/64, checked against fs/128, with the integrators held in range and default tolerances.
-     - not built yet; the next stage covers it with known answers on the transistors (Q's Rin +0.1%, Q's LO +10 ps) as a make target, and the rows front_end_gain and front_end_phase stay pending
+     - A whole-period least-squares reading of a tone fs/128 above the LO, the near-zero IF, with the integrators held by a bench-only linear feedback onto the DAC resistors and each path normalised by a test tone on its own DAC resistors, at the simulator's default tolerances. It was read at fs/128 in CI rather than fs/64, because the Rdac arrays couple I to Q in proportion to the frequency and fs/64 reads 0.038% more gain on the drawn network.
+     - ``make front-end-check`` (typical, no mismatch, extracted and schematic network): Q's Rin 0.1% longer reads -0.0828% (extracted) and -0.0834% (schematic) against -0.10 +- 0.02%, every LO phase 10 ps late reads 0.0000 degree, and Q's LO 10 ps late reads 0.0373 degree on the schematic against 0.0379 for a pure delay, each the same within 0.00002% and 0.0001 degree when the record moves by a period or doubles. On the extracted network Q's LO 10 ps late reads 0.0459 degree, a listed miss of the check: the drawn network turns an I/Q LO skew into 1.21 times its delay's phase (D6). ``test_front_end.py`` known answers on synthetic records. The CPU time of one model bench run went from about 1.9 to about 2.6 minutes
    * - R26
      - The model's image figure has never been compared with the transistor pair.
      - serious
@@ -204,6 +204,6 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious
-     - The phases run the pattern 1100, the coupling comes from two rests of its own, the tone is switched on by a gate, and the scale comes from hold steps of both signs with no tone. The bench still resolves the I/Q gain with the LO running to only about 0.2%, which stands as the measurement's limit. Part of what it read was the circuit's own: on dice without mismatch it read Q above I by 0.11, 0.26, 0.06 and 0.00% at typical, slow, slow_cold and fast. Moving the bench's DAC edges by half a clock, into the I windows, left slow at 0.24%, and on the schematic network the same bench read I above Q by 0.06% at typical, so the drawn network took part. Its C-only extraction held 106.1 fF on vgin against 95.9 fF on vgqn, because the mixer channel's last track had the shield 2 um away where the others had tracks at the 0.8 um pitch. Grounded guard tracks at both ends of the four virtual-ground tracks now give 106.5 and 106.7 fF, and the dice without mismatch read 0.028, 0.084, 0.033 and 0.049%. The DAC nodes still differ by 15 to 19 fF between the paths, with 34 fF from dain to each of Q's DAC nodes.
-     - model bench (``gain_pct``, ``phase_deg``); ``test_even_order_bend_cancels``; the rows front_end_gain and front_end_phase and the image_rejection row, pending with their figures
+     - The open-loop ramps were replaced by the LO-running reading of R25, which resolves the I/Q gain to about 0.002% and the phase to about 0.006 degree (the spread over feedback gains of 2 to 8). With it the front end's own error without mismatch was traced to the drawn network. The LO tracks lay side by side in the order gi2, gq1, gi4, gq3 and coupled three of the four phase hand-overs by 34 fF, which read 0.10% and 0.03 degree at typical. They now run between grounded tracks (rows lo_hand_over_match, lo_opposite_match, lo_total_match), and the front end without mismatch reads 0.016% and 0.007 degree at typical. The Rdac arrays' I-to-Q coupling, 34 fF between inner nodes, remains and reads 0.038% more gain at fs/64 than at the IF. The shielded gates carry 76.5 fF where they carried 111 fF, and the drawn network now turns Q's LO delay into 1.21 times its phase at 10 ps and 1.065 times at 79 ps, against 0.98 on the schematic.
+     - model bench (``gain_pct``, ``phase_deg``, ``gain_error_pct``, ``phase_error_deg``); ``make front-end-check``; network rows lo_hand_over_match, lo_opposite_match and lo_total_match; ``test_front_end.py``
 
