@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dawif.toml
 
-.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity record-dynamic
+.PHONY: deps test model trim pair long overload bench signoff layout picture clean sweep-level sweep-k2 record-comparator record-phase plots crossed linearity record-dynamic image
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -76,6 +76,18 @@ record-dynamic: deps layout
 			--out build/sweeps/network_dynamic/$$corner \
 			>build/sweeps/network_dynamic/$$corner.log 2>&1 || { cat build/sweeps/network_dynamic/$$corner.log; exit 1; }; \
 	done
+
+# not in CI: the transistor pair with Q's LO 0.3 degree late at codes 16 and 20, against the
+# model on its own bench's parameters, four ngspice runs of about 40 CPU minutes at once.
+# signoff's status also counts the configuration's rows, so the recorded figures decide.
+image: deps model layout
+	rm -rf build/image
+	mkdir -p build/image
+	$(SIGNOFF) sim benches/image.toml image --corner typical -j 1 --out build/image/run >build/image/run.log 2>&1; \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- || commit="$$commit with local changes"; \
+	$(PYTHON) -m measure.image record build/image/run/spec/image/typical/command.log \
+		--output doc/results/image_rejection.csv --run "commit $$commit" || { cat build/image/run.log; exit 1; }
 
 # not in CI: model sweeps and the datasheet's plots. MODEL_PARAMS=FOLDER reuses its
 # CORNER.params files, where sweep-level would otherwise run the model bench at each corner.
