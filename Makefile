@@ -78,7 +78,7 @@ record-dynamic: deps layout
 	done
 
 # not in CI: the transistor pair with Q's LO 0.3 degree late at codes 16 and 20, against the
-# model on its own bench's parameters, four ngspice runs of about 40 CPU minutes at once.
+# model on its own bench's parameters, four ngspice runs of about 33 CPU minutes at once.
 # signoff's status also counts the configuration's rows, so the recorded figures decide.
 image: deps model layout
 	rm -rf build/image

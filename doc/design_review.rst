@@ -165,7 +165,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The model's image figure has never been compared with the transistor pair.
      - serious
      - The transistor pair with Q's LO delayed a known 0.3 degree, at code 16 and at code 20 with Q's Rin scaled, against the model with the same error, within 1 dB.
-     - not built yet; the next stage covers it as a make target with recorded results
+     - ``make image`` (doc/results/image_rejection.csv): at typical without mismatch, with Q's LO 79.13 ps late and 2048 measured clocks, the transistors read 50.82 dB at code 16 and 50.56 dB at code 20 with Q's Rin 0.995271 times as long, and the model 52.90 and 52.65 dB, so they differ by 2.07 and 2.09 dB and the 1 dB agreement is not met. The delay moves the transistors' quadrature by 0.386 degree where the model's moves by 0.300, and the model at 0.386 degree reads 50.41 dB (datasheet, Image rejection on transistors)
    * - R27
      - The production trim on the model picked a code 0.05 to 0.1% worse than the best on 4 of 40 dice.
      - serious

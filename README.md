@@ -86,7 +86,7 @@ make trim    # the cocotb production trim on the model's nominal parameters
 
 Every target that runs a bench holding the network (the benches pair, trim, model, ota_loop and network_phase) runs `make layout` first, because those benches simulate its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make record-dynamic` (the network's I/Q gain and phase against trim code with the LO running, at each corner, about 12 minutes), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md) and `make plots` (the PNGs in doc/).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make record-dynamic` (the network's I/Q gain and phase against trim code with the LO running, at each corner, about 12 minutes), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md), `make image` (the whole pair with Q's LO 0.3 degree late at codes 16 and 20 against the model, four runs of about 33 CPU minutes at once, doc/results/image_rejection.csv) and `make plots` (the PNGs in doc/).
 `make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
@@ -118,7 +118,7 @@ The whole run used 131 CPU minutes. An earlier clean-clone run of the same circu
 | rtl/, tb/ | the sinc3 decimator, its self-checking bench and its Icarus reset test |
 | flow/ | the decimator's OpenROAD configuration, constraints and timing scripts |
 | trim/ | the cocotb production trim on the model, with its measurement code |
-| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), the command benches (pair, model, logic, flow), the sweeps, and the configurations of the runs outside CI (pair_long, crossed, crossed_network, network_linearity, network_dynamic) |
+| benches/ | ngspice decks of the blocks, their shared fixtures (.inc), the command benches (pair, model, logic, flow), the sweeps, and the configurations of the runs outside CI (pair_long, crossed, crossed_network, network_linearity, network_dynamic, image) |
 | measure/ | numpy measurement of the pair, front-end, loop and spectrum figures, the model's parameter files, and the extracted switch nodes |
 | tests/ | pytest known-answer tests, with test inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the configurations (dawif.toml, network.toml), the locked limits and the pending list |

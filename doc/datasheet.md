@@ -109,6 +109,27 @@ Image rejection is the part's weak point. The model bench reads, over 10 seeds a
 The trim puts the dice at codes 14 to 18. Over all corners the 17 dice two or more codes from 16 read a mean of 54.8 dB and the 9 dice at 16 a mean of 56.2 dB, where the first ladder left 5 to 9 dB between them. The rest of that difference is the ladder's phase with the LO running (the dice two or more codes away carry a mean of 0.077 degree against 0.052 degree at 16) and seed 5, the worst die at every corner, whose I/Q gain with the LO running reads 0.11 to 0.48% against a static 0.04 to 0.06%.
 What limits the row now is the front end's own figure, which the front-end bench resolves only to about 0.2% of gain (D6), and its I/Q phase without mismatch, 0.078 degree at slow_cold.
 
+### Image rejection on transistors
+
+`make image` (benches/image.tcl) checks the model's image figure against the whole pair on the extracted network, at typical without mismatch.
+Q's LO sources lo1 and lo3 start 79.13 ps late, 0.3001 degree of the LO period, which lifts the image near -51 dB, well above a 2048-clock record's noise.
+Each case is a record of the 10.700 MHz tone and one of the 10.370 MHz tone, both at -6 dBFS, each 2048 measured clocks after 128, and image rejection comes from I+jQ of the two records with the model bench's own estimator.
+Code 20 runs on a copy of the netlist whose Q Rin devices are 0.995271 times as long (22.891 um), so that the model bench's code search reads the same static I/Q mismatch at code 20 as the drawn netlist at code 16. Both read 0.0000 % to the search's printed resolution of 0.0003 %, where the drawn netlist reads -0.3999 % at code 20, and the front end's static operating point on the copy reads 0.00002 % at code 20.
+The model runs 2^17 clocks with `+lo_error_deg=0.300093` and the code held, on parameters that its own bench's blocks and front end simulated at the same code and on the same netlist.
+
+| Code | Q's Rin | Front end: gain, phase | Transistors | Model | Model less transistors | Quadrature error: transistors, model |
+|---|---|---|---|---|---|---|
+| 16 | drawn | 0.033 %, -0.035 deg | 50.82 dB | 52.90 dB | 2.07 dB | -0.366, -0.260 deg |
+| 20 | 0.995271 of its length | 0.051 %, -0.030 deg | 50.56 dB | 52.65 dB | 2.09 dB | -0.375, -0.265 deg |
+
+The figures are recorded in doc/results/image_rejection.csv, with the front end's phase unsigned as the model bench prints it. The four transistor runs took 31.9 to 34.0 CPU minutes each and ran at once, and the whole target took 135 CPU minutes of ngspice and 49 minutes of wall time on a shared machine.
+The model's positive LO error moves Q's windows later, as the deck's delay does. Q's LO late advances Q's tone at the near-zero IF, so the bench reads the signed quadrature error, phase(I) - phase(Q) - 90, from both wanted records and fails unless both are of one sign. Both are negative here.
+The two codes differ by 0.26 dB on the transistors and 0.25 dB in the model, which agree well within the transistor records' noise.
+Model and transistors do not agree within 1 dB. They differ by 2.1 dB at both codes, far more than the record's noise. 24 model records of 2048 clocks at other tone phases read 52.80 dB with a standard deviation of 0.38 dB, and their quadrature error within 0.010 degree.
+- The transistors turn the LO delay into more phase than the model does. The code-16 wanted record, run again with Q's LO on time and 0.3 degree early, reads +0.020 and +0.405 degree of quadrature error against -0.366 late, so the delay moves the pair by 0.386 degree, 1.29 times its LO phase. The model moves by 0.300 degree.
+- The model with `+lo_error_deg=0.386` reads 50.41 dB and -0.345 degree, within 0.41 dB of the transistors. The rest is the pair's own phase. Without the delay the transistors read +0.020 degree and the model +0.043 degree, because the front-end bench gives Q -0.035 degree.
+- The front-end bench with the same delay moves Q's phase by only 0.321 degree (from -0.035 to 0.287) and the gain from 0.033 to 0.099 %, so the part of the delay's effect that the pair adds is not in the front end with its fixed DAC patterns. Its cause was not traced further.
+
 ## Crossed corners
 
 Each block's shortest bench ran once at five crossings of the operating ranges that no locked corner holds, through `make crossed` (benches/crossed.toml and benches/crossed_network.toml) on the code of this datasheet.
