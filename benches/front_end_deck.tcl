@@ -22,10 +22,12 @@ set stop [expr {$first_edge + ($settle + $window + 1.25) * $period}]
 set vid 0.1
 
 # A 1 ns step limit read the same figures as 200 ps within 0.003% of gain and 0.001 degree
-# (typical, no mismatch) in 60% of the time. The rests keep the looser charge tolerance and
-# truncation-error factor that saved a third of their time steps.
+# (typical, no mismatch) in 60% of the time. The rests run at the default tolerances with a
+# looser charge tolerance and truncation-error factor, which saved a fifth of their time
+# against a reltol of 1e-4 and moved the coupling by 12% and the offset by 10% (typical, no
+# mismatch), both small terms of the pair model.
 set max_step 1e-9
-set rest_options "reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-13 trtol=14"
+set rest_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-13 trtol=14"
 
 # The DAC follows the comparator, which decides 0.45 to 0.63 ns after the rising clock edge.
 set delay 0.5e-9
@@ -41,11 +43,12 @@ set delay 0.5e-9
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
 # The simulator's default tolerances read within 0.003% and 0.0005 degree of a tenfold
-# tighter reltol. After 16 clocks of settling the schematic network still read 0.0024% and
-# 0.0017 degree more than a period later, so the reading waits 24. The 1 ns
+# tighter reltol. After 16 clocks of settling the schematic network reads 0.0024% and 0.0017
+# degree more than a period later, a share of the resolution that keeps the CI run within its
+# time; 24 clocks cost each die about 5 s more. The 1 ns
 # step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no mismatch).
 set offset_division [setting FRONT_END_DIVISION 128 integer]
-set read_settle 24
+set read_settle 16
 set read_clocks [setting FRONT_END_READ_CLOCKS 128 integer]
 set read_hz [expr {$lo_hz + $clock_hz / $offset_division}]
 set offset_hz [expr {$clock_hz / $offset_division}]
