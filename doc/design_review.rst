@@ -155,7 +155,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The Q ladder's phase moved 0.26 to 0.41 degree over the codes 12 to 20 (D5), and fifteen of the 16 dice that missed image rejection were trimmed two or more codes from 16.
      - serious
      - The ladder stays on the Q input resistor, reversed so that bit 4 sits next to Rin, with a compensating capacitance on each short branch (D5). A trim of Rdac is not the specified circuit and was not taken.
-     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner: the 17 dice trimmed two or more codes from 16 read 50.9 to 58.4 dB (mean 54.8) against 52.1 to 58.8 dB (mean 56.2) for the 9 dice at 16. ``make record-dynamic``, the extracted network alone with the LO running and held virtual grounds, reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, to about 0.001 degree. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. Capacitors sized to cancel half of it, read at a looser tolerance, took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
+     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner on the LO-running reading of R25: the 16 dice trimmed two or more codes from 16 read 56.4 to 60.2 dB (mean 57.9) against 55.6 to 59.2 dB (mean 57.2) for the 5 dice at 16, so the dice away from 16 read no worse. ``make record-dynamic``, the extracted network alone with the LO running and held virtual grounds, reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, to about 0.001 degree. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. Capacitors sized to cancel half of it, read at a looser tolerance, took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
    * - R25
      - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
      - serious
@@ -165,17 +165,17 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The model's image figure has never been compared with the transistor pair.
      - serious
      - The transistor pair with Q's LO delayed a known 0.3 degree, at code 16 and at code 20 with Q's Rin scaled, against the model with the same error, within 1 dB.
-     - ``make image`` (doc/results/image_rejection.csv): at typical without mismatch, with Q's LO 79.13 ps late and 2048 measured clocks, the transistors read 50.82 dB at code 16 and 50.56 dB at code 20 with Q's Rin 0.995271 times as long, and the model 52.90 and 52.65 dB, so they differ by 2.07 and 2.09 dB and the 1 dB agreement is not met. The delay moves the transistors' quadrature by 0.386 degree where the model's moves by 0.300, and the model at 0.386 degree reads 50.41 dB (datasheet, Image rejection on transistors)
+     - ``make image`` (doc/results/image_rejection.csv, commit 0e79de1): at typical without mismatch, with Q's LO 79.13 ps late and 2048 measured clocks, the transistors read 51.47 dB at code 16 and 51.69 dB at code 20 with Q's Rin 0.995271 times as long, and the model 51.60 and 51.46 dB, within 0.14 and 0.23 dB. On the revision before, with the unshielded LO tracks and the open-loop front-end reading, they were 2.1 dB apart (datasheet, Image rejection on transistors)
    * - R27
      - The production trim on the model picked a code 0.05 to 0.1% worse than the best on 4 of 40 dice.
      - serious
      - The trim's reading is to resolve a fifth of a step (0.02%). Each reading is weighed by a triangular window under a sine dither, and the first pick and its neighbours are read again over 65536 clocks before the pick.
-     - known-answer tests ``test_codes_a_fifth_of_a_step_apart``, ``test_modulated_codes_a_fifth_of_a_step_apart`` and, on the model, ``test_trim_of_codes_a_fifth_of_a_step_apart`` (codes at +0.012 and -0.018% in both orders), and ``test_dither_takes_the_steps_out``; model bench ``trim_static_pct`` against ``search_best_code`` and ``search_best_static_pct``, the search's best code on 27 of 30 dice and within 0.0193% of its mismatch on the other three, where the first integrator's leak decides. A code's fine reading moves by at most 0.0078% with the noise seed and the reading's place (block notes, Production trim)
+     - known-answer tests ``test_codes_a_fifth_of_a_step_apart``, ``test_modulated_codes_a_fifth_of_a_step_apart`` and, on the model, ``test_trim_of_codes_a_fifth_of_a_step_apart`` (codes at +0.012 and -0.018% in both orders), and ``test_dither_takes_the_steps_out``; model bench ``trim_static_pct`` against ``search_best_code`` and ``search_best_static_pct``: on this revision the trim picked the search's best code on 29 of 40 dice, and on the other 11 a neighbour that reads up to 0.069 % more static mismatch in the search's table (slow_cold seed 4: code 16 at -0.097 % against code 15 at +0.028 %) while the model's own reading there is 0.066 %. The model carries the first integrator's leak, which the search's held virtual grounds do not, and on 30 dice of the revision before it matched the table within 0.009 % once that leak was added (block notes, Production trim). A code's fine reading moves by at most 0.0078 % with the noise seed and the reading's place
    * - R28
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious
      - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
-     - model bench ``image_rejection`` (50.9 dB at worst, slow_cold seed 5, 9 of 40 dice below 54 dB) and ``phase_deg``, ``gain_pct`` (pending). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24)
+     - model bench ``image_rejection``: 55.6 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.178 % at worst (front_end_gain met) and ``phase_deg`` 0.083 degree at worst (front_end_phase pending, 17 of 40 dice above 0.03 degree, 0.003 to 0.008 degree without mismatch). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads 1.21 times a pure delay on the drawn network (R25)
    * - R29
      - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
      - serious

@@ -57,8 +57,11 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82556 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
-The Q trim ladder now runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate. Its phase over codes 12 to 20 went from 0.26 to 0.41 degree to at most 0.0047 degree on the extraction (D5).
-Image rejection is still the weak point: 50.9 dB at worst, with 9 of 40 dice below 54 dB, where the first ladder gave 46.8 dB and 16 dice. The dice two or more codes from 16 now read a mean of 54.8 dB against 56.2 dB at code 16. What is left there is the ladder's phase with the LO running, 0.018 to 0.038 degree over codes 12 to 20 (`make record-dynamic`, design review R24), and the front end's own figures: the worst die reads 0.48% of I/Q gain with the LO running, which the front-end bench resolves only to about 0.2% (D6), and without mismatch the front end reads 0.033 to 0.078 degree of I/Q phase at code 16.
+The Q trim ladder runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate, so that its phase over codes 12 to 20 stays within 0.0047 degree on the extraction (D5).
+Image rejection is met on every die: 55.6 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.2 dB.
+The model bench now reads each die's front end with the LO running from a tone at the near-zero IF over a whole period, with the integrators held by a linear feedback onto the DAC resistors (design review R25), to about 0.002 % of gain and 0.006 degree of phase (`make front-end-check`). With that reading the front end's own error was traced to the LO tracks, which coupled three of the four phase hand-overs. They now run between grounded tracks, and the front end without mismatch reads 0.016 % and 0.008 degree at typical where it read 0.10 % and 0.03 degree (D6).
+front_end_gain is met (0.178 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.083 degree, against 0.003 to 0.008 degree without, and its cause was not traced.
+`make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.60 and 51.46 dB in the model at codes 16 and 20, within 0.23 dB (datasheet, Image rejection on transistors).
 The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
@@ -89,7 +92,7 @@ make trim    # the cocotb production trim on the model's nominal parameters
 
 Every target that runs a bench holding the network (the benches pair, trim, model, ota_loop and network_phase) runs `make layout` first, because those benches simulate its extraction, and `make test` builds the model first.
 `make bench BENCH=ota_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the pair.
-Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make record-dynamic` (the network's I/Q gain and phase against trim code with the LO running, at each corner, about 12 minutes), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md), `make image` (the whole pair with Q's LO 0.3 degree late at codes 16 and 20 against the model, four runs of about 33 CPU minutes at once, doc/results/image_rejection.csv) and `make plots` (the PNGs in doc/).
+Runs outside CI record the pair's limits and the datasheet's curves: `make overload` (slow_cold, -2 dBFS stepped to -6 dBFS, about 21 CPU minutes), `make long` (8192 measured clocks at typical, about 160 CPU minutes), `make sweep-level` (SNDR against input level at each corner), `make sweep-k2` (SNDR against k2 over the Rdac·C1 range), `make record-comparator` (comparator delay against overdrive), `make record-phase` (the network's input phase against trim code at each corner), `make linearity` (the network's cubic term at code 16 with its switches drawn, linear or twice as wide, at each corner), `make record-dynamic` (the network's I/Q gain and phase against trim code with the LO running, at each corner, about 12 minutes), `make front-end-check` (the known answers of the front end's LO-running reading on the extracted and schematic network, about 75 CPU minutes), `make crossed` (each block's shortest bench at five crossings of the corners' ranges, doc/datasheet.md), `make image` (the whole pair with Q's LO 0.3 degree late at codes 16 and 20 against the model, four runs of about 33 CPU minutes at once, doc/results/image_rejection.csv) and `make plots` (the PNGs in doc/).
 `make picture` redraws doc/network_layout.png.
 
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.

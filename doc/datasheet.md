@@ -112,26 +112,44 @@ Image rejection is the part's weak point. The model bench reads, over 10 seeds a
 The trim puts the dice at codes 14 to 18. Over all corners the 17 dice two or more codes from 16 read a mean of 54.8 dB and the 9 dice at 16 a mean of 56.2 dB, where the first ladder left 5 to 9 dB between them. The rest of that difference is the ladder's phase with the LO running (the dice two or more codes away carry a mean of 0.077 degree against 0.052 degree at 16) and seed 5, the worst die at every corner, whose I/Q gain with the LO running reads 0.11 to 0.48% against a static 0.04 to 0.06%.
 What limits the row now is the front end's own figure, which the front-end bench resolves only to about 0.2% of gain (D6), and its I/Q phase without mismatch, 0.078 degree at slow_cold.
 
+### Front-end reading
+
+The model bench reads each die's I/Q gain and phase with the LO running from a tone fs/128 above the LO, the near-zero IF, fitted over one whole period of the offset, with a bench-only linear feedback from v1 onto the DAC resistors in place of the comparators and DACs, and a second run that drives the same offset onto the DAC resistors as each path's scale (block notes, Front end with the LO running).
+`make front-end-check` gives its known answers at typical without mismatch, on the extracted and on the schematic network. Each check reads the CI window (16 clocks of settling in CI, 24 in this run, then 128), the same window a period later, and both periods together. The figures are from doc/results/front_end_check.csv, commit 0e79de1.
+
+| Check | Expected | Extracted, CI window | Schematic, CI window | Moved a period or doubled |
+|---|---|---|---|---|
+| none (the reading itself) | | 0.0156 %, +0.0082 deg | -0.0021 %, -0.0008 deg | schematic a period later: 0.0001 %, -0.0001 deg |
+| Q's Rin 0.1 % longer, change of gain | -0.10 +- 0.02 % | -0.0828 % | -0.0834 % | the same within 0.00001 % |
+| Q's LO 10 ps late, change of phase | 0.0379 +- 0.005 deg | 0.0459 deg, listed miss | 0.0373 deg | the same within 0.0001 deg |
+| all four LO phases 10 ps late | 0 +- 0.005 deg | 0.0000 deg | 0.0000 deg | 0.0000 deg |
+| Q's LO 0.3 degree late (make image's delay) | 0.300 deg for a pure delay | 0.3196 deg | 0.3081 deg | the same within 0.0001 deg |
+| feedback gain 2 and 8 in place of 4, a period later | the same | -0.0034 and +0.0020 deg, +0.0006 and -0.0017 % | 0.0000 deg, 0.0001 % | |
+| offset fs/64 in place of fs/128 | the same | +0.0387 %, -0.0091 deg | +0.0022 %, +0.0010 deg | fs/64 over three of its periods: within 0.0004 % |
+
+- The schematic network, which is I/Q symmetric, reads zero to 0.0001 % and 0.0001 degree once settled, and its feedback gain does not matter, so the reading resolves about 0.002 % (the CI window's settling) and its phase to within the extracted network's 0.0054-degree spread over feedback gains.
+- Q's Rin 0.1 % longer moves its static mismatch by 0.089 % and its gain with the LO running by 0.083 %, on both netlists.
+- The drawn network turns an I/Q LO skew into 1.21 times the phase of a pure delay at 10 ps and 1.065 times at 0.3 degree, where the schematic gives 0.98 and 1.03. The LO tracks now carry 76.5 fF each, between grounded tracks, and the hand-over of one phase to the next depends on their edges. This is the reason for the miss of the 10 ps check, and the LO-skew line of the image budget (4 ps) reads about 0.018 degree in place of 0.015.
+- At fs/64 the drawn network reads 0.039 % more gain than at the IF, because the Rdac arrays couple I to Q by 34 fF between inner nodes, in proportion to the frequency. CI therefore reads at fs/128.
+
 ### Image rejection on transistors
 
 `make image` (benches/image.tcl) checks the model's image figure against the whole pair on the extracted network, at typical without mismatch.
 Q's LO sources lo1 and lo3 start 79.13 ps late, 0.3001 degree of the LO period, which lifts the image near -51 dB, well above a 2048-clock record's noise.
 Each case is a record of the 10.700 MHz tone and one of the 10.370 MHz tone, both at -6 dBFS, each 2048 measured clocks after 128, and image rejection comes from I+jQ of the two records with the model bench's own estimator.
-Code 20 runs on a copy of the netlist whose Q Rin devices are 0.995271 times as long (22.891 um), so that the model bench's code search reads the same static I/Q mismatch at code 20 as the drawn netlist at code 16. Both read 0.0000 % to the search's printed resolution of 0.0003 %, where the drawn netlist reads -0.3999 % at code 20, and the front end's static operating point on the copy reads 0.00002 % at code 20.
+Code 20 runs on a copy of the netlist whose Q Rin devices are 0.995271 times as long, so that the model bench's code search reads the same static I/Q mismatch at code 20 as the drawn netlist at code 16 (0.0000 % against -0.3999 % unscaled).
 The model runs 2^17 clocks with `+lo_error_deg=0.300093` and the code held, on parameters that its own bench's blocks and front end simulated at the same code and on the same netlist.
+The figures are from doc/results/image_rejection.csv, commit 0e79de1, whose front-end reading settled 24 clocks.
 
 | Code | Q's Rin | Front end: gain, phase | Transistors | Model | Model less transistors | Quadrature error: transistors, model |
 |---|---|---|---|---|---|---|
-| 16 | drawn | 0.033 %, -0.035 deg | 50.82 dB | 52.90 dB | 2.07 dB | -0.366, -0.260 deg |
-| 20 | 0.995271 of its length | 0.051 %, -0.030 deg | 50.56 dB | 52.65 dB | 2.09 dB | -0.375, -0.265 deg |
+| 16 | drawn | 0.016 %, +0.008 deg | 51.47 dB | 51.60 dB | +0.14 dB | -0.346, -0.305 deg |
+| 20 | 0.995271 of its length | 0.034 %, +0.012 deg | 51.69 dB | 51.46 dB | -0.23 dB | -0.351, -0.307 deg |
 
-The figures are recorded in doc/results/image_rejection.csv, with the front end's phase unsigned as the model bench prints it. The four transistor runs took 31.9 to 34.0 CPU minutes each and ran at once, and the whole target took 135 CPU minutes of ngspice and 49 minutes of wall time on a shared machine.
-The model's positive LO error moves Q's windows later, as the deck's delay does. Q's LO late advances Q's tone at the near-zero IF, so the bench reads the signed quadrature error, phase(I) - phase(Q) - 90, from both wanted records and fails unless both are of one sign. Both are negative here.
-The two codes differ by 0.26 dB on the transistors and 0.25 dB in the model, which agree well within the transistor records' noise.
-Model and transistors do not agree within 1 dB. They differ by 2.1 dB at both codes, far more than the record's noise. 24 model records of 2048 clocks at other tone phases read 52.80 dB with a standard deviation of 0.38 dB, and their quadrature error within 0.010 degree.
-- The transistors turn the LO delay into more phase than the model does. The code-16 wanted record, run again with Q's LO on time and 0.3 degree early, reads +0.020 and +0.405 degree of quadrature error against -0.366 late, so the delay moves the pair by 0.386 degree, 1.29 times its LO phase. The model moves by 0.300 degree.
-- The model with `+lo_error_deg=0.386` reads 50.41 dB and -0.345 degree, within 0.41 dB of the transistors. The rest is the pair's own phase. Without the delay the transistors read +0.020 degree and the model +0.043 degree, because the front-end bench gives Q -0.035 degree.
-- The front-end bench with the same delay moves Q's phase by only 0.321 degree (from -0.035 to 0.287) and the gain from 0.033 to 0.099 %, so the part of the delay's effect that the pair adds is not in the front end with its fixed DAC patterns. Its cause was not traced further.
+- Model and transistors agree within 1 dB at both codes. The four transistor runs took 29 to 31 CPU minutes each and ran at once; the whole target took 127 CPU minutes and 41 minutes of wall time.
+- The model's positive LO error moves Q's windows later, as the deck's delay does, and the bench fails unless both wanted records read a quadrature error of one sign.
+- The transistors still turn the delay into about 0.04 degree more quadrature error than the model. The front end alone turns it into 1.065 times its phase (Front-end reading above), which the model does not carry, and that accounts for 0.02 degree of it.
+- On the revision before, with the unshielded LO tracks and the open-loop front-end reading, the same target read 50.82 and 50.56 dB on the transistors against 52.90 and 52.65 dB in the model, 2.1 dB apart (failures, Pair model).
 
 ## Crossed corners
 

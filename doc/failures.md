@@ -84,6 +84,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 
 - **Plain count too coarse for the code choice.** The trim on the model picked a code 0.05 to 0.1 % worse than the search's best on 4 of 40 dice (13 for 14 three times, 14 for 13 once). It read each path's ones density as a plain count over 16384 clocks, where one count is 0.0115 % of I/Q gain and a second-order loop's count is off by the change of its first integrator's state, a few counts. Along one long record of typical sample 1 such a count moved by 0.010 % rms and up to 0.033 % with its place. Fix: the tester weighs each reading with a triangular window, reads every code over 8192 clocks and the first pick and its neighbours again over 65536 clocks, and picks on those. A code's fine reading now moves by at most 0.0078 % with the model's noise seed and the reading's place, in about the same CPU time.
 - **Steps in the loop's DC transfer.** With the finer reading, slow_cold sample 4 still took code 17 (-0.096 % in the search's table) for code 16 (+0.004 %), because at 0.12 V the model read code 17 0.046 % above its table and leak. The comparator's delay law and the gm-C's leak put steps of that size into the DC transfer where the input noise is too small to smooth them, and the reading moved by 0.06 % between 0.10 and 0.135 V. Fix: a sine dither of 5 mV with a period of 4096 clocks on the DC input, which each half of both windows spans whole times. Over 30 dice the fine readings now match the search's table plus the first integrator's leak within -0.0085 to +0.0032 %. The sine costs the model about a third more CPU, 10.0 to 11.5 s a trim against 6.9 to 8.9 s for the plain count.
+- **Model image figure 2.1 dB above the transistors.** The first `make image`, on the unshielded LO tracks and the open-loop front-end reading, read 50.82 and 50.56 dB on the transistors at codes 16 and 20 against 52.90 and 52.65 dB in the model. The transistor pair turned Q's 0.3-degree LO delay into 0.386 degree of quadrature error (records with the LO on time and early, run by hand on copies of the bench's deck), where the model moved by 0.300 and its front end gave Q -0.035 degree. Fix: the shielded LO tracks and the LO-running front-end reading. The same target now reads 51.47 and 51.69 dB on the transistors against 51.60 and 51.46 dB in the model.
 
 ## Two-tone reading
 
