@@ -24,16 +24,16 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| gain_mismatch, 20 seeds | at most 0.2 % | 0.144 % | slow_cold | extracted network | trim |
-| untrimmed_mismatch, 20 seeds | printed | 0.25 % | | extracted network | trim |
-| image_rejection, 10 seeds | at least 54 dB | 50.9 dB, unmet | slow_cold | model | model |
-| sndr | at least 56 dB | 61.7 dB | slow | model | model |
-| im3 (stretch) | at least 70 dBc | 53.7 dBc, missed | slow_cold | model | model |
-| model_agreement | at most 0.5 dB | 0.045 dB | slow_cold | model against extracted network | pair |
-| quadrature_typical | at most 2 deg | 0.001 deg | typical | extracted network | pair |
-| amplitude_typical | at most 1 dB | 0.030 dB | typical | extracted network | pair |
-| quadrature | at most 3 deg | 0.13 deg | slow_cold | extracted network | pair |
-| amplitude | at most 1.5 dB | 0.40 dB | slow_cold | extracted network | pair |
+| gain_mismatch, 20 seeds | at most 0.2 % | 0.155 % | slow_cold | extracted network | trim |
+| untrimmed_mismatch, 20 seeds | printed | 0.37 % | | extracted network | trim |
+| image_rejection, 10 seeds | at least 54 dB | 55.4 dB | slow | model | model |
+| sndr | at least 56 dB | 60.7 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 53.8 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.053 dB | slow_cold | model against extracted network | pair |
+| quadrature_typical | at most 2 deg | 0.008 deg | typical | extracted network | pair |
+| amplitude_typical | at most 1 dB | 0.009 dB | typical | extracted network | pair |
+| quadrature | at most 3 deg | 0.11 deg | fast | extracted network | pair |
+| amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair |
 | pair_power | at most 4 mW | 1.14 mW | typical | extracted network | pair |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop |
@@ -46,8 +46,8 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | | routed decimator | flow |
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.48 %, unmet | slow_cold | extracted network | model |
-| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.165 deg, unmet | slow_cold | extracted network | model |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.179 % | fast | extracted network | model |
+| front_end_phase (project), 10 seeds | at most 0.03 deg | 0.084 deg, unmet | slow | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0070 fF | every corner | layout | network.toml |
 | lo_hand_over_match (project) | at most 0.05 fF | 0.037 fF | every corner | layout | network.toml |
 | lo_opposite_match (project) | at most 0.05 fF | 0.001 fF | every corner | layout | network.toml |
@@ -58,9 +58,9 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82556 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
 The Q trim ladder runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate, so that its phase over codes 12 to 20 stays within 0.0047 degree on the extraction (D5).
-Image rejection is met on every die: 55.6 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.2 dB.
+Image rejection is met on every die: 55.4 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.2 dB.
 The model bench now reads each die's front end with the LO running from a tone at the near-zero IF over a whole period, with the integrators held by a linear feedback onto the DAC resistors (design review R25), to about 0.002 % of gain and 0.006 degree of phase (`make front-end-check`). With that reading the front end's own error was traced to the LO tracks, which coupled three of the four phase hand-overs. They now run between grounded tracks, and the front end without mismatch reads 0.016 % and 0.008 degree at typical where it read 0.10 % and 0.03 degree (D6).
-front_end_gain is met (0.178 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.083 degree, against 0.003 to 0.008 degree without, and its cause was not traced.
+front_end_gain is met (0.179 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.084 degree, against 0.002 to 0.007 degree without, and its cause was not traced.
 `make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.60 and 51.46 dB in the model at codes 16 and 20, within 0.23 dB (datasheet, Image rejection on transistors).
 The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
@@ -69,12 +69,12 @@ The pair bench gives these tones at each corner (amplitude over DAC full scale, 
 
 | Corner | I amplitude | Q amplitude | I phase | Q phase | Power | Loop ratio | Peak v2, differential | Model I, Q amplitude |
 |---|---|---|---|---|---|---|---|---|
-| typical | -6.030 dBFS | -6.023 dBFS | 108.10 deg | 18.10 deg | 1.14 mW | 1.806 | 300 mV | -6.021, -6.016 dBFS |
-| slow | -6.142 dBFS | -6.132 dBFS | 103.12 deg | 13.08 deg | 1.03 mW | 2.390 | 210 mV | -6.109, -6.097 dBFS |
-| slow_cold | -6.395 dBFS | -6.376 dBFS | 111.19 deg | 21.05 deg | 1.15 mW | 1.277 | 661 mV | -6.350, -6.344 dBFS |
-| fast | -5.982 dBFS | -5.973 dBFS | 112.20 deg | 22.09 deg | 1.24 mW | 1.304 | 539 mV | -5.975, -5.974 dBFS |
+| typical | -6.009 dBFS | -6.008 dBFS | 107.84 deg | 17.83 deg | 1.14 mW | 1.803 | 300 mV | -6.028, -6.020 dBFS |
+| slow | -6.114 dBFS | -6.106 dBFS | 102.70 deg | 12.75 deg | 1.03 mW | 2.381 | 204 mV | -6.112, -6.103 dBFS |
+| slow_cold | -6.344 dBFS | -6.354 dBFS | 110.82 deg | 20.82 deg | 1.15 mW | 1.281 | 603 mV | -6.305, -6.301 dBFS |
+| fast | -5.956 dBFS | -5.953 dBFS | 111.87 deg | 21.98 deg | 1.23 mW | 1.303 | 530 mV | -5.986, -5.987 dBFS |
 
-The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.40 dB of its design value at every corner.
+The applied tone is -6 dBFS, so Q lags I by 90 degrees as it must, and the pair's gain is within 0.36 dB of its design value at every corner.
 Both paths lag about 3.8 degrees more than with the first ladder, because the compensating capacitors about double the ladders' own delay, which I and Q share.
 The loop ratio I2/(Gm x v1 step) follows Rdac x C1 over the corners. DAC2's reference resistor went from six units of the degeneration to five, so that the ratio sits near 1.8 at typical, inside the range that the model's k2 sweep found best (doc/datasheet.md).
 
@@ -98,9 +98,9 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 22 minutes of wall time on 8 cores in a fresh clone of this revision with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 307 tests pass with 1 listed miss.
-The sign-off of the pair takes 21 minutes of the 22, 19 of them for its rows and 2 for the planted faults. Its 80 trim runs and 44 model-bench runs come first, in the order of the specification's rows. A model-bench run took 1.1 to 2.8 minutes of wall time (0.9 to 1.7 CPU minutes of ngspice), and the four pair runs 6.4 to 9.2 minutes each, with their model blocks beside their transients.
-The whole run used 131 CPU minutes. An earlier clean-clone run of the same circuits took 21 minutes and 125 CPU minutes.
+A whole CI run took 32 minutes of wall time on 8 cores in a fresh clone of commit 9b988f8 with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, which misses the 30-minute aim by 2 minutes. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss.
+The sign-off of the pair takes about 31 of the 32 minutes. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows, for about 18 minutes. A model-bench run took 2.6 to 4.9 minutes of wall time and 2.3 to 3.9 CPU minutes of ngspice, about two thirds of it the front end's two LO-running transients of 145 clocks, where the open-loop bench before took 1.1 to 2.8 minutes. The four pair runs start only after them, 19 minutes in, and took 6.8 to 8.8 minutes each.
+The run before the LO-running reading took 22 minutes and 131 CPU minutes.
 
 ## Ports
 

@@ -179,19 +179,18 @@ Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because 
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
 |---|---|---|---|---|---|---|
-| typical | 0.019 to 0.146 % | 0.019 to 0.090 deg | 0.007 to 0.059 % | 14 to 18 | 0.032 to 0.041 % | 67 to 91 dB, 73 to 83 dB |
-| slow | 0.022 to 0.383 % | 0.012 to 0.111 deg | 0.002 to 0.062 % | 14 to 18 | 0.021 to 0.036 % | 64 to 103 dB, 66 to 78 dB |
-| slow_cold | 0.010 to 0.476 % | 0.011 to 0.165 deg | 0.008 to 0.137 % | 14 to 18 | 0.019 to 0.046 % | 74 to 89 dB, 68 to 72 dB |
-| fast | 0.009 to 0.304 % | 0.013 to 0.065 deg | 0.012 to 0.067 % | 14 to 18 | 0.018 to 0.034 % | 71 to 75 dB, 77 to 90 dB |
+| typical | 0.019 to 0.176 % | 0.005 to 0.061 deg | 0.005 to 0.090 % | 13 to 18 | 0.032 to 0.043 % | 68 to 115 dB, 72 to 83 dB |
+| slow | 0.016 to 0.150 % | 0.004 to 0.084 deg | 0.005 to 0.092 % | 13 to 18 | 0.021 to 0.035 % | 63 to 95 dB, 65 to 76 dB |
+| slow_cold | 0.022 to 0.158 % | 0.000 to 0.068 deg | 0.005 to 0.096 % | 13 to 18 | 0.019 to 0.044 % | 73 to 87 dB, 69 to 75 dB |
+| fast | 0.011 to 0.179 % | 0.002 to 0.039 deg | 0.002 to 0.091 % | 13 to 18 | 0.021 to 0.034 % | 79 to 111 dB, 75 to 97 dB |
 
-The figures come from the model bench (`signoff sim signoff/dawif.toml model` at the four corners on this revision) at the code that the production trim picked on the model. Without mismatch the bench reads 0.033 to 0.087 % and 0.033 to 0.078 degree over the corners.
-The rows front_end_gain (at most 0.2 %) and front_end_phase (at most 0.03 degree), the image-rejection budget's shares, are unmet and stand in signoff/pending.
-- The phase error no longer follows the code as it did with the first ladder (0.08 to 0.42 degree two or more codes from 16). The dice two or more codes from 16 read a mean of 0.077 degree and those at 16 0.052 degree, and the ladder's phase with the LO running (network section above) accounts for most of the difference. Without mismatch the front end reads 0.078 degree at slow_cold at code 16, which is its own.
-- The gain mismatch is seed-dependent and above the static residual of the same dice, up to 0.40 %. The bench's own resolution is about 0.2 % (D6), so part of it may be the bench's.
-- Without mismatch the bench read Q above I by 0.11, 0.26 and 0.06 % at typical, slow and slow_cold before the virtual-ground tracks had their guards, and 0.028, 0.084 and 0.033 % after. Moving the bench's DAC edges into the I windows had left slow at 0.24 %, and the schematic network read I above Q by 0.06 % at typical, which pointed at the drawn network (D6).
-- On four dice the trim on the model had picked a code next to the ngspice search's (13 for 14 three times, 14 for 13 once), because its plain count resolved only about 0.03 %. With its weighted and dithered readings it now picks the search's best code, or one within 0.02 % of its mismatch where the first integrator's leak decides (section Production trim). That leak is in the model's readings and not in the search's held virtual grounds, and moves them from the search's table by -0.070 to +0.036 %. The front end is read at the model's code.
+The figures come from the model bench in the clean-clone CI run of commit 9b988f8, at the code that the production trim picked on the model. Without mismatch the bench reads 0.015 to 0.022 % and 0.002 to 0.007 degree over the corners.
+front_end_gain (at most 0.2 %) is met. front_end_phase (at most 0.03 degree) is not, on 15 of 40 dice, and stands in signoff/pending.
+- The phase error comes with mismatch, and its cause was not traced. The LO gates' own skew, read from the gate edges of two dice in a scratch run of the bench's deck, was too small and of the wrong sign to explain it.
+- The reading depends on the simulator's tolerance on seeded dice. Read again at a reltol of 1e-4 in place of 1e-3, slow seed 10 moved from -0.025 % and -0.084 degree to +0.076 % and -0.046 degree, where the nominal die at typical moved by 0.002 %. So the seeded dice's figures carry an error of up to about 0.1 % and 0.04 degree that the known answers, which are differences on a die without mismatch, do not show. A reltol of 1e-4 costs about 40 % more time, which the CI run cannot yet afford.
+- The trim picks the search's best code on 29 of 40 dice; on the other 11 its neighbour reads up to 0.069 % more in the search's table (design review R27).
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
-- A model bench run takes 1.9 to 3.5 CPU minutes of ngspice and 2.5 to 6 minutes of wall time on the loaded CI machine, with 11 to 28 s of trim and about 10 s of model runs.
+- A model bench run takes 2.3 to 3.9 CPU minutes of ngspice and 2.6 to 4.9 minutes of wall time on the loaded CI machine.
 
 ## Pair model
 

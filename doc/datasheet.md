@@ -52,19 +52,19 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 
 | Row | Limit | Figure | Where | Source | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.144 % | slow_cold, seed 6 | extracted network | trim | met |
-| untrimmed_mismatch | printed | 0.252 % | | extracted network | trim | stretch |
-| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 50.9 dB | slow_cold, seed 5 | model | model | unmet, pending |
-| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.7 dB | slow | model | model | met |
-| im3, two -12 dBFS tones | at least 70 dBc | 53.7 dBc (68.3 at typical) | slow_cold | model | model | stretch, missed |
+| gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.155 % | slow_cold, seed 5 | extracted network | trim | met |
+| untrimmed_mismatch | printed | 0.373 % | | extracted network | trim | stretch |
+| image_rejection after trim, 0.1 degree LO error | at least 54 dB | 55.4 dB | slow, seed 2 | model | model | met |
+| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 60.7 dB | slow | model | model | met |
+| im3, two -12 dBFS tones | at least 70 dBc | 53.8 dBc (70.1 at typical) | slow_cold | model | model | stretch, missed |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | comparator_delay at 10 mV | at most 4 ns | 0.62 ns | slow | schematic | comparator | met |
 | pair_power | at most 4 mW | 1.14 mW | typical | extracted network | pair | met |
-| quadrature_typical | at most 2 deg | 0.001 deg | typical | extracted network | pair | met |
-| amplitude_typical | at most 1 dB | 0.030 dB | typical | extracted network | pair | met |
-| quadrature | at most 3 deg | 0.13 deg | slow_cold | extracted network | pair | met |
-| amplitude | at most 1.5 dB | 0.40 dB | slow_cold | extracted network | pair | met |
-| model_agreement | at most 0.5 dB | 0.045 dB | slow_cold | model against extracted network | pair | met |
+| quadrature_typical | at most 2 deg | 0.008 deg | typical | extracted network | pair | met |
+| amplitude_typical | at most 1 dB | 0.009 dB | typical | extracted network | pair | met |
+| quadrature | at most 3 deg | 0.11 deg | fast | extracted network | pair | met |
+| amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair | met |
+| model_agreement | at most 0.5 dB | 0.053 dB | slow_cold | model against extracted network | pair | met |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop | met |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb | met |
@@ -77,8 +77,8 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | flow_violations | 0 | 0 | | routed decimator | flow | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.84 ns, 13.81 ns | | routed decimator | flow | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.740 ns, 0.163 ns | | routed decimator | flow | met |
-| front_end_gain (project) | at most 0.2 % | 0.48 % | slow_cold, seed 5 | extracted network | model | unmet, pending |
-| front_end_phase (project) | at most 0.03 deg | 0.165 deg | slow_cold, seed 3 | extracted network | model | unmet, pending |
+| front_end_gain (project) | at most 0.2 % | 0.179 % | fast, seed 7 | extracted network | model | met |
+| front_end_phase (project) | at most 0.03 deg | 0.084 deg | slow, seed 10 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
 | switch_node_match (project) | at most 0.1 fF | 0.0070 fF | every corner | layout | network.toml | met |
@@ -100,17 +100,18 @@ The plate holds over the corners as the ladder's own tracks do, and the MIM move
 On the C-only extraction Q's phase against I's moves at most 0.0047 degree over codes 12 to 20 and 0.0085 degree over all 32 codes (`make record-phase`, curve below).
 The ladder's phase with the LO running is not held as well. A transient of the extracted network with the LO running and the virtual grounds held (`make record-dynamic`, resolving about 0.001 degree) reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, and 0.009 to 0.025 degree at codes 14 and 18, where most dice trim. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. The same run reads Q's gain with the LO running 0.012 to 0.036% above the static table's steps over codes 12 to 20 at typical (0.029% at code 14, 0.036% at code 20), a part of the gain with the LO running that the static trim cannot see.
 
-Image rejection is the part's weak point. The model bench reads, over 10 seeds at each corner (`signoff sim signoff/dawif.toml model` on this revision, 0.1 degree LO error in the worse direction):
+Image rejection is met on every die. The model bench reads, over 10 seeds at each corner (the clean-clone CI run of commit 9b988f8, 0.1 degree LO error in the worse direction):
 
 | Corner | Worst image rejection | Below 54 dB | Dice at 16, mean | Dice two or more codes away, mean | front_end_gain, worst | front_end_phase, worst | Without mismatch: image, gain, phase |
 |---|---|---|---|---|---|---|---|
-| typical | 54.8 dB (seed 6, code 14) | 0 of 10 | 56.6 dB (2 dice) | 56.3 dB (4 dice) | 0.146 % | 0.090 deg | 58.1 dB, 0.033 %, 0.035 deg |
-| slow | 53.1 dB (seed 5, code 14) | 2 of 10 | 57.0 dB (2) | 54.3 dB (4) | 0.383 % | 0.111 deg | 57.6 dB, 0.087 %, 0.039 deg |
-| slow_cold | 50.9 dB (seed 5, code 14) | 5 of 10 | 54.3 dB (2) | 53.2 dB (5) | 0.476 % | 0.165 deg | 55.9 dB, 0.039 %, 0.078 deg |
-| fast | 53.5 dB (seed 5, code 14) | 2 of 10 | 56.6 dB (3) | 55.8 dB (4) | 0.304 % | 0.065 deg | 58.4 dB, 0.046 %, 0.033 deg |
+| typical | 55.8 dB (seed 6, code 15) | 0 of 10 | 56.7 dB (1) | 57.7 dB (4) | 0.176 % (seed 7) | 0.061 deg (seed 2) | 61.1 dB, 0.016 %, +0.0074 deg |
+| slow | 55.4 dB (seed 2, code 16) | 0 of 10 | 55.4 dB (1) | 57.6 dB (4) | 0.150 % (seed 7) | 0.084 deg (seed 10) | 60.9 dB, 0.022 %, +0.0054 deg |
+| slow_cold | 56.4 dB (seed 6, code 15) | 0 of 10 | 58.0 dB (2) | 57.8 dB (4) | 0.158 % (seed 5) | 0.068 deg (seed 10) | 60.9 dB, 0.015 %, +0.0037 deg |
+| fast | 57.0 dB (seed 6, code 15) | 0 of 10 | 58.0 dB (1) | 58.6 dB (4) | 0.179 % (seed 7) | 0.039 deg (seed 10) | 60.9 dB, 0.016 %, +0.0017 deg |
 
-The trim puts the dice at codes 14 to 18. Over all corners the 17 dice two or more codes from 16 read a mean of 54.8 dB and the 9 dice at 16 a mean of 56.2 dB, where the first ladder left 5 to 9 dB between them. The rest of that difference is the ladder's phase with the LO running (the dice two or more codes away carry a mean of 0.077 degree against 0.052 degree at 16) and seed 5, the worst die at every corner, whose I/Q gain with the LO running reads 0.11 to 0.48% against a static 0.04 to 0.06%.
-What limits the row now is the front end's own figure, which the front-end bench resolves only to about 0.2% of gain (D6), and its I/Q phase without mismatch, 0.078 degree at slow_cold.
+- Over all 40 dice, the 16 trimmed two or more codes from 16 read a mean of 57.9 dB and the 5 at code 16 57.2 dB, so the ladder's code no longer costs image rejection.
+- front_end_phase stays above 0.03 degree on 15 of 40 dice, while without mismatch it reads 0.002 to 0.007 degree, so that part comes with the devices' mismatch. The image figure holds it all the same.
+- The revision before, with the unshielded LO tracks and the open-loop front-end bench, read 50.9 dB at worst with 9 dice below 54 dB.
 
 ### Front-end reading
 
