@@ -42,8 +42,8 @@ set delay 0.5e-9
 # symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
-# The simulator's default tolerances read typical seed 7 within 0.002% of a tenfold tighter
-# reltol, and the die without mismatch within 0.0003%. After 16 clocks of settling
+# The simulator's default tolerances read a die without mismatch within 0.0003% of a tenfold
+# tighter reltol, and seeded dice within 0.021% and 0.011 degree. After 16 clocks of settling
 # the schematic network reads 0.0024% and 0.0017 degree more than a period later, a share of
 # the resolution that keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no
@@ -92,10 +92,7 @@ destroy all
 
 # READINGS
 # The DAC switches rest with both references at the common mode, so that the feedback sources
-# alone set the DAC resistors' ends. Their bits stay complementary, out high. With both bits
-# low, a state that the DACs and the gm-Cs' DAC2 never see, the readings' operating point
-# followed whatever ran before it, and typical seed 7 read 0.176% of I/Q gain after the rests
-# and 0.496% without them. Each run goes a clock past its reading.
+# alone set the DAC resistors' ends. Each run goes a clock past its reading.
 proc reading_runs {} {
     global read_options tone_v test_v first_edge read_settle read_clocks period max_step
     set runs "
@@ -107,9 +104,9 @@ alter gholdq gain = 0
 alter vrefp dc = 0.6
 alter vrefn dc = 0.6
 "
-    foreach {source level} [list vouti $::vdd_corner voutbi 0 voutq $::vdd_corner voutbq 0] {
-        append runs "alter $source dc = $level
-alter @$source\[pulse\] = \[ $level $level 1 100p 100p 1 2 \]
+    foreach source {vouti voutbi voutq voutbq} {
+        append runs "alter $source dc = 0
+alter @$source\[pulse\] = \[ 0 0 1 100p 100p 1 2 \]
 "
     }
     foreach end {ip in qp qn} {
