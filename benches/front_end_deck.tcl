@@ -42,8 +42,8 @@ set delay 0.5e-9
 # symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
-# The simulator's default tolerances read a die without mismatch within 0.0003% of a tenfold
-# tighter reltol, and seeded dice within 0.021% and 0.011 degree. After 16 clocks of settling
+# At the simulator's default tolerances the readings of 32 seeded dice lay within 0.021% and
+# 0.011 degree of a tenfold tighter reltol, which costs 40% more time. After 16 clocks of settling
 # the schematic network reads 0.0024% and 0.0017 degree more than a period later, a share of
 # the resolution that keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no

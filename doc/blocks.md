@@ -173,8 +173,8 @@ The tone run drives the IF 0.05 V a side at the LO frequency plus fs/128, the ne
 A path's v1 tone in the tone run over its v1 tone in the test run, times the test's share of the DAC's 0.8 V full scale, is its complex gain in DAC units, because both runs see the same C1, OTA, gm-C load and feedback.
 Each v1 tone is a least-squares fit of the tone and an offset over one whole period of the offset (128 clocks after 16 of settling), where every mixer product of the tone and the LO falls on a multiple of the offset and drops out.
 The runs keep the simulator's default tolerances with a 1 ns step limit.
-The I/Q-symmetric schematic network reads 0.0001 % and 0.0002 degree this way, and `make front-end-check` gives its known answers on the extracted network (datasheet, Front-end reading).
-The reading moves by 0.006 degree and 0.0015 % between feedback gains of 2 and 8 (typical, no mismatch), which stands as its resolution in phase.
+The I/Q-symmetric schematic network reads 0.0001 % and 0.0001 degree this way once settled, and `make front-end-check` gives its known answers on the extracted network (datasheet, Front-end reading).
+The reading moves by 0.0054 degree and 0.0023 % between feedback gains of 2 and 8 on the extracted network (typical, no mismatch), which stands as its resolution in phase.
 Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because the Rdac arrays couple I to Q in proportion to the frequency, so the reading stays at the IF.
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
@@ -187,7 +187,7 @@ Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because 
 The figures come from the model bench in the clean-clone CI run of commit 9b988f8, at the code that the production trim picked on the model. Without mismatch the bench reads 0.015 to 0.022 % and 0.002 to 0.007 degree over the corners.
 front_end_gain (at most 0.2 %) is met. front_end_phase (at most 0.03 degree) is not, on 15 of 40 dice, and stands in signoff/pending.
 - The phase error comes with mismatch, and its cause was not traced. The LO gates' own skew, read from the gate edges of two dice in a scratch run of the bench's deck, was too small and of the wrong sign to explain it.
-- The reading of a seeded die depends on the operating point that it starts from. Read alone, without the DAC rests before it, eight dice moved by up to 0.41 % and 0.11 degree (typical seed 7 to 0.495 %, fast seed 7 to 0.514 %), with Q's v1 common mode 25 mV apart, while the die without mismatch read the same within 0.0003 %. The simulator's tolerance is not the cause, though its default reltol of 1e-3 reads seeded dice within only 0.021 % and 0.011 degree of 1e-4 (failures, Front-end bench). Until the operating point is settled, these figures, and the image figures that rest on them, carry that uncertainty.
+- At its default reltol of 1e-3 the reading holds a seeded die to about 0.02 % and 0.011 degree: a CI run at 1e-4 (commit a5b6f23), stopped after 32 dice, read them within 0.021 % and 0.011 degree of these figures, and its image figures within 0.44 dB. A reltol of 1e-4 costs about 40 % more time, which the CI run cannot yet afford.
 - The trim picks the search's best code on 29 of 40 dice; on the other 11 its neighbour reads up to 0.069 % more in the search's table (design review R27).
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
 - A model bench run takes 2.3 to 3.9 CPU minutes of ngspice and 2.6 to 4.9 minutes of wall time on the loaded CI machine.

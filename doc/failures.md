@@ -69,9 +69,9 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Delayed sin source feeding Q a DC input.** The tone came from a sin source delayed to a quarter clock after the first edge. Before its delay such a source holds VO + VA sin(phase), so at 90 and 270 degrees Q's first window integrated plus and minus the full amplitude as DC. Fix: a gate source with a breakpoint at the start switches a B-source tone on.
 - **Scale runs swinging v1 too far.** The first scale runs (patterns 11111000 and 11100000) swung v1 over 0.64 V, and the gain moved by 0.07% with the window's start. Fix: a step of plus and minus an eighth of the DAC current in the bench's hold source on the runs 1100 and 0011.
 - **Open-loop ramps resolving the I/Q gain only to about 0.2%.** The bench read each path's gain from v1 ramps over an 8-clock window with the integrators open, and the figure moved with the window's place and the integrators' bend. Fix: the LO-running reading that replaced it. A linear feedback from v1 to the DAC resistors holds the integrators, the IF tone sits fs/128 above the LO, and a second run drives the same offset into the DAC resistors. The ratio of a path's two v1 tones, fitted over a whole period, is its gain in DAC units. The I/Q-symmetric schematic network reads 0.0001% and 0.0002 degree, and the known answers of `make front-end-check` read within their resolution.
-- **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. With the LO tracks shielded (Network layout), gains of 2, 4 and 8 read within 0.0015% and 0.006 degree at typical without mismatch, the phase rising with the gain, and that spread stands as the reading's own.
+- **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. With the LO tracks shielded (Network layout), gains of 2, 4 and 8 read within 0.0023% and 0.0054 degree at typical without mismatch (`make front-end-check`), the phase rising with the gain, while the schematic does not move, and that spread stands as the reading's own.
 - **A drift term and a Hann window in the tone fit.** A fit with a linear drift read the LO ripple into the drift and from there into the tone, 3e-4 V of false tone from 20 mV of ripple. A Hann window then took in the tone's own second harmonic, which lies one bin away over a single period, and moved the gain by 0.014% with the window's place. Fix: a plain fit of the tone and an offset over whole periods of the offset, where every mixer product falls out. Records of part of a period fail.
-- **The LO-running reading depends on the operating point it starts from (not fixed).** Eight seeded dice of a CI run were read again with their readings alone, without the DAC rests before them. They moved by up to 0.41 % of I/Q gain and 0.11 degree: typical seed 7 and fast seed 7 went from 0.176 and 0.179 % to 0.495 and 0.514 %, which the model turns into 51.0 dB of image rejection against 56.4 and 57.4 dB. The tolerance is not the cause. A clean-clone CI run of commit a5b6f23, whose readings ran at a reltol of 1e-4 and which was stopped once the model bench had read 32 dice, read those dice within 0.021 % and 0.011 degree of the CI figures at 1e-3, and read alone, 1e-5 and 1e-4 agree within 0.0002 %. The operating point at the start of the readings differs instead: on typical seed 7 Q's v1 common mode sat at 1.030 V after the rests and 1.055 V without them. The die without mismatch reads the same either way within 0.0003 %. Which state the modulator holds is not settled, so the seeded dice's front-end figures, and the image figures that rest on them, are not established to the reading's resolution.
+- **Bench decks rerun by hand outside the kit's compatibility mode.** Eight seeded dice of a CI run were read again by running copies of their front-end decks by hand, and read up to 0.41 % of I/Q gain and 0.11 degree away from the CI, typical seed 7 at 0.496 % against 0.176 %. The copies ran without the `.spiceinit` that signoff points ngspice to through SPICE_USERINIT_DIR, which sets `ngbehavior=hsa` among others, so the kit's models behaved otherwise. The same deck rerun with that folder read the CI figure again (0.1763 % and -0.0158 degree). Fix: every hand rerun of a bench deck sets SPICE_USERINIT_DIR to signoff's spice folder. What is left of the check is a CI run of commit a5b6f23, whose readings ran at a reltol of 1e-4 and which was stopped once the model bench had read 32 dice: it read those dice within 0.021 % and 0.011 degree of the CI figures at 1e-3.
 
 ## Pair model
 
