@@ -66,3 +66,17 @@ proc finish_deck {run} {
 proc run_deck {deck log} {
     return [finish_deck [start_deck $deck $log]]
 }
+
+# A standard cell of the kit, as the kit's own netlist holds it.
+proc kit_cell {name} {
+    set path [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set first [string first "\n.subckt $name " $text]
+    set last [string first "\n.ends" $text $first]
+    if {$first < 0 || $last < 0} {
+        fail "kit cell $name not found in $path"
+    }
+    return [string range $text [expr {$first + 1}] [expr {$last + 5}]]
+}

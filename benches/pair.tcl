@@ -2,19 +2,6 @@
 
 source [file join [file dirname [info script]] command_bench.tcl]
 
-proc kit_cell {name} {
-    set path [file join [need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set first [string first "\n.subckt $name " $text]
-    set last [string first "\n.ends" $text $first]
-    if {$first < 0 || $last < 0} {
-        fail "kit cell $name not found in $path"
-    }
-    return [string range $text [expr {$first + 1}] [expr {$last + 5}]]
-}
-
 # SETTINGS
 set root [pwd]
 set header [need SIGNOFF_HEADER]

@@ -3,23 +3,12 @@ import pytest
 
 from measure import image, spectrum
 from measure.waveform import MeasureError
+from sigma_delta import second_order
 
 CLOCK_HZ = spectrum.CLOCK_HZ
 PERIOD = round(1 / CLOCK_HZ / 2**-44) * 2**-44
 FIRST_EDGE = round(0.4e-6 / 2**-44) * 2**-44
 IF_HZ = 165e3
-
-
-def second_order(values):
-    """+-1 bitstream of a discrete-time second-order sigma-delta, NTF (1 - 1/z)^2."""
-    first = second = 0.0
-    bits = np.empty(len(values))
-    for index, value in enumerate(values):
-        bit = 1.0 if second >= 0 else -1.0
-        bits[index] = bit
-        first += value - bit
-        second += first - bit
-    return bits
 
 
 def quadrature_streams(count, frequency, q_phase_deg=0.0, amplitude=0.5):

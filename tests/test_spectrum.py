@@ -3,21 +3,10 @@ import pytest
 
 from measure import spectrum
 from measure.waveform import MeasureError
+from sigma_delta import second_order
 
 CLOCK_HZ = spectrum.CLOCK_HZ
 IF_HZ = 165e3
-
-
-def second_order(values):
-    """+-1 bitstream of a discrete-time second-order sigma-delta, NTF (1 - 1/z)^2."""
-    first = second = 0.0
-    bits = np.empty(len(values))
-    for index, value in enumerate(values):
-        bit = 1.0 if second >= 0 else -1.0
-        bits[index] = bit
-        first += value - bit
-        second += first - bit
-    return bits
 
 
 def quadrature_streams(count, frequency, amplitude, q_phase_deg=0.0, q_gain=1.0):
