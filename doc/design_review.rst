@@ -155,12 +155,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - The Q ladder's phase moved 0.26 to 0.41 degree over the codes 12 to 20 (D5), and fifteen of the 16 dice that missed image rejection were trimmed two or more codes from 16.
      - serious
      - The ladder stays on the Q input resistor, reversed so that bit 4 sits next to Rin, with a compensating capacitance on each short branch (D5). A trim of Rdac is not the specified circuit and was not taken.
-     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner on the LO-running reading of R25: the 16 dice trimmed two or more codes from 16 read 56.4 to 60.3 dB (mean 57.9) against 55.4 to 59.0 dB (mean 57.2) for the 5 dice at 16 in the CI run of commit 9b988f8, so the dice away from 16 read no worse. ``make record-dynamic``, the extracted network alone with the LO running and held virtual grounds, reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, to about 0.001 degree. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. Capacitors sized to cancel half of it, read at a looser tolerance, took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
+     - network bench ``input_phase_code``: 0.0038, 0.0046, 0.0039 and 0.0047 degree at typical, slow, slow_cold and fast. Model bench over 10 seeds at each corner on the LO-running reading of R25: the 16 dice trimmed two or more codes from 16 read 56.4 to 60.3 dB (mean 57.9) against 55.4 to 59.0 dB (mean 57.2) for the 5 dice at 16 in the CI run of commit f4f0b4d, so the dice away from 16 read no worse. ``make record-dynamic``, the extracted network alone with the LO running and held virtual grounds, reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, to about 0.001 degree. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. Capacitors sized to cancel half of it, read at a looser tolerance, took the static row to 0.019 degree at slow and cancelled only a third, so they were not kept.
    * - R25
      - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
      - serious
      - A whole-period least-squares reading of a tone fs/128 above the LO, the near-zero IF, with the integrators held by a bench-only linear feedback onto the DAC resistors and each path normalised by a test tone on its own DAC resistors, at the simulator's default tolerances. It was read at fs/128 in CI rather than fs/64, because the Rdac arrays couple I to Q in proportion to the frequency and fs/64 reads 0.038% more gain on the drawn network.
-     - ``make front-end-check`` (typical, no mismatch, extracted and schematic network): Q's Rin 0.1% longer reads -0.0828% (extracted) and -0.0834% (schematic) against -0.10 +- 0.02%, every LO phase 10 ps late reads 0.0000 degree, and Q's LO 10 ps late reads 0.0373 degree on the schematic against 0.0379 for a pure delay, each the same within 0.00002% and 0.0001 degree when the record moves by a period or doubles. On the extracted network Q's LO 10 ps late reads 0.0459 degree, a listed miss of the check: the drawn network turns an I/Q LO skew into 1.21 times its delay's phase (D6). ``test_front_end.py`` known answers on synthetic records. One model bench run took 2.3 to 3.9 CPU minutes of ngspice in the CI run, against 0.9 to 1.7 before. On seeded dice a reltol of 1e-4 moves the reading by up to 0.021 % and 0.011 degree (a CI run of commit a5b6f23, stopped after 32 dice), so at its default reltol the reading holds a seeded die's phase to about 0.011 degree, not 0.005
+     - ``make front-end-check`` (typical, no mismatch, extracted and schematic network): Q's Rin 0.1% longer reads -0.0828% (extracted) and -0.0834% (schematic) against -0.10 +- 0.02%, every LO phase 10 ps late reads 0.0000 degree, and Q's LO 10 ps late reads 0.0373 degree on the schematic against 0.0379 for a pure delay, each the same within 0.00002% and 0.0001 degree when the record moves by a period or doubles. On the extracted network Q's LO 10 ps late reads 0.0459 degree, a listed miss of the check: the drawn network turns an I/Q LO skew into 1.21 times its delay's phase (D6). ``test_front_end.py`` known answers on synthetic records. One model bench run took 2.1 to 3.2 CPU minutes of ngspice in the CI run of commit f4f0b4d, against 0.9 to 1.7 before, and the whole CI run 27 minutes. On seeded dice a reltol of 1e-4 moves the reading by up to 0.021 % and 0.011 degree (a CI run of commit a5b6f23, stopped after 32 dice), so at its default reltol the reading holds a seeded die's phase to about 0.011 degree, not 0.005
    * - R26
      - The model's image figure has never been compared with the transistor pair.
      - serious
@@ -175,7 +175,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious
      - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
-     - model bench in the CI run of commit 9b988f8: ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.179 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.002 to 0.007 degree without mismatch). A reltol of 1e-4 moves these dice's image figures by up to 0.44 dB (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads 1.21 times a pure delay on the drawn network (R25)
+     - model bench in the CI run of commit f4f0b4d: ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.179 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.002 to 0.007 degree without mismatch). A reltol of 1e-4 moves these dice's image figures by up to 0.44 dB (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads 1.21 times a pure delay on the drawn network (R25)
    * - R29
      - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
      - serious

@@ -98,8 +98,8 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 32 minutes of wall time on 8 cores in a fresh clone of commit 9b988f8 with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, which misses the 30-minute aim by 2 minutes. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss.
-The sign-off of the pair takes about 31 of the 32 minutes. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows, for about 18 minutes. A model-bench run took 2.6 to 4.9 minutes of wall time and 2.3 to 3.9 CPU minutes of ngspice, about two thirds of it the front end's two LO-running transients of 145 clocks, where the open-loop bench before took 1.1 to 2.8 minutes. The four pair runs start only after them, 19 minutes in, and took 6.8 to 8.8 minutes each.
+A whole CI run took 27 minutes of wall time on 8 cores in a fresh clone of commit f4f0b4d with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss. A run of the same circuits at commit 9b988f8, with other simulations beside it, read the same figures in 32 minutes.
+The sign-off of the pair takes about 27 minutes. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows. A model-bench run took 2.4 to 5.2 minutes of wall time and 2.1 to 3.2 CPU minutes of ngspice, about two thirds of it the front end's two LO-running transients of 145 clocks, where the open-loop bench before took 1.1 to 2.8 minutes. The four pair runs start only after them, 15 minutes in, and took 6.9 to 8.3 minutes each.
 The run before the LO-running reading took 22 minutes and 131 CPU minutes.
 
 ## Ports

@@ -184,13 +184,13 @@ Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because 
 | slow_cold | 0.022 to 0.158 % | 0.000 to 0.068 deg | 0.005 to 0.096 % | 13 to 18 | 0.019 to 0.044 % | 73 to 87 dB, 69 to 75 dB |
 | fast | 0.011 to 0.179 % | 0.002 to 0.039 deg | 0.002 to 0.091 % | 13 to 18 | 0.021 to 0.034 % | 79 to 111 dB, 75 to 97 dB |
 
-The figures come from the model bench in the clean-clone CI run of commit 9b988f8, at the code that the production trim picked on the model. Without mismatch the bench reads 0.015 to 0.022 % and 0.002 to 0.007 degree over the corners.
+The figures come from the model bench in the clean-clone CI run of commit f4f0b4d, at the code that the production trim picked on the model. Without mismatch the bench reads 0.015 to 0.022 % and 0.002 to 0.007 degree over the corners.
 front_end_gain (at most 0.2 %) is met. front_end_phase (at most 0.03 degree) is not, on 15 of 40 dice, and stands in signoff/pending.
 - The phase error comes with mismatch, and its cause was not traced. The LO gates' own skew, read from the gate edges of two dice in a scratch run of the bench's deck, was too small and of the wrong sign to explain it.
 - At its default reltol of 1e-3 the reading holds a seeded die to about 0.02 % and 0.011 degree: a CI run at 1e-4 (commit a5b6f23), stopped after 32 dice, read them within 0.021 % and 0.011 degree of these figures, and its image figures within 0.44 dB. A reltol of 1e-4 costs about 40 % more time, which the CI run cannot yet afford.
 - The trim picks the search's best code on 29 of 40 dice; on the other 11 its neighbour reads up to 0.069 % more in the search's table (design review R27).
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
-- A model bench run takes 2.3 to 3.9 CPU minutes of ngspice and 2.6 to 4.9 minutes of wall time on the loaded CI machine.
+- A model bench run takes 2.1 to 3.2 CPU minutes of ngspice and 2.4 to 5.2 minutes of wall time on the loaded CI machine (CI run of commit f4f0b4d).
 
 ## Pair model
 
