@@ -42,8 +42,11 @@ set delay 0.5e-9
 # symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
-# At the simulator's default tolerances the readings of 32 seeded dice lay within 0.021% and
-# 0.011 degree of a tenfold tighter reltol, which costs 40% more time. After 16 clocks of settling
+# The tone run's mixing needs a reltol of 1e-4: at the default 1e-3, Q's LO 10 ps late read
+# 0.0459 degree where 1e-4 reads 0.0383 and 1e-5 0.0380 against 0.0379 for the pure delay
+# (typical, no mismatch, extracted), and slow seed 2 moved by 0.0066% and 0.0026 degree. The
+# test run, which drives the DAC resistors at the IF, keeps the default: with it at 1e-3 the
+# same figures read 0.0378 degree, and 0.0006% and 0.0003 degree from 1e-5. After 16 clocks of settling
 # the schematic network reads 0.0024% and 0.0017 degree more than a period later, a share of
 # the resolution that keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no
@@ -57,7 +60,8 @@ set tone_v 0.05
 set test_v 0.16
 set feedback_gain 4
 set feedback_pole_hz 5e6
-set read_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
+set tone_options "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
+set test_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
 
 # RUNS
 # Each rest is a DAC pattern (ones, first clock of the ones, length in clocks) and a step of
@@ -94,7 +98,7 @@ destroy all
 # The DAC switches rest with both references at the common mode, so that the feedback sources
 # alone set the DAC resistors' ends. Each run goes a clock past its reading.
 proc reading_runs {} {
-    global read_options tone_v test_v first_edge read_settle read_clocks period max_step
+    global tone_options test_options tone_v test_v first_edge read_settle read_clocks period max_step
     set runs "
 * READING STATE
 alter gservoi gain = 0
@@ -112,12 +116,11 @@ alter @$source\[pulse\] = \[ 0 0 1 100p 100p 1 2 \]
     foreach end {ip in qp qn} {
         append runs "alter rfeedback$end resistance = 1e-3\n"
     }
-    append runs "option $read_options
-"
     set stop [expr {$first_edge + ($read_settle + $read_clocks + 1) * $period}]
-    foreach {name tone test} [list read_tone $tone_v 0 read_test 0 $test_v] {
+    foreach {name tone test options} [list read_tone $tone_v 0 $tone_options read_test 0 $test_v $test_options] {
         append runs "
 * RUN $name
+option $options
 alter vread dc = $tone
 alter vtest dc = $test
 tran 10p $stop 0 $max_step
