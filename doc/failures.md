@@ -58,6 +58,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Compensation overshooting at crossed corners.** Sized at the four locked corners, where the cap corner moves with the transistor corner, the compensation read 0.0211 degree over codes 12 to 20 at fast_cold_rc_high and 0.0195 degree at fast_hot_rc_high in `make crossed`, over and at the 0.02-degree row. The high cap corner raises the MIM part, while the fast transistors lower the select switches' junction capacitance that it cancels. Refitting with a larger plate and a smaller MIM over all nine corners brought the worst crossing only to 0.017 degree and moved the locked corner fast from 0.0047 to 0.0087 degree, so it was not kept. Not fixed: a part of the compensation that follows the transistor corner is needed, and the case stands in signoff/pending. In a trial on the extracted netlists, with a dummy nfet on each short branch's node (drain and source on the node, gate and body grounded, about 10 um of width for each um of MIM length) and the MIM refitted, the worst of the nine corners read 0.0068 degree; it is not drawn yet.
 - **Compensation sized against the static phase alone.** With the LO running the ladder still moves Q's phase by 0.018 to 0.038 degree over codes 12 to 20 (`make record-dynamic`), because every set bit adds lag whatever its weight. Capacitors sized to cancel half of that lag, read on a scratch transient at reltol 1e-4 (about 0.005 degree of resolution), moved the static row to 0.019 degree at slow and cancelled only a third, because every capacitor added to the ladder adds lag of its own with the LO running. Not kept.
 - **Sizing against codes 12 to 20 only.** The first fit of the capacitors weighed only the codes of the row. Bits 3 and 4 change together at every code of that window, so the fit met it with both bits' steps near +0.31 degree that cancel there, and codes 0 to 7 read -0.33 degree and 24 to 31 +0.31 degree. Fix: the capacitors are sized against all 32 codes at the four corners together.
+- **The ladders' own mismatch as the front end's phase error.** With the reading finer, front_end_phase still read up to 0.084 degree over the seeds (slow seed 10, code 18) against 0.002 to 0.007 degree without mismatch. Scratch runs on copies of that die's front-end deck (a model-bench run of the shielded layout, default reltol) exchanged the mismatch of one kind of device between I and Q, by giving each Q device the nodes of its I twin and back, so that every device kept its place in the netlist and its draw. Q's ladder resistors and select switches exchanged with those of I's dummy ladder moved the phase from -0.084 to +0.011 degree (resistors alone to -0.016, switches alone to -0.054), Rin's units by 0.017 degree, and the MIM units, the mixer switches, the integrators, the LO drivers, the DACs, the gm-Cs and the bias by at most 0.0014 degree. A 1 % larger MIM in all of Q's ladder moved the phase by 0.014 degree (typical, no mismatch), which at the kit's 2.8 %/sqrt(area) over 159 um2 of MIM a ladder is about 0.003 degree. The compensated ladder carries about 5 degrees of phase at code 16, and I and Q share it only as well as their branch resistors, res_high_po_2p85 units of 11 to 31 um2 with 0.7 to 1.2 % of body mismatch and 1.5 % on each end contact in the kit's model, and their 8/0.15 um switches match. Not fixed: the ladders need larger resistor units and switches that match better, and the row stands in signoff/pending.
 
 ## Front-end bench
 
@@ -72,6 +73,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. With the LO tracks shielded (Network layout), gains of 2, 4 and 8 read within 0.0023% and 0.0054 degree at typical without mismatch (`make front-end-check`), the phase rising with the gain, while the schematic does not move, and that spread stands as the reading's own.
 - **A drift term and a Hann window in the tone fit.** A fit with a linear drift read the LO ripple into the drift and from there into the tone, 3e-4 V of false tone from 20 mV of ripple. A Hann window then took in the tone's own second harmonic, which lies one bin away over a single period, and moved the gain by 0.014% with the window's place. Fix: a plain fit of the tone and an offset over whole periods of the offset, where every mixer product falls out. Records of part of a period fail.
 - **Bench decks rerun by hand outside the kit's compatibility mode.** Eight seeded dice of a CI run were read again by running copies of their front-end decks by hand, and read up to 0.41 % of I/Q gain and 0.11 degree away from the CI, typical seed 7 at 0.496 % against 0.176 %. The copies ran without the `.spiceinit` that signoff points ngspice to through SPICE_USERINIT_DIR, which sets `ngbehavior=hsa` among others, so the kit's models behaved otherwise. The same deck rerun with that folder read the CI figure again (0.1763 % and -0.0158 degree). Fix: every hand rerun of a bench deck sets SPICE_USERINIT_DIR to signoff's spice folder. What is left of the check is a CI run of commit a5b6f23, whose readings ran at a reltol of 1e-4 and which was stopped once the model bench had read 32 dice: it read those dice within 0.021 % and 0.011 degree of the CI figures at 1e-3.
+- **A simulator tolerance read as the layout's LO skew.** `make front-end-check` read Q's LO 10 ps late as 0.0459 degree on the extracted network, against 0.0379 for a pure delay, and the shielded LO tracks were taken to turn an I/Q skew into 1.21 times its phase. Copies of the check's decks read 0.046 degree all the same with every coupling capacitance of the extraction moved to ground, with an ideal IF source and with a 0.2 ns step limit, while a reltol of 1e-4 read 0.0383 and 1e-5 0.0380 (typical, no mismatch). With nothing left to couple them, a delay of Q's LO can only move Q's phase by the delay itself, so the 0.008 degree was the error of the tone run at the default reltol of 1e-3, which moved with the time steps that the later Q edges set. Fix: the tone run reads at a reltol of 1e-4, and the check now reads 0.0378 degree. The test run, which drives the DAC resistors at the IF, keeps 1e-3: over three seeded dice (slow seed 2, typical and fast seed 7) and the 10 ps check, this pair of tolerances reads within 0.0006 % and 0.0029 degree of 1e-5 in both runs, and costs about 18 s more a die (149 against 167 s for slow seed 2 with seven decks running) where 1e-4 in both costs 51 s more.
 
 ## Pair model
 
