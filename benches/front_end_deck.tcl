@@ -42,13 +42,16 @@ set delay 0.5e-9
 # symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
-# The tone run's mixing needs a reltol of 1e-4: at the default 1e-3, Q's LO 10 ps late read
-# 0.0459 degree where 1e-4 reads 0.0383 and 1e-5 0.0380 against 0.0379 for the pure delay
-# (typical, no mismatch, extracted), and slow seed 2 moved by 0.0066% and 0.0026 degree. The
-# test run, which drives the DAC resistors at the IF, keeps the default: with it at 1e-3 the
-# same figures read 0.0378 degree, and 0.0006% and 0.0003 degree from 1e-5. After 16 clocks of settling
-# the schematic network reads 0.0024% and 0.0017 degree more than a period later, a share of
-# the resolution that keeps the CI run within its time; 24 clocks cost each die about 5 s more.
+# The tone run's mixing needs a tighter truncation error than the default: at reltol 1e-3 and
+# trtol 7, Q's LO 10 ps late read 0.0459 degree against 0.0380 at reltol 1e-5 and 0.0379 for
+# the pure delay (typical, no mismatch, extracted), and the error moved with the time steps
+# that the later Q edges set. A trtol of 3 reads 0.0386 degree, and five seeded dice within
+# 0.002% and 0.0018 degree of the same runs at 1e-5, at about a fifth more time in the tone
+# run; a trtol of 1 reads them within 0.0009% and 0.0005 degree at about four fifths more,
+# and a reltol of 1e-4 costs more than twice that. The test run, which drives the DAC
+# resistors at the IF, keeps the defaults. After 16 clocks of settling the schematic network
+# reads 0.0024% and 0.0017 degree more than a period later, a share of the resolution that
+# keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no
 # mismatch).
 set offset_division [setting FRONT_END_DIVISION 128 integer]
@@ -60,7 +63,7 @@ set tone_v 0.05
 set test_v 0.16
 set feedback_gain 4
 set feedback_pole_hz 5e6
-set tone_options "reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
+set tone_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=3"
 set test_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
 
 # RUNS
