@@ -47,9 +47,11 @@ set delay 0.5e-9
 # the pure delay (typical, no mismatch, extracted), and the error moved with the time steps
 # that the later Q edges set. A trtol of 3 reads 0.0386 degree, and five seeded dice within
 # 0.002% and 0.0018 degree of the same runs at 1e-5, at about a fifth more time in the tone
-# run; a trtol of 1 reads them within 0.0009% and 0.0005 degree at about four fifths more,
-# and a reltol of 1e-4 costs more than twice that. The test run, which drives the DAC
-# resistors at the IF, keeps the defaults. After 16 clocks of settling the schematic network
+# run. The schematic network, whose switch nodes carry no wiring capacitance, still reads
+# 0.0452 degree there against 0.0384 at 1e-5; a reltol of 1e-4 (0.0406) or a trtol of 1
+# (0.0415) costs the tone run half again to 1.7 times its time, and a reltol of 1e-4 took the
+# CI run to 31 minutes. The test run, which drives the DAC resistors at the IF, keeps the
+# defaults. After 16 clocks of settling the schematic network
 # reads 0.0024% and 0.0017 degree more than a period later, a share of the resolution that
 # keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no
