@@ -159,13 +159,13 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - R25
      - The front-end bench resolves I/Q gain with the LO running to about 0.2% (D6), and the model's image figure takes each die's gain and phase from it.
      - serious
-     - A whole-period least-squares reading of a tone fs/128 above the LO, the near-zero IF, with the integrators held by a bench-only linear feedback onto the DAC resistors and each path normalised by a test tone on its own DAC resistors, at the simulator's default tolerances. It was read at fs/128 in CI rather than fs/64, because the Rdac arrays couple I to Q in proportion to the frequency and fs/64 reads 0.038% more gain on the drawn network.
-     - ``make front-end-check`` (typical, no mismatch, extracted and schematic network): Q's Rin 0.1% longer reads -0.0828% (extracted) and -0.0834% (schematic) against -0.10 +- 0.02%, every LO phase 10 ps late reads 0.0000 degree, and Q's LO 10 ps late reads 0.0373 degree on the schematic against 0.0379 for a pure delay, each the same within 0.00002% and 0.0001 degree when the record moves by a period or doubles. On the extracted network Q's LO 10 ps late reads 0.0459 degree, a listed miss of the check: the drawn network turns an I/Q LO skew into 1.21 times its delay's phase (D6). ``test_front_end.py`` known answers on synthetic records. One model bench run took 2.1 to 3.2 CPU minutes of ngspice in the CI run of commit f4f0b4d, against 0.9 to 1.7 before, and the whole CI run 27 minutes. On seeded dice a reltol of 1e-4 moves the reading by up to 0.021 % and 0.011 degree (a CI run of commit a5b6f23, stopped after 32 dice), so at its default reltol the reading holds a seeded die's phase to about 0.011 degree, not 0.005
+     - A whole-period least-squares reading of a tone fs/128 above the LO, the near-zero IF, with the integrators held by a bench-only linear feedback onto the DAC resistors and each path normalised by a test tone on its own DAC resistors, its tone run at the default reltol with a truncation-error factor of 3 and its test run at the defaults. It was read at fs/128 in CI rather than fs/64, because the Rdac arrays couple I to Q in proportion to the frequency and fs/64 reads 0.038% more gain on the drawn network.
+     - ``make front-end-check`` at commit cde19d8 (typical, no mismatch, extracted and schematic network, doc/results/front_end_check.csv): on the extracted network Q's Rin 0.1% longer reads -0.0828% against -0.10 +- 0.02%, Q's LO 10 ps late 0.0386 degree against 0.0379 +- 0.005, and every LO phase 10 ps late 0.0000 degree, each the same within 0.00002% and 0.0001 degree when the record moves by a period or doubles. On the schematic network, whose switch nodes carry no wiring capacitance, the 10 ps check reads 0.0452 degree, a listed miss, where a reltol of 1e-5 reads 0.0384. At the default trtol of 7 (commit 0e79de1) the extracted network read the 10 ps check as 0.0459 degree; copies of its decks with every coupling capacitance grounded, an ideal IF source or a 0.2 ns step limit read the same, and reltols of 1e-4 and 1e-5 read 0.0383 and 0.0380, so that miss was the tolerance's (doc/failures.md). Over five seeded dice the CI reading lies within 0.002% and 0.0018 degree of reltol 1e-5 (scratch runs). ``test_front_end.py`` known answers on synthetic records. A reltol of 1e-4 in the tone run passed both netlists' checks (commit 6a09b01), but its clean-clone CI run (commit e4f1a68) took 31 minutes. A model-bench run took 2.1 to 3.2 CPU minutes of ngspice in the CI run of commit f4f0b4d, against 0.9 to 1.7 before
    * - R26
      - The model's image figure has never been compared with the transistor pair.
      - serious
      - The transistor pair with Q's LO delayed a known 0.3 degree, at code 16 and at code 20 with Q's Rin scaled, against the model with the same error, within 1 dB.
-     - ``make image`` (doc/results/image_rejection.csv, commit 0e79de1): at typical without mismatch, with Q's LO 79.13 ps late and 2048 measured clocks, the transistors read 51.47 dB at code 16 and 51.69 dB at code 20 with Q's Rin 0.995271 times as long, and the model 51.60 and 51.46 dB, within 0.14 and 0.23 dB. On the revision before, with the unshielded LO tracks and the open-loop front-end reading, they were 2.1 dB apart (datasheet, Image rejection on transistors)
+     - ``make image`` (doc/results/image_rejection.csv, commit 36837d3, the CI reading): at typical without mismatch, with Q's LO 79.13 ps late and 2048 measured clocks, the transistors read 51.47 dB at code 16 and 51.69 dB at code 20 with Q's Rin 0.995271 times as long, and the model 51.54 and 51.45 dB, within 0.08 and 0.23 dB (commit 0e79de1, with the tone run at trtol 7: 51.60 and 51.46 dB in the model). On the revision before, with the unshielded LO tracks and the open-loop front-end reading, they were 2.1 dB apart (datasheet, Image rejection on transistors)
    * - R27
      - The production trim on the model picked a code 0.05 to 0.1% worse than the best on 4 of 40 dice.
      - serious
@@ -175,12 +175,12 @@ Where the covering part is not built yet, the row says so and the case stands in
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious
      - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
-     - model bench in the CI run of commit f4f0b4d: ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.179 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.002 to 0.007 degree without mismatch). A reltol of 1e-4 moves these dice's image figures by up to 0.44 dB (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads 1.21 times a pure delay on the drawn network (R25)
+     - model bench in the CI run of commit b8ea714: ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.182 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.004 to 0.0075 degree without mismatch, the rest from the trim ladders' own mismatch, doc/failures.md). The reading holds a seeded die within 0.002 % and 0.0018 degree of a reltol of 1e-5 (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads the delay's own phase on the drawn network (0.0386 degree for 10 ps, R25)
    * - R29
      - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
      - serious
-     - Each capacitor sized on the extracted network from the corners' runs, as two large MIM units per node (0.09 to 0.2% matching each) in common centroid with the other ladder of its side, and a metal-2 plate of the kind of the ladder's own tracks, which holds over the corners where the MIM moves by 15%. MIM alone left 0.025 degree at slow_cold.
-     - network bench at every corner (``input_phase_code`` 0.0047 degree at worst, ``input_phase_match`` 0.0011 to 0.0017 degree, up from 5.6e-6 degree, with the I and Q ladders' nodes 0.13 fF apart at most); ``make crossed``: 0.0211 degree at fast_cold_rc_high, where the high cap corner raises the MIM and the fast transistors lower the select switches' junctions (pending, with dummy junctions on the short branches as the fix tried on the extracted netlists); model bench ``phase_deg`` over its seeds (pending: 0.01 to 0.165 degree, 0.033 to 0.078 degree without mismatch)
+     - Each capacitor sized on the extracted network from the corners' runs, as two MIM units per node (0.8 to 1.6% matching each in the kit's model, 2.8%/sqrt(area) on 3 to 12 um2) in common centroid with the other ladder of its side, and a metal-2 plate of the kind of the ladder's own tracks, which holds over the corners where the MIM moves by 15%. MIM alone left 0.025 degree at slow_cold.
+     - network bench at every corner (``input_phase_code`` 0.0047 degree at worst, ``input_phase_match`` 0.0011 to 0.0017 degree, up from 5.6e-6 degree, with the I and Q ladders' nodes 0.13 fF apart at most); ``make crossed``: 0.0211 degree at fast_cold_rc_high, where the high cap corner raises the MIM and the fast transistors lower the select switches' junctions (pending, with dummy junctions on the short branches as the fix tried on the extracted netlists); model bench ``phase_deg`` over its seeds (pending: up to 0.084 degree at slow seed 10, 0.004 to 0.0075 degree without mismatch; the ladders' resistors and select switches, not their MIM units, set it: exchanging Q's MIM units with I's dummy ladder's moved that die by 0.0014 degree, doc/failures.md)
    * - R30
      - Select switches or the ladder on the virtual-ground side cannot be built for a series ladder, or put kilohms under the mixer switches. 2/0.15 um select switches at the input cost im3 about 11 dB.
      - serious
@@ -204,6 +204,6 @@ Where the covering part is not built yet, the row says so and the case stands in
    * - D6
      - The front-end bench read the DAC pattern 1010 on the phases 0 and 180 and 0101 on 90 and 270. The DAC's switching at the LO frequency mixed with the tone into a ramp that changed sign with the tone, and read as I/Q gain and phase: 0.44% and 0.15 degree at fast with no mismatch, where the whole pair's I and Q tones differ by about 0.08%. Its scale and the position of its window move the figure by a further 0.1 to 0.4%, through the integrators' bend at the bench's open-loop v1 excursions.
      - serious
-     - The open-loop ramps were replaced by the LO-running reading of R25, which resolves the I/Q gain to about 0.002% and the phase to about 0.006 degree on a die without mismatch (the spread over feedback gains of 2 to 8); on seeded dice to about 0.02% and 0.011 degree at its default reltol (R25). With it the front end's own error without mismatch was traced to the drawn network. The LO tracks lay side by side in the order gi2, gq1, gi4, gq3 and coupled three of the four phase hand-overs by 34 fF, which read 0.10% and 0.03 degree at typical. They now run between grounded tracks (rows lo_hand_over_match, lo_opposite_match, lo_total_match), and the front end without mismatch reads 0.016% and 0.007 degree at typical. The Rdac arrays' I-to-Q coupling, 34 fF between inner nodes, remains and reads 0.038% more gain at fs/64 than at the IF. The shielded gates carry 76.5 fF where they carried 111 fF, and the drawn network now turns Q's LO delay into 1.21 times its phase at 10 ps and 1.065 times at 79 ps, against 0.98 on the schematic.
+     - The open-loop ramps were replaced by the LO-running reading of R25, which resolves the I/Q gain to about 0.002% and the phase to about 0.006 degree on a die without mismatch (the spread over feedback gains of 2 to 8); on seeded dice to about 0.002% and 0.002 degree with its tone run at a truncation-error factor of 3 (R25). With it the front end's own error without mismatch was traced to the drawn network, and its error with mismatch to the trim ladders' resistors and select switches (doc/failures.md, Trim ladder). The LO tracks lay side by side in the order gi2, gq1, gi4, gq3 and coupled three of the four phase hand-overs by 34 fF, which read 0.10% and 0.03 degree at typical. They now run between grounded tracks (rows lo_hand_over_match, lo_opposite_match, lo_total_match), and the front end without mismatch reads 0.016% and 0.007 degree at typical. The Rdac arrays' I-to-Q coupling, 34 fF between inner nodes, remains and reads 0.038% more gain at fs/64 than at the IF. The shielded gates carry 76.5 fF where they carried 111 fF. Q's LO delay first read 1.21 times its phase at 10 ps on the drawn network; that was the tone run's tolerance (R25): at a reltol of 1e-5 the drawn network reads 1.00 and the schematic 1.01, and the CI reading 1.02 on the drawn network.
      - model bench (``gain_pct``, ``phase_deg``, ``gain_error_pct``, ``phase_error_deg``); ``make front-end-check``; network rows lo_hand_over_match, lo_opposite_match and lo_total_match; ``test_front_end.py``
 

@@ -27,9 +27,9 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | gain_mismatch, 20 seeds | at most 0.2 % | 0.155 % | slow_cold | extracted network | trim |
 | untrimmed_mismatch, 20 seeds | printed | 0.37 % | | extracted network | trim |
 | image_rejection, 10 seeds | at least 54 dB | 55.4 dB | slow | model | model |
-| sndr | at least 56 dB | 60.7 dB | slow | model | model |
-| im3 (stretch) | at least 70 dBc | 53.8 dBc, missed | slow_cold | model | model |
-| model_agreement | at most 0.5 dB | 0.053 dB | slow_cold | model against extracted network | pair |
+| sndr | at least 56 dB | 61.5 dB | slow | model | model |
+| im3 (stretch) | at least 70 dBc | 53.5 dBc, missed | slow_cold | model | model |
+| model_agreement | at most 0.5 dB | 0.059 dB | slow_cold | model against extracted network | pair |
 | quadrature_typical | at most 2 deg | 0.008 deg | typical | extracted network | pair |
 | amplitude_typical | at most 1 dB | 0.009 dB | typical | extracted network | pair |
 | quadrature | at most 3 deg | 0.11 deg | fast | extracted network | pair |
@@ -46,7 +46,7 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 | logic_failures, logic_words, logic_reset | 0, at least 64, 0 | 0, 296, 0 | | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | | routed decimator | flow |
 | flow setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.84 and 0.740 ns slow, 13.81 and 0.163 ns fast | | routed decimator | flow |
-| front_end_gain (project), 10 seeds | at most 0.2 % | 0.179 % | fast | extracted network | model |
+| front_end_gain (project), 10 seeds | at most 0.2 % | 0.182 % | fast | extracted network | model |
 | front_end_phase (project), 10 seeds | at most 0.03 deg | 0.084 deg, unmet | slow | extracted network | model |
 | switch_node_match (project) | at most 0.1 fF | 0.0070 fF | every corner | layout | network.toml |
 | lo_hand_over_match (project) | at most 0.05 fF | 0.037 fF | every corner | layout | network.toml |
@@ -58,10 +58,10 @@ Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.7 V, 85 C, high R and C), slow_c
 The network itself has zero DRC errors (KLayout deck and Magic's full rules) and an LVS match, on 82556 um2.
 Unmet rows stand in signoff/pending with their figures and reasons, and doc/datasheet.md gives the full table and the curves.
 The Q trim ladder runs from bit 0 at the input to bit 4 next to Rin, and each bit's short branch carries a compensating capacitance, MIM units in common centroid with a drawn metal plate, so that its phase over codes 12 to 20 stays within 0.0047 degree on the extraction (D5).
-Image rejection is met on every die: 55.4 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.2 dB. The reading behind it holds a seeded die to about 0.02 % and 0.011 degree at its default reltol, and a CI run at 1e-4, stopped after 32 dice, read their image within 0.44 dB.
-The model bench now reads each die's front end with the LO running from a tone at the near-zero IF over a whole period, with the integrators held by a linear feedback onto the DAC resistors (design review R25), to about 0.002 % of gain and 0.006 degree of phase on a die without mismatch (`make front-end-check`). With that reading the front end's own error was traced to the LO tracks, which coupled three of the four phase hand-overs. They now run between grounded tracks, and the front end without mismatch reads 0.016 % and 0.008 degree at typical where it read 0.10 % and 0.03 degree (D6).
-front_end_gain is met (0.179 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.084 degree, against 0.002 to 0.007 degree without, and its cause was not traced.
-`make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.60 and 51.46 dB in the model at codes 16 and 20, within 0.23 dB (datasheet, Image rejection on transistors).
+Image rejection is met on every die: 55.4 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before the shielded LO tracks read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.1 dB. The reading behind it holds a seeded die within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5 (five dice).
+The model bench reads each die's front end with the LO running from a tone at the near-zero IF over a whole period, with the integrators held by a linear feedback onto the DAC resistors (design review R25). Its tone run keeps the default reltol with a truncation-error factor of 3: at the default factor of 7 the 10 ps LO-skew check read 0.0459 degree on the extracted network against 0.0379 for a pure delay, and now reads 0.0386 (`make front-end-check`). On the schematic network, whose switch nodes carry no wiring capacitance, the same check reads 0.0452 degree against 0.0384 at a reltol of 1e-5, a listed miss; the tolerances that hold it cost more time than the CI run has. With that reading the front end's own error without mismatch was traced to the LO tracks, which coupled three of the four phase hand-overs; they now run between grounded tracks, and the front end without mismatch reads 0.016 % and 0.0075 degree at typical where it read 0.10 % and 0.03 degree (D6).
+front_end_gain is met (0.182 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.084 degree, against 0.004 to 0.0075 degree without. It comes from the trim ladders' own mismatch: on slow seed 10, exchanging the mismatch of Q's ladder resistors and select switches with I's dummy ladder's moved -0.084 to +0.011 degree, and no other block moved it by more than 0.017 degree (doc/failures.md, Trim ladder).
+`make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.54 and 51.45 dB in the model at codes 16 and 20, within 0.23 dB (commit 36837d3) (datasheet, Image rejection on transistors).
 The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
@@ -98,8 +98,8 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 27 minutes of wall time on 8 cores in a fresh clone of commit f4f0b4d with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, within the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss. A run of the same circuits at commit 9b988f8, with other simulations beside it, read the same figures in 32 minutes.
-The sign-off of the pair takes about 27 minutes. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows. A model-bench run took 2.4 to 5.2 minutes of wall time and 2.1 to 3.2 CPU minutes of ngspice, about two thirds of it the front end's two LO-running transients of 145 clocks, where the open-loop bench before took 1.1 to 2.8 minutes. The four pair runs start only after them, 15 minutes in, and took 6.9 to 8.3 minutes each.
+A whole CI run took 37.6 minutes of wall time on 8 cores in a fresh clone of commit b8ea714 with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, over the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss. The machine ran slower than in earlier runs: the front-end deck of fast seed 7 from the 27-minute run of commit f4f0b4d, rerun just after, took 1.5 to 1.8 times as long as in that run, 40 s against 24 s for its rests even when run alone, and in this run the rests and test runs, which this revision leaves as they were, took 18 % and 27 % longer than in the run of commit e4f1a68 an hour and a half before. That run, with the tone run at a reltol of 1e-4, took 31.3 minutes; the tone run at trtol 3 took 12 % less time than at 1e-4 on the slower machine. At the speed of the f4f0b4d run this revision would take about 28 to 29 minutes (an estimate from the runs' times, not a measured run).
+The sign-off of the pair took 32 minutes of spec and 4.5 of planted faults in that run. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows. A model-bench run took 3.0 to 6.3 minutes of wall time and 2.7 to 4.1 CPU minutes of ngspice, most of it the front end's two LO-running transients of 145 clocks. The four pair runs start only after them and took 9.3 to 11.1 minutes each.
 The run before the LO-running reading took 22 minutes and 131 CPU minutes.
 
 ## Ports

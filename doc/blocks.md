@@ -172,25 +172,25 @@ In both of them the comparators and DAC switches are replaced by a bench-only li
 The tone run drives the IF 0.05 V a side at the LO frequency plus fs/128, the near-zero IF itself, and the test run drives the same offset, 0.16 V differential, onto the DAC resistors instead.
 A path's v1 tone in the tone run over its v1 tone in the test run, times the test's share of the DAC's 0.8 V full scale, is its complex gain in DAC units, because both runs see the same C1, OTA, gm-C load and feedback.
 Each v1 tone is a least-squares fit of the tone and an offset over one whole period of the offset (128 clocks after 16 of settling), where every mixer product of the tone and the LO falls on a multiple of the offset and drops out.
-The runs keep the simulator's default tolerances with a 1 ns step limit.
+The tone run reads at the default reltol of 1e-3 with a truncation-error factor (trtol) of 3 in place of 7, and the test run at the defaults, both with a 1 ns step limit. At trtol 7 the tone run's mixing moved with the time steps that the LO edges set, and Q's LO 10 ps late read 0.0459 degree on the extracted network, where trtol 3 reads 0.0386 and a reltol of 1e-5 0.0380, against 0.0379 for a pure delay (doc/failures.md, Front-end bench).
 The I/Q-symmetric schematic network reads 0.0001 % and 0.0001 degree this way once settled, and `make front-end-check` gives its known answers on the extracted network (datasheet, Front-end reading).
-The reading moves by 0.0054 degree and 0.0023 % between feedback gains of 2 and 8 on the extracted network (typical, no mismatch), which stands as its resolution in phase.
+The reading moves by 0.0054 degree and 0.0022 % between feedback gains of 2 and 8 on the extracted network (typical, no mismatch, read a period after the CI window), which stands as its resolution in phase.
 Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because the Rdac arrays couple I to Q in proportion to the frequency, so the reading stays at the IF.
 
 | Corner (10 seeds) | Gain mismatch | Phase error | Static mismatch, same die | Codes | DAC ISI | Coupling I, Q (below full scale) |
 |---|---|---|---|---|---|---|
-| typical | 0.019 to 0.176 % | 0.005 to 0.061 deg | 0.005 to 0.090 % | 13 to 18 | 0.032 to 0.043 % | 68 to 115 dB, 72 to 83 dB |
-| slow | 0.016 to 0.150 % | 0.004 to 0.084 deg | 0.005 to 0.092 % | 13 to 18 | 0.021 to 0.035 % | 63 to 95 dB, 65 to 76 dB |
-| slow_cold | 0.022 to 0.158 % | 0.000 to 0.068 deg | 0.005 to 0.096 % | 13 to 18 | 0.019 to 0.044 % | 73 to 87 dB, 69 to 75 dB |
-| fast | 0.011 to 0.179 % | 0.002 to 0.039 deg | 0.002 to 0.091 % | 13 to 18 | 0.021 to 0.034 % | 79 to 111 dB, 75 to 97 dB |
+| typical | 0.017 to 0.175 % | 0.003 to 0.063 deg | 0.005 to 0.090 % | 13 to 18 | 0.032 to 0.043 % | 68 to 115 dB, 72 to 83 dB |
+| slow | 0.008 to 0.159 % | 0.003 to 0.084 deg | 0.005 to 0.092 % | 13 to 18 | 0.021 to 0.035 % | 63 to 95 dB, 65 to 76 dB |
+| slow_cold | 0.016 to 0.155 % | 0.000 to 0.067 deg | 0.005 to 0.096 % | 13 to 18 | 0.019 to 0.044 % | 73 to 87 dB, 69 to 75 dB |
+| fast | 0.014 to 0.182 % | 0.003 to 0.049 deg | 0.002 to 0.091 % | 13 to 18 | 0.021 to 0.034 % | 79 to 111 dB, 75 to 97 dB |
 
-The figures come from the model bench in the clean-clone CI run of commit f4f0b4d, at the code that the production trim picked on the model. Without mismatch the bench reads 0.015 to 0.022 % and 0.002 to 0.007 degree over the corners.
-front_end_gain (at most 0.2 %) is met. front_end_phase (at most 0.03 degree) is not, on 15 of 40 dice, and stands in signoff/pending.
-- The phase error comes with mismatch, and its cause was not traced. The LO gates' own skew, read from the gate edges of two dice in a scratch run of the bench's deck, was too small and of the wrong sign to explain it.
-- At its default reltol of 1e-3 the reading holds a seeded die to about 0.02 % and 0.011 degree: a CI run at 1e-4 (commit a5b6f23), stopped after 32 dice, read them within 0.021 % and 0.011 degree of these figures, and its image figures within 0.44 dB. A reltol of 1e-4 costs about 40 % more time, which the CI run cannot yet afford.
+The figures come from the model bench in the clean-clone CI run of commit b8ea714, at the code that the production trim picked on the model. Without mismatch the bench reads 0.010 to 0.023 % and 0.004 to 0.0075 degree over the corners.
+front_end_gain (at most 0.2 %) is met, 0.182 % at worst (fast, seed 7). front_end_phase (at most 0.03 degree) is not, 0.084 degree at worst (slow, seed 10) and above the limit on 15 of 40 dice, and stands in signoff/pending.
+- The phase error comes with mismatch and sits in the trim ladders. On slow seed 10 (-0.084 degree at code 18), scratch runs that exchanged the mismatch of one kind of device between I and Q, each device keeping its place in the netlist, moved the phase to +0.011 degree with Q's ladder resistors and select switches exchanged with those of I's dummy ladder (resistors alone -0.016, switches alone -0.054), by 0.017 degree with Rin's units, and by at most 0.0014 degree with the MIM units, the mixer switches, the integrators, the LO drivers, the DACs, the gm-Cs or the bias (doc/failures.md, Trim ladder). The compensated ladder carries about 5 degrees of phase at code 16, and I and Q share it only as well as their branch resistors and switches match.
+- With its tone run at trtol 3 the reading holds a seeded die within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5 (five dice, scratch runs on copies of model-bench decks). At trtol 7 it had moved dice by up to 0.021 % and 0.011 degree (a CI run of commit a5b6f23 at a reltol of 1e-4, stopped after 32 dice). A reltol of 1e-4 in the tone run read as finely, but its CI run (commit e4f1a68) took 31 minutes, over the 30 of the aim.
 - The trim picks the search's best code on 29 of 40 dice; on the other 11 its neighbour reads up to 0.069 % more in the search's table (design review R27).
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
-- A model bench run takes 2.1 to 3.2 CPU minutes of ngspice and 2.4 to 5.2 minutes of wall time on the loaded CI machine (CI run of commit f4f0b4d).
+- A model bench run took 2.65 to 4.11 CPU minutes of ngspice and 3.0 to 6.3 minutes of wall time in the CI run of commit b8ea714, against 2.1 to 3.2 and 2.4 to 5.2 minutes in the run of commit f4f0b4d. The machine ran slower than then: eight copies of that run's front-end deck for fast seed 7, run at once just after this CI run, took 1.5 to 1.8 times as long as the deck had taken in its own run.
 
 ## Pair model
 

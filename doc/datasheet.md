@@ -55,8 +55,8 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | gain_mismatch, static, at the code chosen at 27 C | at most 0.2 % | 0.155 % | slow_cold, seed 5 | extracted network | trim | met |
 | untrimmed_mismatch | printed | 0.373 % | | extracted network | trim | stretch |
 | image_rejection after trim, 0.1 degree LO error | at least 54 dB | 55.4 dB | slow, seed 2 | model | model | met |
-| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 60.7 dB | slow | model | model | met |
-| im3, two -12 dBFS tones | at least 70 dBc | 53.8 dBc (70.1 at typical) | slow_cold | model | model | stretch, missed |
+| sndr at -6 dBFS, 65 to 265 kHz | at least 56 dB | 61.5 dB | slow | model | model | met |
+| im3, two -12 dBFS tones | at least 70 dBc | 53.5 dBc (69.8 at typical) | slow_cold | model | model | stretch, missed |
 | ota_phase_margin | at least 55 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | comparator_delay at 10 mV | at most 4 ns | 0.62 ns | slow | schematic | comparator | met |
 | pair_power | at most 4 mW | 1.14 mW | typical | extracted network | pair | met |
@@ -64,7 +64,7 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | amplitude_typical | at most 1 dB | 0.009 dB | typical | extracted network | pair | met |
 | quadrature | at most 3 deg | 0.11 deg | fast | extracted network | pair | met |
 | amplitude | at most 1.5 dB | 0.35 dB | slow_cold | extracted network | pair | met |
-| model_agreement | at most 0.5 dB | 0.053 dB | slow_cold | model against extracted network | pair | met |
+| model_agreement | at most 0.5 dB | 0.059 dB | slow_cold | model against extracted network | pair | met |
 | ota_margin_all | at least 45 deg | 70.4 deg | slow_cold | extracted network | ota_loop | met |
 | ota_gbw | at least 30 MHz | 132 MHz | slow | extracted network | ota_loop | met |
 | ota_cmfb_margin | at least 45 deg | 91.3 deg | fast | schematic | ota_cmfb | met |
@@ -77,7 +77,7 @@ The input network is simulated as its C-only extraction wherever a bench holds i
 | flow_violations | 0 | 0 | | routed decimator | flow | met |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.84 ns, 13.81 ns | | routed decimator | flow | met |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.740 ns, 0.163 ns | | routed decimator | flow | met |
-| front_end_gain (project) | at most 0.2 % | 0.179 % | fast, seed 7 | extracted network | model | met |
+| front_end_gain (project) | at most 0.2 % | 0.182 % | fast, seed 7 | extracted network | model | met |
 | front_end_phase (project) | at most 0.03 deg | 0.084 deg | slow, seed 10 | extracted network | model | unmet, pending |
 | gmc_i2_over_gm (project) | printed | 149 to 155 mV | every corner | schematic | gmc | stretch |
 | gmc_output_range (project) | printed | 600 to 900 mV | every corner | schematic | gmc | stretch |
@@ -100,40 +100,56 @@ The plate holds over the corners as the ladder's own tracks do, and the MIM move
 On the C-only extraction Q's phase against I's moves at most 0.0047 degree over codes 12 to 20 and 0.0085 degree over all 32 codes (`make record-phase`, curve below).
 The ladder's phase with the LO running is not held as well. A transient of the extracted network with the LO running and the virtual grounds held (`make record-dynamic`, resolving about 0.001 degree) reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, and 0.009 to 0.025 degree at codes 14 and 18, where most dice trim. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. The same run reads Q's gain with the LO running 0.012 to 0.036% above the static table's steps over codes 12 to 20 at typical (0.029% at code 14, 0.036% at code 20), a part of the gain with the LO running that the static trim cannot see.
 
-Image rejection is met on every die. The model bench reads, over 10 seeds at each corner (the clean-clone CI run of commit f4f0b4d, 0.1 degree LO error in the worse direction):
+Image rejection is met on every die. The model bench reads, over 10 seeds at each corner (the clean-clone CI run of commit b8ea714, 0.1 degree LO error in the worse direction):
 
 | Corner | Worst image rejection | Below 54 dB | Dice at 16, mean | Dice two or more codes away, mean | front_end_gain, worst | front_end_phase, worst | Without mismatch: image, gain, phase |
 |---|---|---|---|---|---|---|---|
-| typical | 55.8 dB (seed 6, code 15) | 0 of 10 | 56.7 dB (1) | 57.7 dB (4) | 0.176 % (seed 7) | 0.061 deg (seed 2) | 61.1 dB, 0.016 %, +0.0074 deg |
-| slow | 55.4 dB (seed 2, code 16) | 0 of 10 | 55.4 dB (1) | 57.6 dB (4) | 0.150 % (seed 7) | 0.084 deg (seed 10) | 60.9 dB, 0.022 %, +0.0054 deg |
-| slow_cold | 56.4 dB (seed 6, code 15) | 0 of 10 | 58.0 dB (2) | 57.8 dB (4) | 0.158 % (seed 5) | 0.068 deg (seed 10) | 60.9 dB, 0.015 %, +0.0037 deg |
-| fast | 57.0 dB (seed 6, code 15) | 0 of 10 | 58.0 dB (1) | 58.6 dB (4) | 0.179 % (seed 7) | 0.039 deg (seed 10) | 60.9 dB, 0.016 %, +0.0017 deg |
+| typical | 55.7 dB (seed 6, code 15) | 0 of 10 | 56.6 dB (1) | 57.7 dB (4) | 0.175 % (seed 7) | 0.063 deg (seed 2) | 60.9 dB, 0.016 %, +0.0075 deg |
+| slow | 55.4 dB (seed 2, code 16) | 0 of 10 | 55.4 dB (1) | 57.7 dB (4) | 0.159 % (seed 7) | 0.084 deg (seed 10) | 61.1 dB, 0.023 %, +0.0055 deg |
+| slow_cold | 56.3 dB (seed 6, code 15) | 0 of 10 | 58.1 dB (2) | 57.9 dB (4) | 0.155 % (seed 5) | 0.067 deg (seed 10) | 61.0 dB, 0.015 %, +0.0041 deg |
+| fast | 56.6 dB (seed 6, code 15) | 0 of 10 | 57.4 dB (1) | 58.5 dB (4) | 0.182 % (seed 7) | 0.049 deg (seed 2) | 61.1 dB, 0.010 %, +0.0074 deg |
 
-- Over all 40 dice, the 16 trimmed two or more codes from 16 read a mean of 57.9 dB and the 5 at code 16 57.2 dB, so the ladder's code no longer costs image rejection.
-- front_end_phase stays above 0.03 degree on 15 of 40 dice, while without mismatch it reads 0.002 to 0.007 degree, so that part comes with the devices' mismatch. The image figure holds it all the same.
+Every die at the worst corner, slow, in the same run (static mismatch at 27 C and 1.8 V from the search, gain and phase with the LO running at the corner, both at the trimmed code):
+
+| Seed | Code | Static mismatch | front_end_gain | front_end_phase | Image rejection |
+|---|---|---|---|---|---|
+| none | 16 | 0.000 % | 0.023 % | 0.005 deg | 61.1 dB |
+| 1 | 15 | 0.005 % | 0.008 % | 0.070 deg | 57.2 dB |
+| 2 | 16 | 0.055 % | 0.098 % | 0.079 deg | 55.4 dB |
+| 3 | 14 | 0.012 % | 0.080 % | 0.020 deg | 58.2 dB |
+| 4 | 15 | 0.038 % | 0.086 % | 0.045 deg | 56.0 dB |
+| 5 | 17 | 0.054 % | 0.119 % | 0.013 deg | 59.5 dB |
+| 6 | 15 | 0.009 % | 0.096 % | 0.039 deg | 55.8 dB |
+| 7 | 13 | 0.039 % | 0.159 % | 0.027 deg | 56.6 dB |
+| 8 | 18 | 0.092 % | 0.051 % | 0.022 deg | 59.3 dB |
+| 9 | 17 | 0.010 % | 0.099 % | 0.003 deg | 58.1 dB |
+| 10 | 18 | 0.047 % | 0.025 % | 0.084 deg | 56.6 dB |
+
+- Over all 40 dice, the 16 trimmed two or more codes from 16 read a mean of 57.9 dB and the 5 at code 16 57.1 dB, so the ladder's code does not cost image rejection.
+- front_end_phase stays above 0.03 degree on 15 of 40 dice, while without mismatch it reads 0.004 to 0.0075 degree. That part comes with the trim ladders' own mismatch (block notes, Front end with the LO running). The image figure holds it all the same.
 - The revision before, with the unshielded LO tracks and the open-loop front-end bench, read 50.9 dB at worst with 9 dice below 54 dB.
-- The reading behind these figures holds a seeded die to about 0.02 % and 0.011 degree at its default reltol: a CI run at 1e-4 (commit a5b6f23), stopped after 32 dice, read them within 0.021 % and 0.011 degree and the image within 0.44 dB.
+- The reading behind these figures holds a seeded die within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5 (five dice, scratch runs). The run of commit f4f0b4d, whose tone run read at the default trtol of 7, gave the same worst figure, 55.4 dB at slow seed 2, and 0.179 % and 0.084 degree.
 
 ### Front-end reading
 
 The model bench reads each die's I/Q gain and phase with the LO running from a tone fs/128 above the LO, the near-zero IF, fitted over one whole period of the offset, with a bench-only linear feedback from v1 onto the DAC resistors in place of the comparators and DACs, and a second run that drives the same offset onto the DAC resistors as each path's scale (block notes, Front end with the LO running).
-`make front-end-check` gives its known answers at typical without mismatch, on the extracted and on the schematic network. Each check reads the CI window (16 clocks of settling in CI, 24 in this run, then 128), the same window a period later, and both periods together. The figures are from doc/results/front_end_check.csv, commit 0e79de1.
-That run read at the simulator's default reltol of 1e-3. On seeded dice a reltol of 1e-4 moves the reading by up to 0.021 % and 0.011 degree (block notes, Front end with the LO running), which these known answers on a die without mismatch do not show.
+`make front-end-check` gives its known answers at typical without mismatch, on the extracted and on the schematic network. Each check reads the CI window (16 clocks of settling, then 128), the same window a period later, and both periods together. The figures are from doc/results/front_end_check.csv, commit cde19d8, whose tone run reads at the default reltol of 1e-3 with a truncation-error factor (trtol) of 3 and its test run at the defaults, as in CI.
 
 | Check | Expected | Extracted, CI window | Schematic, CI window | Moved a period or doubled |
 |---|---|---|---|---|
-| none (the reading itself) | | 0.0156 %, +0.0082 deg | -0.0021 %, -0.0008 deg | schematic a period later: 0.0001 %, -0.0001 deg |
+| none (the reading itself) | | 0.0156 %, +0.0075 deg | -0.0023 %, -0.0017 deg | schematic a period later: 0.0001 %, 0.0000 deg |
 | Q's Rin 0.1 % longer, change of gain | -0.10 +- 0.02 % | -0.0828 % | -0.0834 % | the same within 0.00001 % |
-| Q's LO 10 ps late, change of phase | 0.0379 +- 0.005 deg | 0.0459 deg, listed miss | 0.0373 deg | the same within 0.0001 deg |
+| Q's LO 10 ps late, change of phase | 0.0379 +- 0.005 deg | 0.0386 deg | 0.0452 deg, a miss | the same within 0.0001 deg |
 | all four LO phases 10 ps late | 0 +- 0.005 deg | 0.0000 deg | 0.0000 deg | 0.0000 deg |
-| Q's LO 0.3 degree late (make image's delay) | 0.300 deg for a pure delay | 0.3196 deg | 0.3081 deg | the same within 0.0001 deg |
-| feedback gain 2 and 8 in place of 4, a period later | the same | -0.0034 and +0.0020 deg, +0.0006 and -0.0017 % | 0.0000 deg, 0.0001 % | |
-| offset fs/64 in place of fs/128 | the same | +0.0387 %, -0.0091 deg | +0.0022 %, +0.0010 deg | fs/64 over three of its periods: within 0.0004 % |
+| Q's LO 0.3 degree late (make image's delay) | 0.300 deg for a pure delay | 0.3174 deg | 0.3075 deg | the same within 0.0001 deg |
+| feedback gain 2 and 8 in place of 4, a period later | the same | -0.0035 and +0.0020 deg, +0.0005 and -0.0017 % | 0.0000 deg, -0.0002 and 0.0000 % | |
+| offset fs/64 in place of fs/128 | the same | +0.0375 %, -0.0090 deg | +0.0013 %, +0.0014 deg | fs/64 over three of its periods: within 0.0004 % |
 
-- The schematic network, which is I/Q symmetric, reads zero to 0.0001 % and 0.0001 degree once settled, and its feedback gain does not matter, so the reading resolves about 0.002 % (the CI window's settling) and its phase to within the extracted network's 0.0054-degree spread over feedback gains.
+- On the extracted network, the one that CI reads, every known answer reads within its resolution. On the schematic network the 10 ps check reads 0.0452 degree, a miss, where the same deck reads 0.0384 degree at a reltol of 1e-5 and 0.0406 at 1e-4 in the tone run. The schematic's switch nodes carry no wiring capacitance, and the tone run's error there stays larger than on the drawn network at every tolerance that CI can afford; the miss stands (`make front-end-check` fails on it).
+- The same checks at the default trtol of 7 (commit 0e79de1) read the 10 ps delay as 0.0459 degree on the extracted network, a miss, and the 0.3-degree delay as 0.3196. That was the tolerance's error, not the layout's (doc/failures.md, Front-end bench): at a reltol of 1e-5 the extracted network reads 0.0380 degree. Over five seeded dice (slow seeds 2 and 10, typical, slow_cold and fast seed 7) the CI reading lies within 0.002 % and 0.0018 degree of the same runs at 1e-5.
+- The schematic network, which is I/Q symmetric, reads 0.0001 % and 0.0000 degree a period after the CI window, so the CI window's 16 clocks of settling leave about 0.0025 % and 0.0017 degree, and its feedback gain does not matter. On the extracted network the phase moves by 0.0054 degree between feedback gains of 2 and 8, which stands as the reading's own spread. With a gain of 2 the CI window is not yet settled (0.019 degree), so that check is read a period later.
 - Q's Rin 0.1 % longer moves its static mismatch by 0.089 % and its gain with the LO running by 0.083 %, on both netlists.
-- The drawn network turns an I/Q LO skew into 1.21 times the phase of a pure delay at 10 ps and 1.065 times at 0.3 degree, where the schematic gives 0.98 and 1.03. The LO tracks now carry 76.5 fF each, between grounded tracks, and the hand-over of one phase to the next depends on their edges. This is the reason for the miss of the 10 ps check, and the LO-skew line of the image budget (4 ps) reads about 0.018 degree in place of 0.015.
-- At fs/64 the drawn network reads 0.039 % more gain than at the IF, because the Rdac arrays couple I to Q by 34 fF between inner nodes, in proportion to the frequency. CI therefore reads at fs/128.
+- At fs/64 the drawn network reads 0.038 % more gain than at the IF, because the Rdac arrays couple I to Q by 34 fF between inner nodes, in proportion to the frequency. CI therefore reads at fs/128.
 
 ### Image rejection on transistors
 
@@ -142,16 +158,16 @@ Q's LO sources lo1 and lo3 start 79.13 ps late, 0.3001 degree of the LO period, 
 Each case is a record of the 10.700 MHz tone and one of the 10.370 MHz tone, both at -6 dBFS, each 2048 measured clocks after 128, and image rejection comes from I+jQ of the two records with the model bench's own estimator.
 Code 20 runs on a copy of the netlist whose Q Rin devices are 0.995271 times as long, so that the model bench's code search reads the same static I/Q mismatch at code 20 as the drawn netlist at code 16 (0.0000 % against -0.3999 % unscaled).
 The model runs 2^17 clocks with `+lo_error_deg=0.300093` and the code held, on parameters that its own bench's blocks and front end simulated at the same code and on the same netlist.
-The figures are from doc/results/image_rejection.csv, commit 0e79de1, whose front-end reading settled 24 clocks.
+The figures are from doc/results/image_rejection.csv, commit 36837d3, whose front-end reading is CI's (tone run at trtol 3, 16 clocks of settling).
 
 | Code | Q's Rin | Front end: gain, phase | Transistors | Model | Model less transistors | Quadrature error: transistors, model |
 |---|---|---|---|---|---|---|
-| 16 | drawn | 0.016 %, +0.008 deg | 51.47 dB | 51.60 dB | +0.14 dB | -0.346, -0.305 deg |
-| 20 | 0.995271 of its length | 0.034 %, +0.012 deg | 51.69 dB | 51.46 dB | -0.23 dB | -0.351, -0.307 deg |
+| 16 | drawn | 0.016 %, +0.007 deg | 51.47 dB | 51.54 dB | +0.08 dB | -0.346, -0.302 deg |
+| 20 | 0.995271 of its length | 0.034 %, +0.012 deg | 51.69 dB | 51.45 dB | -0.23 dB | -0.351, -0.307 deg |
 
-- Model and transistors agree within 1 dB at both codes. The four transistor runs took 29 to 31 CPU minutes each and ran at once; the whole target took 127 CPU minutes and 41 minutes of wall time.
+- Model and transistors agree within 1 dB at both codes. The four transistor runs took about 35 CPU minutes each (69.2 and 70.7 a code), with scratch simulations running beside them; the whole target took 145.5 CPU minutes and 48.2 minutes of wall time. The run of commit 0e79de1, with the tone run at trtol 7, read the same transistor figures and 51.60 and 51.46 dB in the model.
 - The model's positive LO error moves Q's windows later, as the deck's delay does, and the bench fails unless both wanted records read a quadrature error of one sign.
-- The transistors still turn the delay into about 0.04 degree more quadrature error than the model. The front end alone turns it into 1.065 times its phase (Front-end reading above), which the model does not carry, and that accounts for 0.02 degree of it.
+- The transistors still turn the delay into about 0.04 degree more quadrature error than the model. The front end's reading turns it into 1.058 times its phase on the drawn network (Front-end reading above), which the model does not carry, and that accounts for 0.017 degree of it.
 - On the revision before, with the unshielded LO tracks and the open-loop front-end reading, the same target read 50.82 and 50.56 dB on the transistors against 52.90 and 52.65 dB in the model, 2.1 dB apart (failures, Pair model).
 
 ## Crossed corners

@@ -73,7 +73,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 - **Feedback passing the LO ripple into the DAC resistors.** The first linear feedback had no pole. v1 carries about 30 mV of ripple at the LO rate against a few millivolts of tone, and a gain of 16 put 0.6 V of it on the DAC resistors. The phase read -0.06 degree at a gain of 16 and -0.12 at 32 on the same die. Fix: a pole at 5 MHz and a gain of 4, about 1.8 MHz of loop bandwidth, with the test run's normalization. With the LO tracks shielded (Network layout), gains of 2, 4 and 8 read within 0.0023% and 0.0054 degree at typical without mismatch (`make front-end-check`), the phase rising with the gain, while the schematic does not move, and that spread stands as the reading's own.
 - **A drift term and a Hann window in the tone fit.** A fit with a linear drift read the LO ripple into the drift and from there into the tone, 3e-4 V of false tone from 20 mV of ripple. A Hann window then took in the tone's own second harmonic, which lies one bin away over a single period, and moved the gain by 0.014% with the window's place. Fix: a plain fit of the tone and an offset over whole periods of the offset, where every mixer product falls out. Records of part of a period fail.
 - **Bench decks rerun by hand outside the kit's compatibility mode.** Eight seeded dice of a CI run were read again by running copies of their front-end decks by hand, and read up to 0.41 % of I/Q gain and 0.11 degree away from the CI, typical seed 7 at 0.496 % against 0.176 %. The copies ran without the `.spiceinit` that signoff points ngspice to through SPICE_USERINIT_DIR, which sets `ngbehavior=hsa` among others, so the kit's models behaved otherwise. The same deck rerun with that folder read the CI figure again (0.1763 % and -0.0158 degree). Fix: every hand rerun of a bench deck sets SPICE_USERINIT_DIR to signoff's spice folder. What is left of the check is a CI run of commit a5b6f23, whose readings ran at a reltol of 1e-4 and which was stopped once the model bench had read 32 dice: it read those dice within 0.021 % and 0.011 degree of the CI figures at 1e-3.
-- **A simulator tolerance read as the layout's LO skew.** `make front-end-check` read Q's LO 10 ps late as 0.0459 degree on the extracted network, against 0.0379 for a pure delay, and the shielded LO tracks were taken to turn an I/Q skew into 1.21 times its phase. Copies of the check's decks read 0.046 degree all the same with every coupling capacitance of the extraction moved to ground, with an ideal IF source and with a 0.2 ns step limit, while a reltol of 1e-4 read 0.0383 and 1e-5 0.0380 (typical, no mismatch). With nothing left to couple them, a delay of Q's LO can only move Q's phase by the delay itself, so the 0.008 degree was the error of the tone run at the default reltol of 1e-3, which moved with the time steps that the later Q edges set. Fix: the tone run reads at a reltol of 1e-4, and the check now reads 0.0378 degree. The test run, which drives the DAC resistors at the IF, keeps 1e-3: over three seeded dice (slow seed 2, typical and fast seed 7) and the 10 ps check, this pair of tolerances reads within 0.0006 % and 0.0029 degree of 1e-5 in both runs, and costs about 18 s more a die (149 against 167 s for slow seed 2 with seven decks running) where 1e-4 in both costs 51 s more.
+- **A simulator tolerance read as the layout's LO skew.** `make front-end-check` read Q's LO 10 ps late as 0.0459 degree on the extracted network, against 0.0379 for a pure delay, and the shielded LO tracks were taken to turn an I/Q skew into 1.21 times its phase. Copies of the check's decks read 0.046 degree all the same with every coupling capacitance of the extraction moved to ground, with an ideal IF source and with a 0.2 ns step limit, while a reltol of 1e-4 read 0.0383 and 1e-5 0.0380 (typical, no mismatch). With nothing left to couple them, a delay of Q's LO can only move Q's phase by the delay itself, so the 0.008 degree was the error of the tone run at the default tolerances, which moved with the time steps that the later Q edges set. The first fix, the tone run at a reltol of 1e-4, read 0.0378 and 0.0406 degree on the extracted and schematic networks, but its clean-clone CI run (commit e4f1a68) took 31 minutes, over the 30 of the aim. Fix: the tone run keeps the default reltol with a truncation-error factor (trtol) of 3 in place of 7, about a fifth more time in that run. The extracted network reads 0.0386 degree, and five seeded dice lie within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5. Not fixed: the schematic network, whose switch nodes carry no wiring capacitance, reads the 10 ps check as 0.0452 degree against 0.0384 at 1e-5. It reads within 0.005 degree with the tone run at a reltol of 1e-4 (0.0406), at trtol 1 (0.0415) or at a charge tolerance of 1e-16 with trtol 3 (0.0389), which cost that run about 1.7, 1.5 and 4 times its default time (scratch runs, timed beside other decks), more than the CI run can afford, so that check of `make front-end-check` stands as a miss.
 
 ## Pair model
 
@@ -87,7 +87,7 @@ The ladder's code-dependent phase (D5) was taken in three attempts of the compen
 
 - **Plain count too coarse for the code choice.** The trim on the model picked a code 0.05 to 0.1 % worse than the search's best on 4 of 40 dice (13 for 14 three times, 14 for 13 once). It read each path's ones density as a plain count over 16384 clocks, where one count is 0.0115 % of I/Q gain and a second-order loop's count is off by the change of its first integrator's state, a few counts. Along one long record of typical sample 1 such a count moved by 0.010 % rms and up to 0.033 % with its place. Fix: the tester weighs each reading with a triangular window, reads every code over 8192 clocks and the first pick and its neighbours again over 65536 clocks, and picks on those. A code's fine reading now moves by at most 0.0078 % with the model's noise seed and the reading's place, in about the same CPU time.
 - **Steps in the loop's DC transfer.** With the finer reading, slow_cold sample 4 still took code 17 (-0.096 % in the search's table) for code 16 (+0.004 %), because at 0.12 V the model read code 17 0.046 % above its table and leak. The comparator's delay law and the gm-C's leak put steps of that size into the DC transfer where the input noise is too small to smooth them, and the reading moved by 0.06 % between 0.10 and 0.135 V. Fix: a sine dither of 5 mV with a period of 4096 clocks on the DC input, which each half of both windows spans whole times. Over 30 dice the fine readings now match the search's table plus the first integrator's leak within -0.0085 to +0.0032 %. The sine costs the model about a third more CPU, 10.0 to 11.5 s a trim against 6.9 to 8.9 s for the plain count.
-- **Model image figure 2.1 dB above the transistors.** The first `make image`, on the unshielded LO tracks and the open-loop front-end reading, read 50.82 and 50.56 dB on the transistors at codes 16 and 20 against 52.90 and 52.65 dB in the model. The transistor pair turned Q's 0.3-degree LO delay into 0.386 degree of quadrature error (records with the LO on time and early, run by hand on copies of the bench's deck), where the model moved by 0.300 and its front end gave Q -0.035 degree. Fix: the shielded LO tracks and the LO-running front-end reading. The same target now reads 51.47 and 51.69 dB on the transistors against 51.60 and 51.46 dB in the model.
+- **Model image figure 2.1 dB above the transistors.** The first `make image`, on the unshielded LO tracks and the open-loop front-end reading, read 50.82 and 50.56 dB on the transistors at codes 16 and 20 against 52.90 and 52.65 dB in the model. The transistor pair turned Q's 0.3-degree LO delay into 0.386 degree of quadrature error (records with the LO on time and early, run by hand on copies of the bench's deck), where the model moved by 0.300 and its front end gave Q -0.035 degree. Fix: the shielded LO tracks and the LO-running front-end reading. The same target now reads 51.47 and 51.69 dB on the transistors against 51.54 and 51.45 dB in the model (commit 36837d3).
 
 ## Two-tone reading
 
