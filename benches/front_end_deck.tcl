@@ -42,18 +42,15 @@ set delay 0.5e-9
 # symmetric, reads 0.0001% and 0.0001 degree this way once settled. At fs/64 the drawn network reads about
 # 0.04% more gain, because the feedback resistor arrays couple I to Q in proportion to the
 # frequency, so the reading stays at the IF.
-# The tone run's mixing needs a tighter truncation error than the default: at reltol 1e-3 and
-# trtol 7, Q's LO 10 ps late read 0.0459 degree against 0.0380 at reltol 1e-5 and 0.0379 for
-# the pure delay (typical, no mismatch, extracted), and the error moved with the time steps
-# that the later Q edges set. A trtol of 3 reads 0.0386 degree, and five seeded dice within
-# 0.002% and 0.0018 degree of the same runs at 1e-5, at about a fifth more time in the tone
-# run. The schematic network, whose switch nodes carry no wiring capacitance, still reads
-# 0.0452 degree there against 0.0384 at 1e-5; a reltol of 1e-4 (0.0406) or a trtol of 1
-# (0.0415) costs the tone run half again to 1.7 times its time, and a reltol of 1e-4 took the
-# CI run to 31 minutes. The test run, which drives the DAC resistors at the IF, keeps the
-# defaults. After 16 clocks of settling the schematic network
-# reads 0.0024% and 0.0017 degree more than a period later, a share of the resolution that
-# keeps the CI run within its time; 24 clocks cost each die about 5 s more.
+# The tone run's mixing needs a tighter truncation error than the default trtol of 7, at which
+# Q's LO 10 ps late read 0.0459 degree on the extracted network against 0.0380 at reltol 1e-5
+# and 0.0379 for the pure delay (typical, no mismatch). At trtol 3 it reads 0.0386 degree,
+# and five seeded dice lie within 0.002% and 0.0018 degree of 1e-5, for about a fifth more
+# time in that run. The schematic network, whose switch nodes carry no wiring capacitance,
+# still reads 0.0452 degree against 0.0384 (doc/failures.md, Front-end bench). The test run,
+# which drives the DAC resistors at the IF, keeps the default. After 16 clocks of settling
+# the schematic network reads 0.0024% and 0.0017 degree more than a period later, a share of
+# the resolution that keeps the CI run within its time; 24 clocks cost each die about 5 s more.
 # The 1 ns step limit matters: 2 ns read 0.004% more gain and 4 ns 0.03% more (typical, no
 # mismatch).
 set offset_division [setting FRONT_END_DIVISION 128 integer]
@@ -65,8 +62,9 @@ set tone_v 0.05
 set test_v 0.16
 set feedback_gain 4
 set feedback_pole_hz 5e6
-set tone_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=3"
-set test_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
+set read_options "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14"
+set tone_trtol 3
+set test_trtol 7
 
 # RUNS
 # Each rest is a DAC pattern (ones, first clock of the ones, length in clocks) and a step of
@@ -103,7 +101,7 @@ destroy all
 # The DAC switches rest with both references at the common mode, so that the feedback sources
 # alone set the DAC resistors' ends. Each run goes a clock past its reading.
 proc reading_runs {} {
-    global tone_options test_options tone_v test_v first_edge read_settle read_clocks period max_step
+    global read_options tone_trtol test_trtol tone_v test_v first_edge read_settle read_clocks period max_step
     set runs "
 * READING STATE
 alter gservoi gain = 0
@@ -122,10 +120,10 @@ alter @$source\[pulse\] = \[ 0 0 1 100p 100p 1 2 \]
         append runs "alter rfeedback$end resistance = 1e-3\n"
     }
     set stop [expr {$first_edge + ($read_settle + $read_clocks + 1) * $period}]
-    foreach {name tone test options} [list read_tone $tone_v 0 $tone_options read_test 0 $test_v $test_options] {
+    foreach {name tone test trtol} [list read_tone $tone_v 0 $tone_trtol read_test 0 $test_v $test_trtol] {
         append runs "
 * RUN $name
-option $options
+option $read_options trtol=$trtol
 alter vread dc = $tone
 alter vtest dc = $test
 tran 10p $stop 0 $max_step

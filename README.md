@@ -61,7 +61,7 @@ The Q trim ladder runs from bit 0 at the input to bit 4 next to Rin, and each bi
 Image rejection is met on every die: 55.4 dB at worst over 10 seeds at each corner (slow, seed 2, code 16), where the revision before the shielded LO tracks read 50.9 dB with 9 of 40 dice below 54 dB. The dice trimmed two or more codes from 16 read a mean of 57.9 dB and those at 16 57.1 dB. The reading behind it holds a seeded die within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5 (five dice).
 The model bench reads each die's front end with the LO running from a tone at the near-zero IF over a whole period, with the integrators held by a linear feedback onto the DAC resistors (design review R25). Its tone run keeps the default reltol with a truncation-error factor of 3: at the default factor of 7 the 10 ps LO-skew check read 0.0459 degree on the extracted network against 0.0379 for a pure delay, and now reads 0.0386 (`make front-end-check`). On the schematic network, whose switch nodes carry no wiring capacitance, the same check reads 0.0452 degree against 0.0384 at a reltol of 1e-5, a listed miss; the tolerances that hold it cost more time than the CI run has. With that reading the front end's own error without mismatch was traced to the LO tracks, which coupled three of the four phase hand-overs; they now run between grounded tracks, and the front end without mismatch reads 0.016 % and 0.0075 degree at typical where it read 0.10 % and 0.03 degree (D6).
 front_end_gain is met (0.182 % at worst). front_end_phase is not: with mismatch the phase reads up to 0.084 degree, against 0.004 to 0.0075 degree without. It comes from the trim ladders' own mismatch: on slow seed 10, exchanging the mismatch of Q's ladder resistors and select switches with I's dummy ladder's moved -0.084 to +0.011 degree, and no other block moved it by more than 0.017 degree (doc/failures.md, Trim ladder).
-`make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.54 and 51.45 dB in the model at codes 16 and 20, within 0.23 dB (commit 36837d3) (datasheet, Image rejection on transistors).
+`make image` runs the whole transistor pair with Q's LO 0.3 degree late against the model with the same error: 51.47 and 51.69 dB on transistors against 51.54 and 51.45 dB in the model at codes 16 and 20, within 0.23 dB (commit 36837d3; datasheet, Image rejection on transistors).
 The stretch row im3 now takes the network's cubic term at the corner's temperature and supply (53.7 dBc at slow_cold, 68.3 at typical). The trim ladder's select switches set that term (`make linearity`), and it was read at 27 C and 1.8 V before, which gave 66.7 dBc at slow_cold.
 One known-answer test of the model is a listed miss: read directly, 0.1 degree of LO error alone gives 61.7 and 60.8 dB against 61.2 +- 0.3 dB, because the ideal pair's own image leak of about -88 dB adds to it (``test_lo_error_direct_reading``, expected to fail). The other known answers take that leak out and pass.
 
