@@ -175,7 +175,7 @@ Where the covering part is not built yet, the row says so and the case stands in
      - Filled in at the plan's own allowances the image budget gave 53.3 dB, not 54.
      - serious
      - Budget redone with every line at its limit, the ladder at 0.005 degree at the chosen code.
-     - model bench in the CI run of commit b8ea714: ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.182 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.004 to 0.0075 degree without mismatch, the rest from the trim ladders' own mismatch, doc/failures.md). The reading holds a seeded die within 0.002 % and 0.0018 degree of a reltol of 1e-5 (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads the delay's own phase on the drawn network (0.0386 degree for 10 ps, R25)
+     - model bench in the CI runs of commits b8ea714 and b2b5f7c (the same figures): ``image_rejection`` 55.4 dB at worst (slow, seed 2, code 16), no die of 40 below 54 dB; ``gain_pct`` 0.182 % at worst (front_end_gain met) and ``phase_deg`` 0.084 degree at worst (front_end_phase pending, 15 of 40 dice above 0.03 degree, 0.004 to 0.0075 degree without mismatch, the rest from the trim ladders' own mismatch, doc/failures.md). The reading holds a seeded die within 0.002 % and 0.0018 degree of a reltol of 1e-5 (R25). The static ladder line is met (0.0047 degree at worst over codes 12 to 20); with the LO running it is 0.009 to 0.025 degree at codes 14 and 18 and up to 0.038 over codes 12 to 20 (R24). The LO-skew line reads the delay's own phase on the drawn network (0.0386 degree for 10 ps, R25)
    * - R29
      - Compensation capacitors sized by the first-order formula leave 0.08 degree, and sized exactly they double the ladder's own phase, so a 1% difference between the I and Q ladders' capacitors gives 0.025 to 0.038 degree at every code.
      - serious

@@ -98,8 +98,8 @@ Runs outside CI record the pair's limits and the datasheet's curves: `make overl
 The project needs the `signoff` command, which runs every bench at every corner of signoff/dawif.toml and holds each figure to the specification.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, the list of what is not met or not built yet, which CI prints.
 CI (`.ci/run`) installs its Debian and Python packages, builds the layout and the model, runs `make test` beside `signoff run` on each configuration in signoff/ (dawif.toml for the pair and network.toml for the drawn network), fails if the tests fail or a configuration ends in SIGNOFF FAIL or ERROR, and prints signoff/pending.
-A whole CI run took 37.6 minutes of wall time on 8 cores in a fresh clone of commit b8ea714 with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, over the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss. The machine ran slower than in earlier runs: the front-end deck of fast seed 7 from the 27-minute run of commit f4f0b4d, rerun just after, took 1.5 to 1.8 times as long as in that run, 40 s against 24 s for its rests even when run alone, and in this run the rests and test runs, which this revision leaves as they were, took 18 % and 27 % longer than in the run of commit e4f1a68 an hour and a half before. That run, with the tone run at a reltol of 1e-4, took 31.3 minutes; the tone run at trtol 3 took 12 % less time than at 1e-4 on the slower machine. At the speed of the f4f0b4d run this revision would take about 28 to 29 minutes (an estimate from the runs' times, not a measured run).
-The sign-off of the pair took 32 minutes of spec and 4.5 of planted faults in that run. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows. A model-bench run took 3.0 to 6.3 minutes of wall time and 2.7 to 4.1 CPU minutes of ngspice, most of it the front end's two LO-running transients of 145 clocks. The four pair runs start only after them and took 9.3 to 11.1 minutes each.
+A whole CI run took 33.5 minutes of wall time on 8 cores in a fresh clone of commit b2b5f7c with an empty HOME and a copy of the shared folder beside it, on an otherwise idle machine, over the 30-minute aim. signoff/dawif.toml ends SIGNOFF OPEN and signoff/network.toml SIGNOFF PASS, both exit 0, and 403 tests pass with 1 listed miss. Its figures are those of the run of commit b8ea714, whose decks were the same and which took 37.6 minutes. The machine ran slower than in earlier runs: the front-end deck of fast seed 7 from the 27-minute run of commit f4f0b4d, rerun alone after each of these runs, took 39 to 40 s for its rests against 24 s in that run, and in the run of b8ea714 the rests and test runs, which this revision leaves as they were, took 18 % and 27 % longer than in the run of commit e4f1a68 an hour and a half before. That run, with the tone run at a reltol of 1e-4, took 31.3 minutes; the tone run at trtol 3 took 12 % less time than at 1e-4 on the slower machine. At the speed of the f4f0b4d run this revision would take about 28 to 29 minutes (an estimate from the runs' times, not a measured run).
+The sign-off of the pair took 29 minutes of spec and 3.4 of planted faults in the run of b2b5f7c. Its 80 trim runs take under a minute, and its 44 model-bench runs come next, in the order of the specification's rows. A model-bench run took 2.8 to 5.8 minutes of wall time and 2.5 to 4.2 CPU minutes of ngspice, most of it the front end's two LO-running transients of 145 clocks. The four pair runs start only after them and took 8.0 to 9.4 minutes each.
 The run before the LO-running reading took 22 minutes and 131 CPU minutes.
 
 ## Ports

@@ -184,13 +184,13 @@ Read fs/64 from the LO, the drawn network gives about 0.04 % more gain, because 
 | slow_cold | 0.016 to 0.155 % | 0.000 to 0.067 deg | 0.005 to 0.096 % | 13 to 18 | 0.019 to 0.044 % | 73 to 87 dB, 69 to 75 dB |
 | fast | 0.014 to 0.182 % | 0.003 to 0.049 deg | 0.002 to 0.091 % | 13 to 18 | 0.021 to 0.034 % | 79 to 111 dB, 75 to 97 dB |
 
-The figures come from the model bench in the clean-clone CI run of commit b8ea714, at the code that the production trim picked on the model. Without mismatch the bench reads 0.010 to 0.023 % and 0.004 to 0.0075 degree over the corners.
+The figures come from the model bench in the clean-clone CI runs of commits b8ea714 and b2b5f7c, which read the same, at the code that the production trim picked on the model. Without mismatch the bench reads 0.010 to 0.023 % and 0.004 to 0.0075 degree over the corners.
 front_end_gain (at most 0.2 %) is met, 0.182 % at worst (fast, seed 7). front_end_phase (at most 0.03 degree) is not, 0.084 degree at worst (slow, seed 10) and above the limit on 15 of 40 dice, and stands in signoff/pending.
 - The phase error comes with mismatch and sits in the trim ladders. On slow seed 10 (-0.084 degree at code 18), scratch runs that exchanged the mismatch of one kind of device between I and Q, each device keeping its place in the netlist, moved the phase to +0.011 degree with Q's ladder resistors and select switches exchanged with those of I's dummy ladder (resistors alone -0.016, switches alone -0.054), by 0.017 degree with Rin's units, and by at most 0.0014 degree with the MIM units, the mixer switches, the integrators, the LO drivers, the DACs, the gm-Cs or the bias (doc/failures.md, Trim ladder). The compensated ladder carries about 5 degrees of phase at code 16, and I and Q share it only as well as their branch resistors and switches match.
 - With its tone run at trtol 3 the reading holds a seeded die within 0.002 % and 0.0018 degree of the same runs at a reltol of 1e-5 (five dice, scratch runs on copies of model-bench decks). At trtol 7 it had moved dice by up to 0.021 % and 0.011 degree (a CI run of commit a5b6f23 at a reltol of 1e-4, stopped after 32 dice). A reltol of 1e-4 in the tone run read as finely, but its CI run (commit e4f1a68) took 31 minutes, over the 30 of the aim.
 - The trim picks the search's best code on 29 of 40 dice; on the other 11 its neighbour reads up to 0.069 % more in the search's table (design review R27).
 - The DAC's inter-symbol interference stays under 0.1 % at every corner (R15), so the DAC cell is unchanged.
-- A model bench run took 2.65 to 4.11 CPU minutes of ngspice and 3.0 to 6.3 minutes of wall time in the CI run of commit b8ea714, against 2.1 to 3.2 and 2.4 to 5.2 minutes in the run of commit f4f0b4d. The machine ran slower than then: eight copies of that run's front-end deck for fast seed 7, run at once just after this CI run, took 1.5 to 1.8 times as long as the deck had taken in its own run.
+- A model bench run took 2.5 to 4.2 CPU minutes of ngspice and 2.8 to 5.8 minutes of wall time in the CI run of commit b2b5f7c (2.65 to 4.11 and 3.0 to 6.3 in that of b8ea714, the same decks), against 2.1 to 3.2 and 2.4 to 5.2 minutes in the run of commit f4f0b4d. The machine ran slower than then: that run's front-end deck for fast seed 7 took 1.5 to 1.8 times as long, eight copies at once just after the run of b8ea714, and 39 s against 24 s for its rests run alone after either run.
 
 ## Pair model
 

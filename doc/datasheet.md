@@ -100,7 +100,7 @@ The plate holds over the corners as the ladder's own tracks do, and the MIM move
 On the C-only extraction Q's phase against I's moves at most 0.0047 degree over codes 12 to 20 and 0.0085 degree over all 32 codes (`make record-phase`, curve below).
 The ladder's phase with the LO running is not held as well. A transient of the extracted network with the LO running and the virtual grounds held (`make record-dynamic`, resolving about 0.001 degree) reads 0.030, 0.038, 0.029 and 0.018 degree over codes 12 to 20 at typical, slow, slow_cold and fast, and 0.009 to 0.025 degree at codes 14 and 18, where most dice trim. Every bit that is set adds lag whatever its weight (bit 0 0.006 to 0.012 degree, bit 1 0.009 to 0.020, bit 2 0.013 to 0.029 over the corners), so the lag follows the swap of branches, which the static bench does not see, and not the resistance that a bit adds. The same run reads Q's gain with the LO running 0.012 to 0.036% above the static table's steps over codes 12 to 20 at typical (0.029% at code 14, 0.036% at code 20), a part of the gain with the LO running that the static trim cannot see.
 
-Image rejection is met on every die. The model bench reads, over 10 seeds at each corner (the clean-clone CI run of commit b8ea714, 0.1 degree LO error in the worse direction):
+Image rejection is met on every die. The model bench reads, over 10 seeds at each corner (the clean-clone CI runs of commits b8ea714 and b2b5f7c, which read the same, 0.1 degree LO error in the worse direction):
 
 | Corner | Worst image rejection | Below 54 dB | Dice at 16, mean | Dice two or more codes away, mean | front_end_gain, worst | front_end_phase, worst | Without mismatch: image, gain, phase |
 |---|---|---|---|---|---|---|---|
